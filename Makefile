@@ -1,0 +1,31 @@
+CONFIG := signoff/spelf.toml
+CORNER ?= tt
+VVP := build/tb/spelf_ctrl.vvp
+
+.PHONY: all main vvp test pytest signoff clean
+
+all: main
+
+main: $(VVP)
+	signoff sim $(CONFIG) main --corner $(CORNER)
+
+vvp: $(VVP)
+
+$(VVP): rtl/spelf_ctrl.sv tb/spelf_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s spelf_ctrl_cosim $^
+
+sim-%: $(VVP)
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: $(VVP)
+	signoff run $(CONFIG) | tee build/signoff.log
+	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,15 @@
+* spelf noise: differential output noise from 10 kHz to 4 MHz, fast range, code 63
+.include $ROOT/benches/fixture.inc
+
+.control
+alterparam code=63
+reset
+noise v(outp,outn) vsp dec 50 10k 4meg
+setplot noise2
+let vn_uvrms = onoise_total*1e6
+echo "vn_uvrms = $&vn_uvrms"
+setplot noise1
+let density = onoise_spectrum[0]*1e9
+echo "vn_10k_nv = $&density"
+.endc
+.end

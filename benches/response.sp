@@ -1,0 +1,27 @@
+* spelf response: corner frequency and peaking at eight codes of both ranges
+.include $ROOT/benches/fixture.inc
+
+.control
+save outp outn
+foreach slowrange 1 0
+  foreach step 8 9 15 16 31 32 48 63
+    alterparam slowrange=$slowrange
+    alterparam code=$step
+    if $slowrange = 1
+      set range = slow
+      let fnom = $step*9.29e3
+    else
+      set range = fast
+      let fnom = $step*63.2e3
+    end
+    reset
+    let fstart = fnom/30
+    let fstop = fnom*4
+    ac dec 200 $&fstart $&fstop
+    let vout = v(outp) - v(outn)
+    wrdata response_{$range}_{$step}.txt vout
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,45 @@
+* spelf stability: buffer and common-mode loops opened in the whole filter, DCCA transfers
+.include $ROOT/benches/fixture.inc
+
+.control
+foreach slowrange 1 0
+  foreach step 8 63
+    alterparam slowrange=$slowrange
+    alterparam code=$step
+    if $slowrange = 1
+      set range = slow
+    else
+      set range = fast
+    end
+    reset
+
+    * DCCA transfers X to Z, loops closed, driven from the input
+    ac dec 20 1k 1g
+    foreach int xint1 xint2
+      wrdata dcca_{$range}_{$step}_{$int}.txt i(v.xdut.{$int}.vprobe_xp) i(v.xdut.{$int}.vprobe_xn) i(v.xdut.{$int}.vprobe_zp) i(v.xdut.{$int}.vprobe_zn)
+    end
+    destroy all
+    alter vsp acmag = 0
+    alter vsn acmag = 0
+
+    * loops opened by double injection
+    foreach int xint1 xint2
+      foreach probe bp bn cm
+        alter @v.xdut.{$int}.vprobe_{$probe}[acmag] = 1
+        ac dec 20 1k 1g
+        wrdata loop_{$range}_{$step}_{$int}_{$probe}_v.txt v(xdut.{$int}.fb_{$probe})
+        destroy all
+        alter @v.xdut.{$int}.vprobe_{$probe}[acmag] = 0
+        alter @i.xdut.{$int}.iprobe_{$probe}[acmag] = 1
+        ac dec 20 1k 1g
+        wrdata loop_{$range}_{$step}_{$int}_{$probe}_i.txt i(v.xdut.{$int}.vprobe_{$probe})
+        destroy all
+        alter @i.xdut.{$int}.iprobe_{$probe}[acmag] = 0
+      end
+    end
+    alter vsp acmag = 0.5
+    alter vsn acmag = 0.5
+  end
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+.subckt lvlshift a an y yn vdd_core vg vss
+
+* input pull-downs, wide for 1.08 V gate drive at ss_cold
+xpulla latchn a vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
+xpullan latch an vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
+
+* cross-coupled loads, weak so that the inputs win
+xloadn latchn latch vg vg sg13_hv_pmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
+xloadp latch latchn vg vg sg13_hv_pmos w=0.8u l=1u as=0.4p ad=0.4p ps=2.6u pd=2.6u
+
+* The latch must power up with latch high while both inputs are low, so latch
+* is coupled to vg and latchn to vss, and its own load is the stronger one.
+xbootp latch vg cap_cmim w=7u l=7u
+xbootn latchn vss cap_cmim w=7u l=7u
+* estimated bottom plate of xbootp, on vg
+cplate vg vss 8f
+
+* output inverters for 1.5 pF
+xdrivep y latchn vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
+xdriven y latchn vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+xdrivepn yn latch vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
+xdrivenn yn latch vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+
+.ends lvlshift

@@ -1,0 +1,44 @@
+* spelf: state-variable lowpass from two DCCA integrators
+.subckt spelf inp inn outp outn c5 c4 c3 c2 c1 c0 cn5 cn4 cn3 cn2 cn1 cn0 s sn
++ ibias vdd vdd_core vss
+
+xbias ibias vcm vg bd1 bd2 bb1 bb2 bb3 bb4 bc1 bc2 vdd vss bias
+
+* code and range level shifters
+xls5 c5 cn5 b5 bn5 vdd_core vg vss lvlshift
+xls4 c4 cn4 b4 bn4 vdd_core vg vss lvlshift
+xls3 c3 cn3 b3 bn3 vdd_core vg vss lvlshift
+xls2 c2 cn2 b2 bn2 vdd_core vg vss lvlshift
+xls1 c1 cn1 b1 bn1 vdd_core vg vss lvlshift
+xls0 c0 cn0 b0 bn0 vdd_core vg vss lvlshift
+xlsr s sn slow slown vdd_core vg vss lvlshift
+
+* Rin, R and R2 at 8 kOhm, Rq at R/sqrt 2; rppd at 258 Ohm/sq plus 35 Ohm of heads
+xrin_p inp x1p vss rppd w=2u l=61.65u b=0
+xrin_n inn x1n vss rppd w=2u l=61.65u b=0
+xrq_p bpp x1p vss rppd w=2u l=43.52u b=0
+xrq_n bpn x1n vss rppd w=2u l=43.52u b=0
+xr_p outp x1p vss rppd w=2u l=61.65u b=0
+xr_n outn x1n vss rppd w=2u l=61.65u b=0
+xr2_p bpp x2n vss rppd w=2u l=61.65u b=0
+xr2_n bpn x2p vss rppd w=2u l=61.65u b=0
+
+* Cf near 0.9 tau/R, bottom plate on the buffer side
+xcf_p x1p outp cap_cmim w=13.6u l=13.6u
+xcf_n x1n outn cap_cmim w=13.6u l=13.6u
+cbot_cf_p outp vss 40f
+cbot_cf_n outn vss 40f
+
+xint1 x1p x1n bpp bpn slow b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg bd1 bb1 bb2 bc1 vdd vss
++ integrator
+xint2 x2p x2n outp outn slow b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg bd2 bb3 bb4 bc2 vdd vss
++ integrator
+
+* wire load estimates
+cwire_x1p x1p vss 60f
+cwire_x1n x1n vss 60f
+cwire_x2p x2p vss 60f
+cwire_x2n x2n vss 60f
+cwire_bpp bpp vss 60f
+cwire_bpn bpn vss 60f
+.ends spelf

@@ -1,0 +1,164 @@
+"""Bench post scripts: read what a deck wrote in $SIGNOFF_DIR and print figures."""
+import os
+import sys
+
+import numpy as np
+
+from measure import loop, response, spectrum
+from measure.wrdata import MeasureError, emit, read_ac, read_tran
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def response_figures(folder):
+    corners = {}
+    peaking = []
+    for name in ("slow", "fast"):
+        for code in response.CODES:
+            frequency, gain = read_ac(os.path.join(folder, f"response_{name}_{code}.txt"))
+            fc = response.corner_frequency(frequency, gain)
+            corners[name, code] = fc
+            peaking.append(response.peaking_db(frequency, gain))
+            emit(f"fc_{name}_c{code}_khz", fc / 1e3)
+
+    codes = list(response.CODES)
+    ratio = {name: response.ratio_error_pct(codes, [corners[name, c] for c in codes])
+             for name in ("slow", "fast")}
+    step = {name: response.step_error_pct(codes, [corners[name, c] for c in codes],
+                                          response.STEP_HZ[name])
+            for name in ("slow", "fast")}
+
+    emit("fc_ratio_error_slow_pct", ratio["slow"])
+    emit("fc_ratio_error_fast_pct", ratio["fast"])
+    emit("fc_ratio_error_pct", max(ratio.values()))
+    emit("fc_min_khz", corners["slow", 8] / 1e3)
+    emit("fc_max_mhz", corners["fast", 63] / 1e6)
+    emit("overlap_pct", response.overlap_pct(corners["slow", 63], corners["fast", 8]))
+    emit("peaking_max_db", max(peaking))
+    emit("fc_error_pct", max(step.values()))
+
+
+def psrr_figures(folder):
+    _, signal = read_ac(os.path.join(folder, "psrr_signal.txt"))
+    _, supply = read_ac(os.path.join(folder, "psrr_supply.txt"))
+    emit("signal_gain_db", 20 * np.log10(abs(signal[0])))
+    emit("supply_gain_db", 20 * np.log10(abs(supply[0])))
+    emit("psrr_db", spectrum.rejection_db(signal[0], supply[0]))
+
+
+def thd_figures(folder, tone_hz=100e3, settle=5, periods=4):
+    time, value = read_tran(os.path.join(folder, "thd_out.txt"))
+    start = settle / tone_hz
+    samples = spectrum.resample_uniform(time, value, start, periods, tone_hz, 256)
+    fundamental = spectrum.harmonics(samples, periods, 1)[0]
+    emit("out_vppd", 2 * fundamental)
+    emit("thd_dbc", spectrum.thd_dbc(samples, periods))
+
+
+MAIN_TONES = {"f1": 100e3, "f2": 12 * 63.2e3, "f3": 12 * 9.29e3}
+# code 12 at its nominal corner: -3 dB and -0.53 dB from the source, the passives moving fc by up to 25%
+CORNER_TONE_DB = (-7.5, -1.2)
+RANGE_CHANGE_S = 42.02e-6
+RECOVERY_BAND_V = 0.02
+
+
+def tone_gain_db(time, vin, vout, start, periods, frequency):
+    out = spectrum.tone_phasor(time, vout, start, periods, frequency)
+    source = spectrum.tone_phasor(time, vin, start, periods, frequency)
+    return 20 * np.log10(abs(out) / abs(source))
+
+
+def recovery_time(time, value, event, settled_from):
+    """Time after event until value stays within the band of its settled mean."""
+    final = np.mean(value[time >= settled_from])
+    outside = np.nonzero((time > event) & (np.abs(value - final) > RECOVERY_BAND_V))[0]
+    return 0.0 if outside.size == 0 else float(time[outside[-1]] - event)
+
+
+def main_figures(folder):
+    time, (vin, vout, vcm) = read_tran(os.path.join(folder, "main_out.txt"), vectors=3)
+    gain = tone_gain_db(time, vin, vout, 10e-6, 2, MAIN_TONES["f1"])
+    fast = tone_gain_db(time, vin, vout, 34e-6, 6, MAIN_TONES["f2"])
+    slow = tone_gain_db(time, vin, vout, 52e-6, 2, MAIN_TONES["f3"])
+    emit("gain_c12_fast_db", fast)
+    emit("gain_c12_slow_db", slow)
+    low, high = CORNER_TONE_DB
+    for name, value in (("code 12 fast", fast), ("code 12 slow", slow)):
+        if not low <= value <= high:
+            raise MeasureError(f"{name} gives {value:.2f} dB at its nominal corner, "
+                               f"outside {low} to {high} dB: the code or range did not arrive")
+    emit("recovery_us", recovery_time(time, vcm, RANGE_CHANGE_S, 65e-6) * 1e6)
+    emit("gain_db", gain)
+
+
+def startup_figures(folder):
+    time, (vcm, vout, idd) = read_tran(os.path.join(folder, "startup_out.txt"), vectors=3)
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
+    powered = (time >= 65e-6) & (time < 75e-6)
+    stepped = time >= 95e-6
+    after = time >= 75e-6
+    if not powered.any() or not stepped.any():
+        raise MeasureError("the transient ends before its windows")
+    error_powered = abs(np.mean(vcm[powered]) - half)
+    error_stepped = abs(np.mean(vcm[stepped]) - half)
+    emit("cm_error_powerup_mv", error_powered * 1e3)
+    emit("cm_error_step_mv", error_stepped * 1e3)
+    emit("cm_step_peak_mv", np.max(np.abs(vcm[after] - half)) * 1e3)
+    emit("offset_mv", np.mean(vout[powered]) * 1e3)
+    emit("cm_error_mv", max(error_powered, error_stepped) * 1e3)
+    emit("idd_ma", np.mean(idd[powered]) * 1e3)
+
+
+STABILITY_SETTINGS = [(name, code) for name in ("slow", "fast") for code in (8, 63)]
+
+
+def stability_figures(folder):
+    buffer_margins, cm_margins, dcca_peaking = [], [], []
+    for name, code in STABILITY_SETTINGS:
+        for stage in ("xint1", "xint2"):
+            frequency, (xp, xn, zp, zn) = read_ac(
+                os.path.join(folder, f"dcca_{name}_{code}_{stage}.txt"), vectors=4)
+            peaking = loop.transfer_peaking_db(frequency, (zp - zn) / (xp - xn))
+            dcca_peaking.append(peaking)
+            emit(f"dcca_peaking_{name}_c{code}_{stage}_db", peaking)
+
+            for probe in ("bp", "bn", "cm"):
+                stem = os.path.join(folder, f"loop_{name}_{code}_{stage}_{probe}")
+                frequency, forward = read_ac(stem + "_v.txt")
+                _, current = read_ac(stem + "_i.txt")
+                # the series probe holds the return side one volt above the forward side
+                gain = loop.tian_loop_gain(forward + 1, forward, current)
+                margin = loop.phase_margin_deg(frequency, gain)
+                (cm_margins if probe == "cm" else buffer_margins).append(margin)
+                emit(f"pm_{name}_c{code}_{stage}_{probe}_deg", margin)
+                emit(f"ugf_{name}_c{code}_{stage}_{probe}_mhz",
+                     loop.unity_frequency(frequency, gain) / 1e6)
+
+    emit("buffer_pm_deg", min(buffer_margins))
+    emit("cmfb_pm_deg", min(cm_margins))
+    emit("dcca_peaking_db", max(dcca_peaking))
+
+
+FIGURES = {"response": response_figures, "psrr": psrr_figures, "thd": thd_figures,
+           "stability": stability_figures, "main": main_figures, "startup": startup_figures}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in FIGURES:
+        print(f"usage: python3 -m measure.post {{{','.join(FIGURES)}}}", file=sys.stderr)
+        return 2
+    try:
+        FIGURES[argv[1]](run_folder())
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

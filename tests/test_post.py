@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from measure import post, response, spectrum
+from measure.wrdata import MeasureError
+
+
+def butterworth(frequency, fc, gain=-0.94):
+    s = 1j * frequency / fc
+    return gain / (s * s + np.sqrt(2) * s + 1)
+
+
+def write_ac(path, frequency, value):
+    np.savetxt(path, np.column_stack([frequency, value.real, value.imag]))
+
+
+def write_response(folder, scale=1.0, wrong=None):
+    for name in ("slow", "fast"):
+        for code in response.CODES:
+            fc = code * response.STEP_HZ[name] * scale
+            if (name, code) == wrong:
+                fc *= 1.1
+            f = np.logspace(np.log10(fc / 30), np.log10(fc * 4), 400)
+            write_ac(folder / f"response_{name}_{code}.txt", f, butterworth(f, fc))
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_response_figures_nominal(tmp_path, capsys):
+    write_response(tmp_path)
+    post.response_figures(str(tmp_path))
+    values = figures(capsys)
+    assert values["fc_ratio_error_pct"] == pytest.approx(0, abs=0.1)
+    assert values["fc_error_pct"] == pytest.approx(0, abs=0.1)
+    assert values["fc_min_khz"] == pytest.approx(74.32, rel=2e-3)
+    assert values["fc_max_mhz"] == pytest.approx(3.982, rel=2e-3)
+    assert values["overlap_pct"] == pytest.approx(15.8, abs=0.3)
+    assert values["peaking_max_db"] == pytest.approx(0, abs=0.01)
+
+
+def test_response_figures_one_code_off(tmp_path, capsys):
+    write_response(tmp_path, wrong=("fast", 15))
+    post.response_figures(str(tmp_path))
+    values = figures(capsys)
+    assert values["fc_ratio_error_pct"] == pytest.approx(10, abs=0.3)
+    assert values["fc_ratio_error_slow_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_response_figures_missing_code(tmp_path):
+    write_response(tmp_path)
+    (tmp_path / "response_slow_48.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.response_figures(str(tmp_path))
+
+
+def test_tone_phasor_amplitude_and_sign():
+    t = np.linspace(0, 40e-6, 40001)
+    up = spectrum.tone_phasor(t, 0.3 * np.sin(2 * np.pi * 1e5 * t), 10e-6, 2, 1e5)
+    down = spectrum.tone_phasor(t, -0.6 * np.sin(2 * np.pi * 1e5 * t), 10e-6, 2, 1e5)
+    assert abs(up) == pytest.approx(0.3, rel=1e-3)
+    assert abs(down) == pytest.approx(0.6, rel=1e-3)
+    assert np.angle(down / up) == pytest.approx(np.pi, abs=1e-3) or \
+        np.angle(down / up) == pytest.approx(-np.pi, abs=1e-3)
+
+
+def main_record(path, fast_db=-3.5, slow_db=-3.5, gain_db=-0.53, bump=0.1):
+    t = np.arange(0, 72e-6, 5e-9)
+    amplitude = np.where(t < 30e-6, 10 ** (gain_db / 20),
+                         np.where(t < 42e-6, 10 ** (fast_db / 20), 10 ** (slow_db / 20)))
+    f = np.where(t < 30e-6, 1e5, np.where(t < 42e-6, 12 * 63.2e3, 12 * 9.29e3))
+    start = np.where(t < 30e-6, 0, np.where(t < 42e-6, 30e-6, 42e-6))
+    vin = 0.3 * np.sin(2 * np.pi * f * (t - start))
+    vout = -amplitude * vin
+    vcm = 1.65 + bump * np.exp(-np.clip(t - 42.02e-6, 0, None) / 1e-6) * (t > 42.02e-6)
+    np.savetxt(path, np.column_stack([t, vin, t, vout, t, vcm]))
+
+
+def test_main_figures(tmp_path, capsys):
+    main_record(tmp_path / "main_out.txt")
+    post.main_figures(str(tmp_path))
+    values = figures(capsys)
+    assert values["gain_db"] == pytest.approx(-0.53, abs=0.02)
+    assert values["gain_c12_fast_db"] == pytest.approx(-3.5, abs=0.05)
+    # 100 mV decaying with 1 us falls under 20 mV after ln(5) us
+    assert values["recovery_us"] == pytest.approx(np.log(5), abs=0.02)
+
+
+@pytest.mark.parametrize("fast_db, slow_db", [(-9.1, -3.5), (-3.5, -0.6)])
+def test_main_figures_wrong_code_prints_no_gain(tmp_path, capsys, fast_db, slow_db):
+    main_record(tmp_path / "main_out.txt", fast_db=fast_db, slow_db=slow_db)
+    with pytest.raises(MeasureError):
+        post.main_figures(str(tmp_path))
+    assert "gain_db" not in capsys.readouterr().out
+
+
+def test_startup_figures(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    t = np.arange(0, 100e-6, 50e-9)
+    vcm = np.where(t < 75e-6, 1.66, 1.62)
+    np.savetxt(tmp_path / "startup_out.txt",
+               np.column_stack([t, vcm, t, np.zeros_like(t), t, np.full_like(t, 4.2e-3)]))
+    post.startup_figures(str(tmp_path))
+    values = figures(capsys)
+    assert values["cm_error_powerup_mv"] == pytest.approx(10, abs=0.01)
+    assert values["cm_error_mv"] == pytest.approx(30, abs=0.01)
+    assert values["idd_ma"] == pytest.approx(4.2)
