@@ -1,10 +1,10 @@
 buffer block bench, unity gain into the output and band-pass loads
 vdd vdd 0 {vdd}
 
-* supply ripple source and common mode
+* supply ripple, sensing and common mode
 vripple vdd_dut vdd dc 0 ac 0
-vcm vcm 0 {vdd/2}
 vsense vdd_dut vdd_sense dc 0
+vcm vcm 0 {vdd/2}
 
 * input around vcm, shared by both closed-loop copies
 vsig sig vcm dc 0 ac 1
@@ -24,8 +24,11 @@ rload2_cl_bp out_cl_bp vcm 8k
 rloadq_cl_bp out_cl_bp vcm 5.66k
 rsense_cl_bp out_cl_bp vcm 100k
 
-* open loop by a large inductor and capacitor, which keep the unity-gain operating point
+* open loop, both loads
+* a 1 MH inductor closes the loop at dc and a 1 F capacitor injects the test signal,
+* so the open-loop copies keep the unity-gain operating point
 vtest test 0 dc 0 ac 0
+
 xopen_out vcm inn_ol_out out_ol_out vdd_dut 0 bias_ol_out buffer
 ibias_ol_out bias_ol_out 0 10u
 lbreak_ol_out out_ol_out inn_ol_out 1e6
@@ -44,17 +47,15 @@ rloadq_ol_bp out_ol_bp vcm 5.66k
 rsense_ol_bp out_ol_bp vcm 100k
 
 .control
-set wr_singlescale
 
 * operating point
 op
-let idd = i(vsense)*1e3
-let offset = (v(out_cl_bp) - v(sig))*1e3
-echo "idd_ma = $&idd"
-echo "offset_mv = $&offset"
-print v(xclosed_bp.tail) v(xclosed_bp.fold_out) v(xclosed_bp.fold_mirror) v(xclosed_bp.gate_p) v(xclosed_bp.gate_n) v(xclosed_bp.mirror_gate) v(xclosed_bp.sink_out) v(xclosed_bp.pcasc) v(xclosed_bp.ncasc) v(xclosed_bp.abp) v(xclosed_bp.abn) v(bias_cl_bp) v(out_cl_bp)
-print @n.xclosed_bp.xout_p.nsg13_hv_pmos[ids] @n.xclosed_bp.xout_n.nsg13_hv_nmos[ids] @n.xclosed_bp.xab_p.nsg13_hv_pmos[ids] @n.xclosed_bp.xab_n.nsg13_hv_nmos[ids] @n.xclosed_bp.xtail.nsg13_hv_nmos[ids] @n.xclosed_bp.xpcasc_out.nsg13_hv_pmos[ids]
-print @n.xclosed_bp.xout_p.nsg13_hv_pmos[gm] @n.xclosed_bp.xout_n.nsg13_hv_nmos[gm] @n.xclosed_bp.xinput_pos.nsg13_hv_nmos[gm]
+let idd_ma = i(vsense)*1e3
+let input_offset_mv = (v(out_cl_bp) - v(sig))*1e3
+let iq_out_ua = @n.xclosed_bp.xout_n.nsg13_hv_nmos[ids]*1e6
+echo "idd_ma = $&idd_ma"
+echo "input_offset_mv = $&input_offset_mv"
+echo "iq_out_ua = $&iq_out_ua"
 
 * loop gain
 alter @vtest[acmag] = 1
@@ -62,66 +63,54 @@ alter @vsig[acmag] = 0
 ac dec 20 10 10g
 let loop_out = -v(out_ol_out)/v(inn_ol_out)
 let loop_bp = -v(out_ol_bp)/v(inn_ol_bp)
-let mag_out = mag(loop_out)
-let mag_bp = mag(loop_bp)
-let phase_out = 180/pi*cph(loop_out)
-let phase_bp = 180/pi*cph(loop_bp)
-meas ac loop_gain_out find mag_out at=100
-meas ac loop_gain_bp find mag_bp at=100
-meas ac ugf_out when mag_out=1
-meas ac ugf_bp when mag_bp=1
-meas ac phase_ugf_out find phase_out when mag_out=1
-meas ac phase_ugf_bp find phase_bp when mag_bp=1
-let ugf_out_mhz = ugf_out/1e6
-let ugf_bp_mhz = ugf_bp/1e6
-let pm_out_deg = 180 + phase_ugf_out
-let pm_bp_deg = 180 + phase_ugf_bp
-let dbg_mag_out = db(loop_out)
-let dbg_mag_bp = db(loop_bp)
-print frequency dbg_mag_out phase_out dbg_mag_bp phase_bp > /tmp/bufwork/loop.txt
-echo "loop_gain_out = $&loop_gain_out"
-echo "loop_gain_bp = $&loop_gain_bp"
-echo "ugf_out_mhz = $&ugf_out_mhz"
-echo "ugf_bp_mhz = $&ugf_bp_mhz"
+let loop_mag_out = mag(loop_out)
+let loop_mag_bp = mag(loop_bp)
+let loop_phase_out = 180/pi*cph(loop_out)
+let loop_phase_bp = 180/pi*cph(loop_bp)
+meas ac loop_gain_out find loop_mag_out at=100
+meas ac loop_gain_bp find loop_mag_bp at=100
+meas ac ugf_out_hz when loop_mag_out=1
+meas ac ugf_bp_hz when loop_mag_bp=1
+meas ac ugf_phase_out_deg find loop_phase_out when loop_mag_out=1
+meas ac ugf_phase_bp_deg find loop_phase_bp when loop_mag_bp=1
+let pm_out_deg = 180 + ugf_phase_out_deg
+let pm_bp_deg = 180 + ugf_phase_bp_deg
 echo "pm_out_deg = $&pm_out_deg"
 echo "pm_bp_deg = $&pm_bp_deg"
 
 * closed loop
+* the delay comes from the phase at 2 MHz, far below the closed-loop bandwidth
 alter @vtest[acmag] = 0
 alter @vsig[acmag] = 1
 ac dec 20 10 10g
-let closed_out = v(out_cl_out)/v(sig,vcm)
-let closed_bp = v(out_cl_bp)/v(sig,vcm)
-let cmag_out = mag(closed_out)
-let cmag_bp = mag(closed_bp)
-let cphase_out = cph(closed_out)
-let cphase_bp = cph(closed_bp)
-meas ac gain_out find cmag_out at=100
-meas ac gain_bp find cmag_bp at=100
-meas ac ph_out find cphase_out at=2e6
-meas ac ph_bp find cphase_bp at=2e6
-meas ac peak_out max cmag_out
-meas ac peak_bp max cmag_bp
-meas ac bw_out when cmag_out=0.7071 fall=last
-meas ac bw_bp when cmag_bp=0.7071 fall=last
-let delay_out_ns = -ph_out/(2*pi*2e6)*1e9
-let delay_bp_ns = -ph_bp/(2*pi*2e6)*1e9
-let gain_error_out_pct = (1 - gain_out)*100
-let gain_error_bp_pct = (1 - gain_bp)*100
-let peaking_out_db = 20*log10(peak_out)
-let peaking_bp_db = 20*log10(peak_bp)
-let bw_out_mhz = bw_out/1e6
-let bw_bp_mhz = bw_bp/1e6
+let closed_out = v(out_cl_out)/v(sig, vcm)
+let closed_bp = v(out_cl_bp)/v(sig, vcm)
+let closed_mag_out = mag(closed_out)
+let closed_mag_bp = mag(closed_bp)
+let closed_phase_out = cph(closed_out)
+let closed_phase_bp = cph(closed_bp)
+meas ac closed_gain_out find closed_mag_out at=100
+meas ac closed_gain_bp find closed_mag_bp at=100
+meas ac closed_phase_out_rad find closed_phase_out at=2e6
+meas ac closed_phase_bp_rad find closed_phase_bp at=2e6
+meas ac closed_peak_out max closed_mag_out
+meas ac closed_peak_bp max closed_mag_bp
+meas ac bandwidth_out_hz when closed_mag_out=0.7071 fall=last
+meas ac bandwidth_bp_hz when closed_mag_bp=0.7071 fall=last
+let delay_out_ns = -closed_phase_out_rad/(2*pi*2e6)*1e9
+let delay_bp_ns = -closed_phase_bp_rad/(2*pi*2e6)*1e9
+let gain_error_out_pct = (1 - closed_gain_out)*100
+let gain_error_bp_pct = (1 - closed_gain_bp)*100
+let peaking_out_db = 20*log10(closed_peak_out)
+let peaking_bp_db = 20*log10(closed_peak_bp)
 echo "delay_out_ns = $&delay_out_ns"
 echo "delay_bp_ns = $&delay_bp_ns"
 echo "gain_error_out_pct = $&gain_error_out_pct"
 echo "gain_error_bp_pct = $&gain_error_bp_pct"
 echo "peaking_out_db = $&peaking_out_db"
 echo "peaking_bp_db = $&peaking_bp_db"
-echo "bandwidth_out_mhz = $&bw_out_mhz"
-echo "bandwidth_bp_mhz = $&bw_bp_mhz"
 
-* supply gain
+* supply gain at 1 MHz
 alter @vsig[acmag] = 0
 alter @vripple[acmag] = 1
 ac lin 1 1meg 1meg
@@ -134,5 +123,58 @@ end
 echo "psr_out_db = $&psr_out_db"
 echo "psr_bp_db = $&psr_bp_db"
 echo "psr_db = $&psr_db"
+
+* swing at 3.0 V
+* walk out from vcm in both directions until the incremental gain leaves 1 +- 1 %
+alter @vdd[dc] = 3.0
+alter @vcm[dc] = 1.5
+dc vsig -1.0 1.0 0.005
+let slope_out = deriv(v(out_cl_out))
+let slope_bp = deriv(v(out_cl_bp))
+let level_out = v(out_cl_out)
+let level_bp = v(out_cl_bp)
+let last = length(slope_bp) - 1
+let centre = floor(last/2)
+
+let k = centre
+while k < last
+  if abs(slope_out[k] - 1) > 0.01
+    break
+  end
+  let k = k + 1
+end
+let swing_out_mv = (level_out[k - 1] - 1.5)*1e3
+let k = centre
+while k > 0
+  if abs(slope_out[k] - 1) > 0.01
+    break
+  end
+  let k = k - 1
+end
+if (1.5 - level_out[k + 1])*1e3 < swing_out_mv
+  let swing_out_mv = (1.5 - level_out[k + 1])*1e3
+end
+
+let k = centre
+while k < last
+  if abs(slope_bp[k] - 1) > 0.01
+    break
+  end
+  let k = k + 1
+end
+let swing_bp_mv = (level_bp[k - 1] - 1.5)*1e3
+let k = centre
+while k > 0
+  if abs(slope_bp[k] - 1) > 0.01
+    break
+  end
+  let k = k - 1
+end
+if (1.5 - level_bp[k + 1])*1e3 < swing_bp_mv
+  let swing_bp_mv = (1.5 - level_bp[k + 1])*1e3
+end
+
+echo "swing_out_mv = $&swing_out_mv"
+echo "swing_bp_mv = $&swing_bp_mv"
 .endc
 .end

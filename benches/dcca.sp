@@ -44,14 +44,11 @@ vbn0 bn0 0 0
 xdut xp xn zp zn cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias dcca
 
 .control
-save i(vdd) i(vxp) i(vxn) i(vzp) i(vzn) v(xp) v(nzp) v(vdd)
-+ v(xdut.xhp.on) v(xdut.xhp.dn) v(xdut.xhp.op) v(xdut.xhp.dp)
-+ v(xdut.xhn.on) v(xdut.xhn.dn) v(xdut.xhn.op) v(xdut.xhn.dp)
 op
-let vv = v(vdd)
+let vv0 = v(vdd)
+set vv = $&vv0
 
-* gain and delay at the eight codes
-let fd = 10e6
+* gain and delay at the eight codes, with the phase read at 10 MHz
 foreach c 8 9 15 16 31 32 48 63
   let code = $c
   let k5 = floor(code/32)
@@ -60,18 +57,18 @@ foreach c 8 9 15 16 31 32 48 63
   let k2 = floor(code/4) - 2*floor(code/8)
   let k1 = floor(code/2) - 2*floor(code/4)
   let k0 = code - 2*floor(code/2)
-  let v5 = vv*k5
-  let v4 = vv*k4
-  let v3 = vv*k3
-  let v2 = vv*k2
-  let v1 = vv*k1
-  let v0 = vv*k0
-  let w5 = vv*(1-k5)
-  let w4 = vv*(1-k4)
-  let w3 = vv*(1-k3)
-  let w2 = vv*(1-k2)
-  let w1 = vv*(1-k1)
-  let w0 = vv*(1-k0)
+  let v5 = $vv*k5
+  let v4 = $vv*k4
+  let v3 = $vv*k3
+  let v2 = $vv*k2
+  let v1 = $vv*k1
+  let v0 = $vv*k0
+  let w5 = $vv*(1-k5)
+  let w4 = $vv*(1-k4)
+  let w3 = $vv*(1-k3)
+  let w2 = $vv*(1-k2)
+  let w1 = $vv*(1-k1)
+  let w0 = $vv*(1-k0)
   alter vb5 dc = $&v5
   alter vb4 dc = $&v4
   alter vb3 dc = $&v3
@@ -84,10 +81,11 @@ foreach c 8 9 15 16 31 32 48 63
   alter vbn2 dc = $&w2
   alter vbn1 dc = $&w1
   alter vbn0 dc = $&w0
-  ac lin 2 10e3 $&fd
+  ac dec 1 10e3 10e6
+  let code = $c
   let h = i(vzp)/(i(vxp) - i(vxn))
   let ge = (real(h[0])/(code/64) - 1)*100
-  let dl = -cph(h[1])/(2*pi*fd)*1e9
+  let dl = -cph(h[length(h)-1])/(2*pi*10e6)*1e9
   echo "gain_err_c{$c}_pct = $&ge"
   echo "delay_c{$c}_ns = $&dl"
 end
@@ -104,10 +102,10 @@ echo "peaking_c63_db = $&pk"
 
 * common-mode current gain, code 63
 alter ixn ac = 1
-ac lin 2 10e3 $&fd
+ac dec 1 10e3 10e6
 let cm = mag(i(vzp)/i(vxp))
 let cmlf = cm[0]
-let cmhf = cm[1]
+let cmhf = cm[length(cm)-1]
 echo "cm_gain = $&cmlf"
 echo "cm_gain_10m = $&cmhf"
 
@@ -124,17 +122,15 @@ echo "rx_max_ohm = $&rxmax"
 
 * noise at code 63: Z current with X open, and X voltage with its load
 noise v(xp) ixp dec 10 1e4 1e6
-setplot noise1
-let vnx = sqrt(onoise_spectrum[10])*1e9
+setplot previous
+let vnx = onoise_spectrum[10]*1e9
 echo "vn_x_nv = $&vnx"
-setplot ac3
 alter rlxp = 1e9
 alter rlxn = 1e9
 noise v(nzp) ixp dec 10 1e4 1e6
-setplot noise3
-let inz = sqrt(onoise_spectrum[10])*1e12
+setplot previous
+let inz = onoise_spectrum[10]*1e12
 echo "in_noise_z_pa = $&inz"
-setplot ac3
 alter rlxp = 2.667e3
 alter rlxn = 2.667e3
 
@@ -154,16 +150,16 @@ echo "idd_ma = $&idd63"
 * code 8: supply, static Z current, out-to-dump at full signal
 alter vb5 dc = 0
 alter vb4 dc = 0
-alter vb3 dc = $&vv
+alter vb3 dc = $vv
 alter vb2 dc = 0
 alter vb1 dc = 0
 alter vb0 dc = 0
-alter vbn5 dc = $&vv
-alter vbn4 dc = $&vv
+alter vbn5 dc = $vv
+alter vbn4 dc = $vv
 alter vbn3 dc = 0
-alter vbn2 dc = $&vv
-alter vbn1 dc = $&vv
-alter vbn0 dc = $&vv
+alter vbn2 dc = $vv
+alter vbn1 dc = $vv
+alter vbn0 dc = $vv
 op
 let idd8 = -i(vdd)*1e3
 let zoff = (i(vzp) - i(vzn))*1e6
@@ -181,13 +177,15 @@ let odp = max(abs(v(xdut.xhp.op) - v(xdut.xhp.dp)), abs(v(xdut.xhn.op) - v(xdut.
 let od = max(odn, odp)*1e3
 let izp1 = i(vzp)
 let ixd1 = i(vxp) - i(vxn)
+set izp1 = $&izp1
+set ixd1 = $&ixd1
 echo "out_dump_mv = $&od"
 alter ixp dc = -35u
 alter ixn dc = 35u
 op
 let izp2 = i(vzp)
 let ixd2 = i(vxp) - i(vxn)
-let gdc = ((izp1 - izp2)/(ixd1 - ixd2)/(8/64) - 1)*100
+let gdc = (($izp1 - izp2)/($ixd1 - ixd2)/(8/64) - 1)*100
 echo "gain_err_dc_c8_pct = $&gdc"
 .endc
 .end

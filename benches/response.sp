@@ -15,6 +15,13 @@ foreach slowrange 1 0
       let fnom = $step*63.2e3
     end
     reset
+    if $step = 8
+      op
+      let offset_bp = v(xdut.bpp) - v(xdut.bpn)
+      let offset_out = v(outp) - v(outn)
+      echo $&offset_bp $&offset_out > offset_{$range}_8.txt
+      destroy all
+    end
     let fstart = fnom/30
     let fstop = fnom*4
     ac dec 200 $&fstart $&fstop

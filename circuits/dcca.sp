@@ -91,56 +91,56 @@ xat tail vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 20 uA, twi
 cmid mid vss 20f $ estimated wiring
 
 * class-AB follower
-xtp gn vbp vdd vdd sg13_hv_pmos w=6u l=2u as=3p ad=3p ps=13u pd=13u $ 4 uA
-xdn gn gn mid vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ a third of xmn, sets 12 uA quiescent
-xdp gp gp mid vdd sg13_hv_pmos w=12u l=0.5u as=6p ad=6p ps=25u pd=25u $ a third of xmp
-xtn gp vbn vss vss sg13_hv_nmos w=0.8u l=2u as=0.4p ad=0.4p ps=2.6u pd=2.6u $ 4 uA
-xmn pin gn x vss sg13_hv_nmos w=12u l=0.5u as=6p ad=6p ps=25u pd=25u $ short for speed, moderate inversion
-xmp nin gp x vdd sg13_hv_pmos w=36u l=0.5u as=18p ad=18p ps=73u pd=73u $ three times xmn for the mobility ratio
+xtp gn vbp vdd vdd sg13_hv_pmos w=9u l=2u as=4.5p ad=4.5p ps=19u pd=19u $ 6 uA
+xdn gn gn mid vss sg13_hv_nmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u $ half of xmn, sets 12 uA quiescent
+xdp gp gp mid vdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=17u pd=17u $ half of xmp
+xtn gp vbn vss vss sg13_hv_nmos w=1.2u l=2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ 6 uA
+xmn pin gn x vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ short for speed, moderate inversion
+xmp nin gp x vdd sg13_hv_pmos w=16u l=0.5u as=8p ad=8p ps=33u pd=33u $ three times xmn for the mobility ratio
 
 * ladders
 xln nin on dn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vg vss ladder_n
 xlp pin op dp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vss vdd ladder_p
 
 * N ladder out and dump terminals
-xsn on fn vss vss sg13_hv_nmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ saturated to 50 uA with 0.5 V across it
+xsn on fn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ saturated to 50 uA with 0.5 V across it
 xcn fn vcn on vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ matches the replica that sets vcn
-xfn fn vbp vdd vdd sg13_hv_pmos w=6u l=2u as=3p ad=3p ps=13u pd=13u $ 4 uA
-xsnd dn fnd vss vss sg13_hv_nmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
+xfn fn vbp vdd vdd sg13_hv_pmos w=6u l=2u as=3p ad=3p ps=13u pd=13u $ 8 uA, sets the terminal's speed
+xsnd dn fnd vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
 xcnd fnd vcn dn vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u
 xfnd fnd vbp vdd vdd sg13_hv_pmos w=6u l=2u as=3p ad=3p ps=13u pd=13u
 
 * N ladder copies, direct to own Z and into the inverting mirror
-xz1 c1 fn vss vss sg13_hv_nmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ same as xsn
+xz1 c1 fn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ same as xsn
 xk1 zown vcn c1 vss sg13_hv_nmos w=12u l=0.5u as=6p ad=6p ps=25u pd=25u $ three times xcn, so its source sits near the out terminal at typical current
-xz2 c2 fn vss vss sg13_hv_nmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
+xz2 c2 fn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
 xk2 pm vcn c2 vss sg13_hv_nmos w=12u l=0.5u as=6p ad=6p ps=25u pd=25u
 
 * inverting PMOS mirror to the other Z
-xpd pd pm vdd vdd sg13_hv_pmos w=20u l=0.75u as=10p ad=10p ps=41u pd=41u $ 0.3 V overdrive at 50 uA
-xpdk pm vbpc pd vdd sg13_hv_pmos w=20u l=0.5u as=10p ad=10p ps=41u pd=41u
-xpo po pm vdd vdd sg13_hv_pmos w=20u l=0.75u as=10p ad=10p ps=41u pd=41u
-xpok zother vbpc po vdd sg13_hv_pmos w=20u l=0.5u as=10p ad=10p ps=41u pd=41u
+xpd pd pm vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ 0.3 V overdrive at 50 uA
+xpdk pm vbpc pd vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
+xpo po pm vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
+xpok zother vbpc po vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
 
 * P ladder out and dump terminals
-xsp op fp vdd vdd sg13_hv_pmos w=20u l=0.75u as=10p ad=10p ps=41u pd=41u $ saturated to 50 uA with 0.5 V across it
+xsp op fp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ saturated to 50 uA with 0.5 V across it
 xcp fp vcp op vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ matches the replica that sets vcp
-xfp fp vbn vss vss sg13_hv_nmos w=0.8u l=2u as=0.4p ad=0.4p ps=2.6u pd=2.6u $ 4 uA
-xspd dp fpd vdd vdd sg13_hv_pmos w=20u l=0.75u as=10p ad=10p ps=41u pd=41u
+xfp fp vbn vss vss sg13_hv_nmos w=0.8u l=2u as=0.4p ad=0.4p ps=2.6u pd=2.6u $ 8 uA, sets the terminal's speed
+xspd dp fpd vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
 xcpd fpd vcp dp vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
 xfpd fpd vbn vss vss sg13_hv_nmos w=0.8u l=2u as=0.4p ad=0.4p ps=2.6u pd=2.6u
 
 * P ladder copies, direct to own Z and into the inverting mirror
-xzp1 e1 fp vdd vdd sg13_hv_pmos w=20u l=0.75u as=10p ad=10p ps=41u pd=41u $ same as xsp
+xzp1 e1 fp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ same as xsp
 xkp1 zown vcp e1 vdd sg13_hv_pmos w=18u l=0.5u as=9p ad=9p ps=37u pd=37u $ three times xcp
-xzp2 e2 fp vdd vdd sg13_hv_pmos w=20u l=0.75u as=10p ad=10p ps=41u pd=41u
+xzp2 e2 fp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
 xkp2 nm vcp e2 vdd sg13_hv_pmos w=18u l=0.5u as=9p ad=9p ps=37u pd=37u
 
 * inverting NMOS mirror to the other Z
-xnd nd nm vss vss sg13_hv_nmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ same as xsn
-xndk nm vbnc nd vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
-xno no nm vss vss sg13_hv_nmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
-xnok zother vbnc no vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
+xnd nd nm vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ same as xsn
+xndk nm vbnc nd vss sg13_hv_nmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u
+xno no nm vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
+xnok zother vbnc no vss sg13_hv_nmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u
 .ends dcca_half
 
 .subckt dcca xp xn zp zn cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias
@@ -154,10 +154,10 @@ xbncs vbnc bias vdd vdd sg13_hv_pmos w=6u l=2u as=3p ad=3p ps=13u pd=13u $ 4 uA
 xbnc vbnc vbnc vss vss sg13_hv_nmos w=0.4u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u $ about 1.5 V
 
 * terminal voltage replicas
-xcns vcn bias vdd vdd sg13_hv_pmos w=6u l=2u as=3p ad=3p ps=13u pd=13u $ 4 uA
+xcns vcn bias vdd vdd sg13_hv_pmos w=6u l=2u as=3p ad=3p ps=13u pd=13u $ 8 uA
 xcnr vcn vcn rn vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ same as xcn
-rcn rn vss vss rppd w=0.5u l=240u $ 0.5 V at 4 uA
-xcps vcp vbn vss vss sg13_hv_nmos w=0.8u l=2u as=0.4p ad=0.4p ps=2.6u pd=2.6u $ 4 uA
+rcn rn vss vss rppd w=0.5u l=240u $ 0.5 V at 8 uA
+xcps vcp vbn vss vss sg13_hv_nmos w=0.8u l=2u as=0.4p ad=0.4p ps=2.6u pd=2.6u $ 8 uA
 xcpr vcp vcp rp vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ same as xcp
 rcp vdd rp vss rppd w=0.5u l=240u
 

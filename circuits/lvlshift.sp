@@ -8,8 +8,8 @@ xpullan latch an vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
 xloadn latchn latch vg vg sg13_hv_pmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 xloadp latch latchn vg vg sg13_hv_pmos w=0.8u l=1u as=0.4p ad=0.4p ps=2.6u pd=2.6u
 
-* The latch must power up with latch high while both inputs are low, so latch
-* is coupled to vg and latchn to vss, and its own load is the stronger one.
+* latch is coupled to vg and latchn to vss, and the load of latch is the
+* stronger one, so the cell powers up with y high while both inputs are low
 xbootp latch vg cap_cmim w=7u l=7u
 xbootn latchn vss cap_cmim w=7u l=7u
 * estimated bottom plate of xbootp, on vg

@@ -15,7 +15,32 @@ def run_folder():
     return folder
 
 
+# a buffer takes vcm +-0.3 V, and 1 Vppd adds 0.25 V to each side
+BUFFER_RANGE_V = 0.3
+SIGNAL_PEAK_V = 0.25
+
+
+def offset_figures(folder):
+    """Differential offsets of both integrators at code 8; fails where offset and signal clip."""
+    for name in ("slow", "fast"):
+        path = os.path.join(folder, f"offset_{name}_8.txt")
+        try:
+            with open(path) as handle:
+                fields = handle.read().split()
+            offsets = [float(field) for field in fields]
+        except (OSError, ValueError) as error:
+            raise MeasureError(f"cannot read {path}: {error}") from error
+        if len(offsets) != 2 or not np.all(np.isfinite(offsets)):
+            raise MeasureError(f"{path}: expected two offsets")
+        for stage, offset in zip(("bp", "out"), offsets):
+            emit(f"offset_{stage}_{name}_c8_mv", offset * 1e3)
+            if abs(offset) / 2 + SIGNAL_PEAK_V > BUFFER_RANGE_V:
+                raise MeasureError(f"{stage} offset {offset * 1e3:.1f} mV at {name} code 8 "
+                                   "leaves no room for the signal in the buffer's input range")
+
+
 def response_figures(folder):
+    offset_figures(folder)
     corners = {}
     peaking = []
     for name in ("slow", "fast"):

@@ -14,7 +14,9 @@ def write_ac(path, frequency, value):
     np.savetxt(path, np.column_stack([frequency, value.real, value.imag]))
 
 
-def write_response(folder, scale=1.0, wrong=None):
+def write_response(folder, scale=1.0, wrong=None, offset=0.004):
+    for name in ("slow", "fast"):
+        (folder / f"offset_{name}_8.txt").write_text(f"{offset} {-offset / 2}\n")
     for name in ("slow", "fast"):
         for code in response.CODES:
             fc = code * response.STEP_HZ[name] * scale
@@ -107,3 +109,20 @@ def test_startup_figures(tmp_path, capsys, monkeypatch):
     assert values["cm_error_powerup_mv"] == pytest.approx(10, abs=0.01)
     assert values["cm_error_mv"] == pytest.approx(30, abs=0.01)
     assert values["idd_ma"] == pytest.approx(4.2)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.099, False), (0.101, True), (-0.101, True)])
+def test_offset_leaves_room_for_signal(tmp_path, offset, fails):
+    write_response(tmp_path, offset=offset)
+    if fails:
+        with pytest.raises(MeasureError):
+            post.response_figures(str(tmp_path))
+    else:
+        post.response_figures(str(tmp_path))
+
+
+def test_offset_file_garbled(tmp_path):
+    write_response(tmp_path)
+    (tmp_path / "offset_fast_8.txt").write_text("0.01\n")
+    with pytest.raises(MeasureError):
+        post.response_figures(str(tmp_path))

@@ -1,1 +1,0 @@
-cd /work/main/build/signoff/spelf.sim.capbank/spec/capbank/tt && stdbuf -oL ngspice -b /work/main/build/signoff/spelf.sim.capbank/spec/capbank/tt/run.sp
