@@ -9,13 +9,17 @@ vcm vcm 0 {vdd/2}
 * input around vcm, shared by both closed-loop copies
 vsig sig vcm dc 0 ac 1
 
+* loads as in the filter, with the cmfb sense (100 kOhm, 0.3 pF), cf, bottom plates and wiring
+
 * closed loop, output load
 xclosed_out sig out_cl_out out_cl_out vdd_dut 0 bias_cl_out buffer
 ibias_cl_out bias_cl_out 0 10u
 rload_cl_out out_cl_out vcm 8k
 cfeed_cl_out out_cl_out vcm 0.3p
 rsense_cl_out out_cl_out vcm 100k
+csense_cl_out out_cl_out vcm 0.3p
 cload_cl_out out_cl_out 0 2p
+cwire_cl_out out_cl_out 0 0.11p
 
 * closed loop, band-pass load
 xclosed_bp sig out_cl_bp out_cl_bp vdd_sense 0 bias_cl_bp buffer
@@ -23,6 +27,8 @@ ibias_cl_bp bias_cl_bp 0 10u
 rload2_cl_bp out_cl_bp vcm 8k
 rloadq_cl_bp out_cl_bp vcm 5.66k
 rsense_cl_bp out_cl_bp vcm 100k
+csense_cl_bp out_cl_bp vcm 0.3p
+cwire_cl_bp out_cl_bp 0 0.13p
 
 * open loop, both loads
 * a 1 MH inductor closes the loop at dc and a 1 F capacitor injects the test signal,
@@ -36,7 +42,9 @@ cbreak_ol_out inn_ol_out test 1
 rload_ol_out out_ol_out vcm 8k
 cfeed_ol_out out_ol_out vcm 0.3p
 rsense_ol_out out_ol_out vcm 100k
+csense_ol_out out_ol_out vcm 0.3p
 cload_ol_out out_ol_out 0 2p
+cwire_ol_out out_ol_out 0 0.11p
 
 xopen_bp vcm inn_ol_bp out_ol_bp vdd_dut 0 bias_ol_bp buffer
 ibias_ol_bp bias_ol_bp 0 10u
@@ -45,6 +53,8 @@ cbreak_ol_bp inn_ol_bp test 1
 rload2_ol_bp out_ol_bp vcm 8k
 rloadq_ol_bp out_ol_bp vcm 5.66k
 rsense_ol_bp out_ol_bp vcm 100k
+csense_ol_bp out_ol_bp vcm 0.3p
+cwire_ol_bp out_ol_bp 0 0.13p
 
 .control
 
@@ -95,8 +105,8 @@ meas ac closed_phase_out_rad find closed_phase_out at=2e6
 meas ac closed_phase_bp_rad find closed_phase_bp at=2e6
 meas ac closed_peak_out max closed_mag_out
 meas ac closed_peak_bp max closed_mag_bp
-meas ac bandwidth_out_hz when closed_mag_out=0.7071 fall=last
-meas ac bandwidth_bp_hz when closed_mag_bp=0.7071 fall=last
+meas ac bandwidth_out_hz when closed_mag_out=0.7071 fall=1
+meas ac bandwidth_bp_hz when closed_mag_bp=0.7071 fall=1
 let delay_out_ns = -closed_phase_out_rad/(2*pi*2e6)*1e9
 let delay_bp_ns = -closed_phase_bp_rad/(2*pi*2e6)*1e9
 let gain_error_out_pct = (1 - closed_gain_out)*100

@@ -36,11 +36,11 @@ let cunits = (cslow - cfast)/bottomfraction
 let coff = cunits - (cslow - cfast)
 let rsw = (real(yslow[2]) - 1e-9)/(2*pi*freqhigh*cunits)^2
 
-* ratio at z with 0.2 pF of dcca output and buffer input
+* ratio at z with 0.28 pF of dcca output, buffer input and wire
 let c_fast_pf = cfast*1e12
 let c_slow_pf = cslow*1e12
 let ratio = cslow/cfast
-let ratio_z = (cslow + 0.2e-12)/(cfast + 0.2e-12)
+let ratio_z = (cslow + 0.28e-12)/(cfast + 0.28e-12)
 let coff_pf = coff*1e12
 let cunits_pf = cunits*1e12
 let rsw_ohm = rsw

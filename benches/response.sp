@@ -22,9 +22,9 @@ foreach slowrange 1 0
       echo $&offset_bp $&offset_out > offset_{$range}_8.txt
       destroy all
     end
-    let fstart = fnom/30
-    let fstop = fnom*4
-    ac dec 200 $&fstart $&fstop
+    let fstart = fnom/6
+    let fstop = fnom*1.7
+    ac dec 100 $&fstart $&fstop
     let vout = v(outp) - v(outn)
     wrdata response_{$range}_{$step}.txt vout
     destroy all

@@ -14,7 +14,7 @@ foreach slowrange 1 0
     reset
 
     * DCCA transfers X to Z, loops closed, driven from the input
-    ac dec 20 1k 1g
+    ac dec 10 1k 1g
     foreach int xint1 xint2
       wrdata dcca_{$range}_{$step}_{$int}.txt i(v.xdut.{$int}.vprobe_xp) i(v.xdut.{$int}.vprobe_xn) i(v.xdut.{$int}.vprobe_zp) i(v.xdut.{$int}.vprobe_zn)
     end
@@ -22,16 +22,21 @@ foreach slowrange 1 0
     alter vsp acmag = 0
     alter vsn acmag = 0
 
-    * loops opened by double injection
+    * loops opened by double injection; the buffers' loops do not depend on the code
+    if $slowrange = 0 & $step = 63
+      set probes = ( bp bn cm )
+    else
+      set probes = ( cm )
+    end
     foreach int xint1 xint2
-      foreach probe bp bn cm
+      foreach probe $probes
         alter @v.xdut.{$int}.vprobe_{$probe}[acmag] = 1
-        ac dec 20 1k 1g
+        ac dec 10 1k 1g
         wrdata loop_{$range}_{$step}_{$int}_{$probe}_v.txt v(xdut.{$int}.fb_{$probe})
         destroy all
         alter @v.xdut.{$int}.vprobe_{$probe}[acmag] = 0
         alter @i.xdut.{$int}.iprobe_{$probe}[acmag] = 1
-        ac dec 20 1k 1g
+        ac dec 10 1k 1g
         wrdata loop_{$range}_{$step}_{$int}_{$probe}_i.txt i(v.xdut.{$int}.vprobe_{$probe})
         destroy all
         alter @i.xdut.{$int}.iprobe_{$probe}[acmag] = 0

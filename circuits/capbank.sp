@@ -1,27 +1,24 @@
 * side of the square trim unit, set from the measured filter response
-.param capbank_trim=16.5u
-
-* bottom-plate estimate as a fraction of each slow unit, until extraction
-.param capbank_plate=0.1
+.param capbank_trim=19.5u
 
 .subckt capbank top slow vss
 
-* fixed part
-* the dcca output and the buffer input are counted as 0.2 pF of the 4.92 pF at z
-xfixed top vss cap_cmim w=30u l=30u
+* fixed part, 4.36 pF at tt with the trim unit
+* the dcca output, the buffer input, the z wire and the open bank make up the rest of 4.92 pF
+xfixed top vss cap_cmim w=50u l=50u
 xtrim top vss cap_cmim w={capbank_trim} l={capbank_trim}
 
-* slow-range units
-xunit1 top bottom1 cap_cmim w=72.5u l=72.5u
-xunit2 top bottom2 cap_cmim w=72.5u l=72.5u
-xunit3 top bottom3 cap_cmim w=72.5u l=72.5u
-xunit4 top bottom4 cap_cmim w=72.5u l=72.5u
+* slow-range units, 7.2 pF each, 6.8 times the fast value in all
+xunit1 top bottom1 cap_cmim w=68.9u l=68.9u
+xunit2 top bottom2 cap_cmim w=68.9u l=68.9u
+xunit3 top bottom3 cap_cmim w=68.9u l=68.9u
+xunit4 top bottom4 cap_cmim w=68.9u l=68.9u
 
-* bottom plates, estimated
-cplate1 bottom1 vss {capbank_plate*7.9p}
-cplate2 bottom2 vss {capbank_plate*7.9p}
-cplate3 bottom3 vss {capbank_plate*7.9p}
-cplate4 bottom4 vss {capbank_plate*7.9p}
+* bottom plates on metal5, estimated from the kit's extraction rules (7.1 aF/um2, 27.5 aF/um)
+cplate1 bottom1 vss 42f
+cplate2 bottom2 vss 42f
+cplate3 bottom3 vss 42f
+cplate4 bottom4 vss 42f
 
 * switches, 200 um in total for under 20 ohm at ss_hot
 xswitch1 bottom1 slow vss vss sg13_hv_nmos w=50u l=0.45u ng=10 as=12.5p ad=12.5p ps=55u pd=55u

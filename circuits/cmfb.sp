@@ -5,9 +5,9 @@ xsensep sp sense vss rppd w=1u l=384u b=0
 xsensen sn sense vss rppd w=1u l=384u b=0
 xfeedp sense sp cap_cmim w=14u l=14u
 xfeedn sense sn cap_cmim w=14u l=14u
-* bottom plates on the buffer outputs, estimated
-cplatep sp vss 30f
-cplaten sn vss 30f
+* bottom plates on the buffer outputs, estimated from the kit's metal5 extraction rules
+cplatep sp vss 3f
+cplaten sn vss 3f
 
 * bias diode and 20 uA tail, wide to keep 0.3 V of tail headroom at ss_cold
 xdiode bias bias vdd vdd sg13_hv_pmos w=10u l=1u as=5p ad=5p ps=21u pd=21u

@@ -12,8 +12,8 @@ xloadp latch latchn vg vg sg13_hv_pmos w=0.8u l=1u as=0.4p ad=0.4p ps=2.6u pd=2.
 * stronger one, so the cell powers up with y high while both inputs are low
 xbootp latch vg cap_cmim w=7u l=7u
 xbootn latchn vss cap_cmim w=7u l=7u
-* estimated bottom plate of xbootp, on vg
-cplate vg vss 8f
+* bottom plate of xbootp on vg, estimated from the kit's metal5 extraction rules
+cplate vg vss 1f
 
 * output inverters for 1.5 pF
 xdrivep y latchn vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u

@@ -140,6 +140,7 @@ def startup_figures(folder):
 
 
 STABILITY_SETTINGS = [(name, code) for name in ("slow", "fast") for code in (8, 63)]
+BUFFER_SETTING = ("fast", 63)
 
 
 def stability_figures(folder):
@@ -152,7 +153,8 @@ def stability_figures(folder):
             dcca_peaking.append(peaking)
             emit(f"dcca_peaking_{name}_c{code}_{stage}_db", peaking)
 
-            for probe in ("bp", "bn", "cm"):
+            probes = ("bp", "bn", "cm") if (name, code) == BUFFER_SETTING else ("cm",)
+            for probe in probes:
                 stem = os.path.join(folder, f"loop_{name}_{code}_{stage}_{probe}")
                 frequency, forward = read_ac(stem + "_v.txt")
                 _, current = read_ac(stem + "_i.txt")
