@@ -2,14 +2,11 @@
 .include $ROOT/circuits/integrator.sp
 .include $ROOT/circuits/spelf.sp
 
-* 50 MHz reference clock
-vclkctl clkctl 0 1
-aclk clkctl clk_d refclk
-.model refclk d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=1e-10 fall_delay=1e-10)
-
-alogicin [rst_n load slow_in code_in5 code_in4 code_in3 code_in2 code_in1 code_in0]
-+ [rst_n_d load_d slow_in_d ci5_d ci4_d ci3_d ci2_d ci1_d ci0_d] logicin
+* The benches give the 50 MHz reference clock one rising edge at each load and hold it high
+* between loads. The co-simulated Icarus cannot step back in time, and a clock edge during a
+* level shifter's transition made ngspice reject a step behind it and stop.
+alogicin [clk rst_n load slow_in code_in5 code_in4 code_in3 code_in2 code_in1 code_in0]
++ [clk_d rst_n_d load_d slow_in_d ci5_d ci4_d ci3_d ci2_d ci1_d ci0_d] logicin
 .model logicin adc_bridge(in_low={0.3*vdd_core} in_high={0.7*vdd_core})
 
 * one input vector and one output vector, most significant bit first

@@ -15,11 +15,14 @@ btone tone 0 v = {amp/2}*(sin(2*pi*f1*time)*(time < t1)
 bsrcp srcp 0 v = {vdd/2} + v(tone)
 bsrcn srcn 0 v = {vdd/2} - v(tone)
 
-* reset at 1 us; loads of one clock cycle, away from the clock's rising edges
+* reset at 1 us, then three loads, each caught by the single clock edge inside it
 vrst rst_n 0 pwl(0 0 1u 0 1.005u {vdd_core})
-vload load 0 pwl(0 0 2.005u 0 2.01u {vdd_core} 2.025u {vdd_core} 2.03u 0
-+ 30.005u 0 30.01u {vdd_core} 30.025u {vdd_core} 30.03u 0
-+ 42.005u 0 42.01u {vdd_core} 42.025u {vdd_core} 42.03u 0)
+vload load 0 pwl(0 0 2.005u 0 2.01u {vdd_core} 2.055u {vdd_core} 2.06u 0
++ 30.005u 0 30.01u {vdd_core} 30.055u {vdd_core} 30.06u 0
++ 42.005u 0 42.01u {vdd_core} 42.055u {vdd_core} 42.06u 0)
+vclk clk 0 pwl(0 {vdd_core} 2.02u {vdd_core} 2.0202u 0 2.03u 0 2.0302u {vdd_core}
++ 30.02u {vdd_core} 30.0202u 0 30.03u 0 30.0302u {vdd_core}
++ 42.02u {vdd_core} 42.0202u 0 42.03u 0 42.0302u {vdd_core})
 * code 32 fast, then code 12 fast, then code 12 slow
 vslow slow_in 0 pwl(0 0 40u 0 40.005u {vdd_core})
 vci5 code_in5 0 pwl(0 {vdd_core} 20u {vdd_core} 20.005u 0)

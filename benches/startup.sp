@@ -10,7 +10,9 @@ bsrcp srcp 0 v = v(vdd)/2 + 0.1*(time > 75u)*min(1, (time - 75u)/5n)
 bsrcn srcn 0 v = v(srcp)
 
 vrst rst_n 0 pwl(0 0 40u 0 40.005u {vdd_core})
-vload load 0 pwl(0 0 45.005u 0 45.01u {vdd_core} 45.025u {vdd_core} 45.03u 0)
+vload load 0 pwl(0 0 45.005u 0 45.01u {vdd_core} 45.055u {vdd_core} 45.06u 0)
+* one clock edge inside the load, high before and after
+vclk clk 0 pwl(0 0 30u 0 35u {vdd_core} 45.02u {vdd_core} 45.0202u 0 45.03u 0 45.0302u {vdd_core})
 vslow slow_in 0 0
 vci5 code_in5 0 {vdd_core}
 vci4 code_in4 0 {vdd_core}

@@ -1,9 +1,9 @@
 * side of the square trim unit, set from the measured filter response
-.param capbank_trim=19.5u
+.param capbank_trim=21.1u
 
 .subckt capbank top slow vss
 
-* fixed part, 4.36 pF at tt with the trim unit
+* fixed part, 4.46 pF at tt with the trim unit
 * the dcca output, the buffer input, the z wire and the open bank make up the rest of 4.92 pF
 xfixed top vss cap_cmim w=50u l=50u
 xtrim top vss cap_cmim w={capbank_trim} l={capbank_trim}

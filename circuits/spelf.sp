@@ -23,11 +23,12 @@ xr_n outn x1n vss rppd w=2u l=61.65u b=0
 xr2_p bpp x2n vss rppd w=2u l=61.65u b=0
 xr2_n bpn x2p vss rppd w=2u l=61.65u b=0
 
-* Cf near 0.9 tau/R, bottom plate on the buffer side (estimate from the kit's metal5 rules)
-xcf_p x1p outp cap_cmim w=13.6u l=13.6u
-xcf_n x1n outn cap_cmim w=13.6u l=13.6u
-cbot_cf_p outp vss 3f
-cbot_cf_n outn vss 3f
+* Cf = 1.3 pF, nulls the fast-range ratio error of a 10 ns loop at tt
+* bottom plate on the buffer side, estimated from the kit's metal5 rules
+xcf_p x1p outp cap_cmim w=29.3u l=29.3u
+xcf_n x1n outn cap_cmim w=29.3u l=29.3u
+cbot_cf_p outp vss 9f
+cbot_cf_n outn vss 9f
 
 xint1 x1p x1n bpp bpn slow b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg bd1 bb1 bb2 bc1 vdd vss
 + integrator

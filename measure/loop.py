@@ -18,37 +18,48 @@ def tian_loop_gain(return_v, forward_v, probe_i, inject_i=1.0):
     total = inject_i + probe_i
     return (voltage_ratio * probe_i + total) / (probe_i - (voltage_ratio + 2) * total)
 
-def phase_margin_deg(frequency, gain):
-    """Phase margin at the first unity crossing of the loop gain."""
+def last_unity_crossing(gain):
+    """Index k of the last fall of |gain| through one, between points k-1 and k.
+
+    Inside the filter a buffer's loop gain is held low at low frequency by the filter's own
+    loops, so the crossing that sets the margin is the last one, not the first.
+    """
     magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError("loop gain under one at the lowest frequency")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise MeasureError("loop gain never falls to one")
-    k = below[0]
-    # a loop that starts with positive feedback starts at -180 deg, so its margin is negative
-    phase = np.unwrap(np.angle(gain))
-    phase -= 2 * np.pi * np.ceil(phase[0] / (2 * np.pi))
-    weight = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
-    crossing = phase[k - 1] + weight * (phase[k] - phase[k - 1])
-    return float(180 + np.degrees(crossing))
+    falls = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
+    if falls.size == 0:
+        raise MeasureError("the loop gain never falls through one")
+    return int(falls[-1]) + 1
+
+
+def crossing_weight(magnitude, k):
+    return np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+
+
+def phase_margin_deg(frequency, gain):
+    """Phase margin at the last unity crossing; a loop of the wrong sign comes out negative."""
+    k = last_unity_crossing(gain)
+    magnitude = np.abs(gain)
+    before, after = np.angle(gain[k - 1]), np.angle(gain[k])
+    after = before + np.angle(np.exp(1j * (after - before)))
+    phase = before + crossing_weight(magnitude, k) * (after - before)
+    phase = np.degrees(phase) % 360 - 360
+    return float(180 + phase)
 
 
 def unity_frequency(frequency, gain):
-    magnitude = np.abs(gain)
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or below[0] == 0:
-        raise MeasureError("no unity crossing")
-    k = below[0]
-    weight = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    k = last_unity_crossing(gain)
+    weight = crossing_weight(np.abs(gain), k)
     return float(np.exp(np.log(frequency[k - 1]) + weight * np.log(frequency[k] / frequency[k - 1])))
 
 
-def transfer_peaking_db(frequency, transfer, points=3):
-    """Largest rise of |transfer| over its low-frequency value, never below zero."""
+def transfer_peaking_db(frequency, transfer, band):
+    """Largest rise of |transfer| above its mean over the reference band, never below zero."""
+    low, high = band
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the reference band")
     magnitude = np.abs(transfer)
-    reference = np.mean(magnitude[:points])
+    reference = np.mean(magnitude[inside])
     if reference <= 0:
-        raise MeasureError("zero transfer at low frequency")
-    return max(0.0, float(20 * np.log10(magnitude.max() / reference)))
+        raise MeasureError("zero transfer in the reference band")
+    return max(0.0, float(20 * np.log10(magnitude[frequency >= low].max() / reference)))

@@ -88,7 +88,7 @@ def thd_figures(folder, tone_hz=100e3, settle=5, periods=4):
 MAIN_TONES = {"f1": 100e3, "f2": 12 * 63.2e3, "f3": 12 * 9.29e3}
 # code 12 at its nominal corner: -3 dB and -0.53 dB from the source, the passives moving fc by up to 25%
 CORNER_TONE_DB = (-7.5, -1.2)
-RANGE_CHANGE_S = 42.02e-6
+RANGE_CHANGE_S = 42.03e-6
 RECOVERY_BAND_V = 0.02
 
 
@@ -141,6 +141,8 @@ def startup_figures(folder):
 
 STABILITY_SETTINGS = [(name, code) for name in ("slow", "fast") for code in (8, 63)]
 BUFFER_SETTING = ("fast", 63)
+# at lower frequencies the filter's loops leave too little X current for a clean ratio
+DCCA_BAND_HZ = (20e3, 1e6)
 
 
 def stability_figures(folder):
@@ -149,7 +151,7 @@ def stability_figures(folder):
         for stage in ("xint1", "xint2"):
             frequency, (xp, xn, zp, zn) = read_ac(
                 os.path.join(folder, f"dcca_{name}_{code}_{stage}.txt"), vectors=4)
-            peaking = loop.transfer_peaking_db(frequency, (zp - zn) / (xp - xn))
+            peaking = loop.transfer_peaking_db(frequency, (zp - zn) / (xp - xn), DCCA_BAND_HZ)
             dcca_peaking.append(peaking)
             emit(f"dcca_peaking_{name}_c{code}_{stage}_db", peaking)
 

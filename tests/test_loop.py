@@ -43,11 +43,31 @@ def test_phase_margin_tells_sign():
         loop.phase_margin_deg(f, gain / 1e5)
 
 
+def test_phase_margin_takes_the_last_crossing():
+    f = np.logspace(2, 10, 4001)
+    # held under one at low frequency by an outer loop, as a buffer inside the filter
+    outer = ((1j * f / 1e4) / (1 + 1j * f / 1e4)) ** 2
+    gain = two_pole(f, 1e3, 1e4, 1e8) * outer
+    plain = two_pole(f, 1e3, 1e4, 1e8)
+    assert abs(gain[0]) < 1
+    assert loop.phase_margin_deg(f, gain) == pytest.approx(loop.phase_margin_deg(f, plain), abs=0.5)
+    assert loop.unity_frequency(f, gain) == pytest.approx(loop.unity_frequency(f, plain), rel=0.01)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_transfer_peaking(order):
-    f = np.logspace(3, 8, 2001)
-    s = 1j * f / 1e6
+    f = np.logspace(3, 9, 3001)
+    s = 1j * f / 1e8
     q = 1.0
     transfer = 1 / (s * s + s / q + 1)
     expected = 20 * np.log10(q / np.sqrt(1 - 1 / (4 * q * q)))
-    assert loop.transfer_peaking_db(f, order * transfer) == pytest.approx(expected, abs=5e-3)
+    measured = loop.transfer_peaking_db(f, order * transfer, (2e4, 1e6))
+    assert measured == pytest.approx(expected, abs=5e-3)
+
+
+def test_transfer_peaking_ignores_points_below_the_band():
+    f = np.logspace(3, 9, 3001)
+    transfer = np.where(f < 1e4, 0.5, 1.0) / (1 + 1j * f / 1e8)
+    assert loop.transfer_peaking_db(f, transfer, (2e4, 1e6)) == pytest.approx(0, abs=1e-3)
+    with pytest.raises(MeasureError):
+        loop.transfer_peaking_db(f, transfer, (2e9, 3e9))
