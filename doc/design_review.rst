@@ -67,3 +67,33 @@ second review of the same plan, and their status is given from the first transis
      - medium
      - VG comes from VDD through an RC lowpass; buffers keep their supply gain under -40 dB.
      - psrr row with mismatch, bias bench (VG rejection)
+   * - S1
+     - A 1 mV difference between a ladder's out and dump terminals, across a low-resistance
+       ladder, is a 20% gain error at code 8 against a 0.6% budget.
+     - high
+     - The limit is derived from 0.6% of code 8's current (0.9 mV with 11 kOhm units), and each
+       terminal is a boosted flipped voltage follower. The dcca bench prints 0.07 mV at tt.
+     - dcca bench (out_dump_mv, gain error at code 8)
+   * - S2
+     - Ladders of 365 Ohm units make about 3.9 pA/sqrt(Hz) each, which alone breaks the 200 uV
+       noise limit.
+     - high
+     - Ladder units of about 11 kOhm, short and narrow, so their noise is a small share. The
+       noise row still misses, from mirror flicker noise and the X error amplifier. It is listed
+       as open.
+     - noise row, dcca bench (in_noise_z_pa, vn_x_nv)
+   * - S3
+     - With true and complement swapped between the logic and the level shifters, code 32 fast
+       arrives as code 31 slow and the 100 kHz gain still passes.
+     - medium
+     - The main bench also loads code 12 in each range and measures the gain at its nominal
+       corner. Outside -7.5 to -1.2 dB it prints no gain_db.
+     - main bench, measurement tests
+   * - S4
+     - Static offset at Z is referred through alpha, so at code 8 it can reach 163 mV per side
+       and clip the buffers with every AC row passing.
+     - medium
+     - The response bench prints both integrators' differential offset at code 8 of each range,
+       in its mismatch runs too, and fails when half the offset plus 0.25 V leaves the buffer's
+       0.3 V input range.
+     - response bench with mismatch

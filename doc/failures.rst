@@ -1,4 +1,34 @@
 Design failures
 ===============
 
-Each entry names a failure met while designing, its cause and its fix.
+Each entry names a failure met while designing, the run that showed it, its cause and its fix.
+
+Doubled integrator gain
+   The response bench at tt gave every corner frequency about twice its nominal value (slow
+   range, code 8 at 151 kHz). Each DCCA half conveyed its full out current to its own Z and,
+   inverted, to the other Z, so a differential input put 2 alpha at each Z. Each ladder
+   terminal now has twin devices and each copy takes one of them, so each copy carries half.
+
+Code-dependent gain after halving by width
+   Halving the copies to 1 um against 2 um terminal devices gave +7.0% gain error at code 8
+   and +5.0% at code 63 in the dcca bench at tt. Narrow devices in moderate inversion do not
+   scale with width. Equal devices, as above, gave under 0.1%.
+
+Fast-range ratio error from loop delay
+   With Cf at 0.28 pF the response bench at tt gave 14% ratio error in the fast range, fc
+   rising with the code. The loop delay is about 10 ns (each DCCA about 4 ns with its X node,
+   each buffer 1.3 ns) against 2.5 ns in the plan. Cf is now 1.3 pF, which gave 1.2%.
+
+Capbank bottom plates
+   A bottom-plate estimate of 10% of each slow unit gave 3 pF of off capacitance and 9.5%
+   overlap at the ss corners in the capbank bench. The estimate now follows the kit's
+   extraction rules for metal5 (7.1 aF/um2 and 27.5 aF/um), 0.27 pF in all.
+
+Missed load in the main bench
+   A load pulse of 15 ns was high for only 18 ns as the logic saw it, and missed its clock edge
+   at 30 us. Load pulses are now 45 ns wide.
+
+Co-simulation stopped by a clock edge
+   The main bench stopped with "time reversal in Icarus Shim VPI" when a clock edge fell inside
+   a level shifter's transition and ngspice then rejected a time step behind it. The benches
+   now give the clock one rising edge inside each load and hold it high between loads.
