@@ -32,3 +32,32 @@ Co-simulation stopped by a clock edge
    The main bench stopped with "time reversal in Icarus Shim VPI" when a clock edge fell inside
    a level shifter's transition and ngspice then rejected a time step behind it. The benches
    now give the clock one rising edge inside each load and hold it high between loads.
+
+Operating point at ss_cold
+   Every operating point of the whole filter took about 170 s at ss_cold, so one response run
+   would have taken over an hour. ngspice spent it in direct Newton iterations that failed
+   before gmin stepping. The option noopiter goes straight to gmin stepping, 18 s.
+
+Still open
+----------
+
+These failures were met in the sign-off run of 2026-12-20 and stand in signoff/pending with
+their figures. No fix has been tried yet.
+
+Ratio error at ss_cold
+   3.5 to 4.9% in the fast range. The loop delay of about 10 ns scales with the transistors while
+   Cf and R follow the passives, so Cf set at tt leaves 1.3% at ss_hot and -3.7% at ss_cold.
+   Shorter DCCA and buffer delays shrink the spread.
+
+Output offset at code 8
+   The ff_cold sample 6 run shows -102.8 mV of differential output offset, which the response
+   bench refuses. The DCCA's Z current mismatch is referred through alpha = 1/8.
+
+Noise
+   259 to 325 uV. Flicker noise of the DCCA's copy and mirror devices and of its X error
+   amplifier dominates.
+
+DCCA transfer peaking
+   3.0 to 6.1 dB near 100 to 150 MHz. The DCCA's input resistance rises with frequency and
+   resonates with its own X capacitance. A larger error-amplifier compensation capacitor lowered
+   it at the cost of delay (dcca bench at tt), and an RC snubber at X raised it.
