@@ -13,7 +13,7 @@ xbufn zn fb_bn outn vdd vss bbn buffer
 
 xcmfb outp outn vcm cmc vdd vss bc cmfb
 
-* zero-valued probes: the stability bench opens the loops here by Tian's method and
+* zero-valued probes: the stability bench opens the loops here by double injection and
 * reads the DCCA's terminal currents; they carry no signal in operation
 vprobe_xp xp xdp dc 0
 vprobe_xn xn xdn dc 0
