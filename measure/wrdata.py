@@ -33,21 +33,30 @@ def read_table(path, columns):
     return table
 
 
+def read_vectors(path, vectors, width):
+    """Scale and per-vector column blocks of a wrdata file.
+
+    wrdata repeats the scale before each vector, so a row holds `width` columns a vector.
+    """
+    table = read_table(path, width * vectors)
+    scale = table[:, 0]
+    blocks = []
+    for k in range(vectors):
+        if not np.array_equal(table[:, width * k], scale):
+            raise MeasureError(f"{path}: scale columns differ")
+        blocks.append(table[:, width * k + 1:width * (k + 1)])
+    return scale, blocks
+
+
 def read_ac(path, vectors=1):
     """Frequency and complex responses from `wrdata FILE v1 v2 ...` after an AC run.
 
-    wrdata repeats the frequency before each vector, so a row holds three columns a vector.
     Returns (frequency, response) for one vector, (frequency, [responses]) for more.
     """
-    table = read_table(path, 3 * vectors)
-    frequency = table[:, 0]
+    frequency, blocks = read_vectors(path, vectors, 3)
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency not increasing")
-    responses = []
-    for k in range(vectors):
-        if not np.array_equal(table[:, 3 * k], frequency):
-            raise MeasureError(f"{path}: frequency columns differ")
-        responses.append(table[:, 3 * k + 1] + 1j * table[:, 3 * k + 2])
+    responses = [block[:, 0] + 1j * block[:, 1] for block in blocks]
     return frequency, (responses[0] if vectors == 1 else responses)
 
 
@@ -56,15 +65,10 @@ def read_tran(path, vectors=1):
 
     Returns (time, value) for one vector, (time, [values]) for more.
     """
-    table = read_table(path, 2 * vectors)
-    time = table[:, 0]
+    time, blocks = read_vectors(path, vectors, 2)
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time not increasing")
-    values = []
-    for k in range(vectors):
-        if not np.array_equal(table[:, 2 * k], time):
-            raise MeasureError(f"{path}: time columns differ")
-        values.append(table[:, 2 * k + 1])
+    values = [block[:, 0] for block in blocks]
     return time, (values[0] if vectors == 1 else values)
 
 
