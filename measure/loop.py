@@ -3,7 +3,7 @@ import numpy as np
 from measure.wrdata import MeasureError
 
 
-def tian_loop_gain(return_v, forward_v, probe_i, inject_i=1.0):
+def double_injection_loop_gain(return_v, forward_v, probe_i, inject_i=1.0):
     """Loop gain from Middlebrook's double injection.
 
     return_v, forward_v: node voltages on the driven and the driving side of the
@@ -17,6 +17,7 @@ def tian_loop_gain(return_v, forward_v, probe_i, inject_i=1.0):
     # division so that a gate input (inject + i = 0) gives T = Tv
     total = inject_i + probe_i
     return (voltage_ratio * probe_i + total) / (probe_i - (voltage_ratio + 2) * total)
+
 
 def last_unity_crossing(gain):
     """Index k of the last fall of |gain| through one, between points k-1 and k.

@@ -161,7 +161,7 @@ def stability_figures(folder):
                 frequency, forward = read_ac(stem + "_v.txt")
                 _, current = read_ac(stem + "_i.txt")
                 # the series probe holds the return side one volt above the forward side
-                gain = loop.tian_loop_gain(forward + 1, forward, current)
+                gain = loop.double_injection_loop_gain(forward + 1, forward, current)
                 margin = loop.phase_margin_deg(frequency, gain)
                 (cm_margins if probe == "cm" else buffer_margins).append(margin)
                 emit(f"pm_{name}_c{code}_{stage}_{probe}_deg", margin)

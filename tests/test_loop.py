@@ -18,7 +18,7 @@ def probed(gain, output_r, input_z):
 @pytest.mark.parametrize("input_z", [1e3, 1e5, 1e9])
 def test_tian_matches_return_ratio(input_z):
     gain, output_r = 200.0, 1e3
-    measured = loop.tian_loop_gain(*probed(gain, output_r, input_z))
+    measured = loop.double_injection_loop_gain(*probed(gain, output_r, input_z))
     assert measured == pytest.approx(gain * input_z / (output_r + input_z), rel=1e-9)
 
 
