@@ -2,7 +2,7 @@ CONFIG := signoff/spelf.toml
 CORNER ?= tt
 VVP := build/tb/spelf_ctrl.vvp
 
-.PHONY: all main vvp test pytest signoff clean
+.PHONY: all main vvp test pytest signoff crossed clean
 
 all: main
 
@@ -26,6 +26,10 @@ signoff: $(VVP)
 	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: pytest signoff
+
+# block benches at the crossed corners, outside CI; writes doc/crossed.rst
+crossed:
+	python3 crossed/run.py "Run of $$(date -u +%Y-%m-%d) on the circuits of commit $$(git rev-parse --short HEAD)."
 
 clean:
 	rm -rf build

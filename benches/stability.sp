@@ -14,9 +14,19 @@ foreach slowrange 1 0
     reset
 
     * DCCA transfers X to Z, loops closed, driven from the input
+    * each load branch at X is written as its current into X, its far node and X itself
     ac dec 10 1k 1g
     foreach int xint1 xint2
       wrdata dcca_{$range}_{$step}_{$int}.txt i(v.xdut.{$int}.vprobe_xp) i(v.xdut.{$int}.vprobe_xn) i(v.xdut.{$int}.vprobe_zp) i(v.xdut.{$int}.vprobe_zn)
+    end
+    foreach side p n
+      if $side = p
+        set other = n
+      else
+        set other = p
+      end
+      wrdata loads_{$range}_{$step}_xint1_{$side}.txt i(v.xdut.vprobe_rin_{$side}) v(in{$side}) v(xdut.x1{$side}) i(v.xdut.vprobe_rq_{$side}) v(xdut.bp{$side}) v(xdut.x1{$side}) i(v.xdut.vprobe_r_{$side}) v(out{$side}) v(xdut.x1{$side}) i(v.xdut.vprobe_cf_{$side}) v(out{$side}) v(xdut.x1{$side})
+      wrdata loads_{$range}_{$step}_xint2_{$side}.txt i(v.xdut.vprobe_r2_{$side}) v(xdut.bp{$other}) v(xdut.x2{$side})
     end
     destroy all
     alter vsp acmag = 0

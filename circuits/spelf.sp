@@ -14,19 +14,32 @@ xls0 c0 cn0 b0 bn0 vdd_core vg vss lvlshift
 xlsr s sn slow slown vdd_core vg vss lvlshift
 
 * Rin, R and R2 at 8 kOhm, Rq at R/sqrt 2; rppd at 258 Ohm/sq plus 35 Ohm of heads
-xrin_p inp x1p vss rppd w=2u l=61.65u b=0
-xrin_n inn x1n vss rppd w=2u l=61.65u b=0
-xrq_p bpp x1p vss rppd w=2u l=43.52u b=0
-xrq_n bpn x1n vss rppd w=2u l=43.52u b=0
-xr_p outp x1p vss rppd w=2u l=61.65u b=0
-xr_n outn x1n vss rppd w=2u l=61.65u b=0
-xr2_p bpp x2n vss rppd w=2u l=61.65u b=0
-xr2_n bpn x2p vss rppd w=2u l=61.65u b=0
+xrin_p inp rin_x1p vss rppd w=2u l=61.65u b=0
+xrin_n inn rin_x1n vss rppd w=2u l=61.65u b=0
+xrq_p bpp rq_x1p vss rppd w=2u l=43.52u b=0
+xrq_n bpn rq_x1n vss rppd w=2u l=43.52u b=0
+xr_p outp r_x1p vss rppd w=2u l=61.65u b=0
+xr_n outn r_x1n vss rppd w=2u l=61.65u b=0
+xr2_p bpp r2_x2n vss rppd w=2u l=61.65u b=0
+xr2_n bpn r2_x2p vss rppd w=2u l=61.65u b=0
 
 * Cf = 1.3 pF, nulls the fast-range ratio error of a 10 ns loop at tt
 * bottom plate on the buffer side, estimated from the kit's metal5 rules
-xcf_p x1p outp cap_cmim w=29.3u l=29.3u
-xcf_n x1n outn cap_cmim w=29.3u l=29.3u
+xcf_p cf_x1p outp cap_cmim w=29.3u l=29.3u
+xcf_n cf_x1n outn cap_cmim w=29.3u l=29.3u
+
+* zero-valued probes: each load's current into X, from which the stability bench forms the
+* Norton current that the loads deliver to the DCCA
+vprobe_rin_p rin_x1p x1p dc 0
+vprobe_rin_n rin_x1n x1n dc 0
+vprobe_rq_p rq_x1p x1p dc 0
+vprobe_rq_n rq_x1n x1n dc 0
+vprobe_r_p r_x1p x1p dc 0
+vprobe_r_n r_x1n x1n dc 0
+vprobe_cf_p cf_x1p x1p dc 0
+vprobe_cf_n cf_x1n x1n dc 0
+vprobe_r2_p r2_x2p x2p dc 0
+vprobe_r2_n r2_x2n x2n dc 0
 cbot_cf_p outp vss 9f
 cbot_cf_n outn vss 9f
 

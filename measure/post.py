@@ -20,6 +20,13 @@ BUFFER_RANGE_V = 0.3
 SIGNAL_PEAK_V = 0.25
 
 
+def require_signal_room(offset, what):
+    """Fails where half a differential offset and the signal peak leave the buffer's input range."""
+    if abs(offset) / 2 + SIGNAL_PEAK_V > BUFFER_RANGE_V:
+        raise MeasureError(f"{what} of {offset * 1e3:.1f} mV leaves no room for the signal "
+                           "in the buffer's input range")
+
+
 def offset_figures(folder):
     """Differential offsets of both integrators at code 8; fails where offset and signal clip."""
     for name in ("slow", "fast"):
@@ -34,9 +41,7 @@ def offset_figures(folder):
             raise MeasureError(f"{path}: expected two offsets")
         for stage, offset in zip(("bp", "out"), offsets):
             emit(f"offset_{stage}_{name}_c8_mv", offset * 1e3)
-            if abs(offset) / 2 + SIGNAL_PEAK_V > BUFFER_RANGE_V:
-                raise MeasureError(f"{stage} offset {offset * 1e3:.1f} mV at {name} code 8 "
-                                   "leaves no room for the signal in the buffer's input range")
+            require_signal_room(offset, f"{stage} offset at {name} code 8")
 
 
 def response_figures(folder):
@@ -68,12 +73,21 @@ def response_figures(folder):
     emit("fc_error_pct", max(step.values()))
 
 
+PSRR_HZ = 1e6
+
+
 def psrr_figures(folder):
-    _, signal = read_ac(os.path.join(folder, "psrr_signal.txt"))
-    _, supply = read_ac(os.path.join(folder, "psrr_supply.txt"))
-    emit("signal_gain_db", 20 * np.log10(abs(signal[0])))
-    emit("supply_gain_db", 20 * np.log10(abs(supply[0])))
-    emit("psrr_db", spectrum.rejection_db(signal[0], supply[0]))
+    frequency, signal = read_ac(os.path.join(folder, "psrr_signal.txt"))
+    supply_frequency, supply = read_ac(os.path.join(folder, "psrr_supply.txt"))
+    if not np.array_equal(frequency, supply_frequency):
+        raise MeasureError("signal and supply sweeps differ")
+    signal_gain = spectrum.value_at(frequency, signal, PSRR_HZ)
+    supply_gain = spectrum.value_at(frequency, supply, PSRR_HZ)
+    emit("signal_gain_db", 20 * np.log10(abs(signal_gain)))
+    emit("supply_gain_db", 20 * np.log10(abs(supply_gain)))
+    emit("psrr_100k_db", spectrum.rejection_db(spectrum.value_at(frequency, signal, 1e5),
+                                               spectrum.value_at(frequency, supply, 1e5)))
+    emit("psrr_db", spectrum.rejection_db(signal_gain, supply_gain))
 
 
 def thd_figures(folder, tone_hz=100e3, settle=5, periods=4):
@@ -134,7 +148,10 @@ def startup_figures(folder):
     emit("cm_error_powerup_mv", error_powered * 1e3)
     emit("cm_error_step_mv", error_stepped * 1e3)
     emit("cm_step_peak_mv", np.max(np.abs(vcm[after] - half)) * 1e3)
-    emit("offset_mv", np.mean(vout[powered]) * 1e3)
+    offset = np.mean(vout[powered])
+    emit("offset_mv", offset * 1e3)
+    require_signal_room(offset, "differential output at rest")
+    require_signal_room(np.mean(vout[stepped]), "differential output after the common-mode step")
     emit("cm_error_mv", max(error_powered, error_stepped) * 1e3)
     emit("idd_ma", np.mean(idd[powered]) * 1e3)
 
@@ -145,15 +162,45 @@ BUFFER_SETTING = ("fast", 63)
 DCCA_BAND_HZ = (20e3, 1e6)
 
 
+def norton_current(frequency, path):
+    """Current that the load branches at one X node deliver into it with X held at ground.
+
+    The file holds each branch's current into X, the voltage of its far node and that of X.
+    A branch's admittance is its current over the voltage across it.
+    """
+    try:
+        with open(path) as handle:
+            width = len(handle.readline().split())
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    # wrdata gives each complex vector three columns, and each branch has three vectors
+    if width == 0 or width % 9:
+        raise MeasureError(f"{path}: {width} columns, not whole branches")
+    branches = width // 9
+    branch_frequency, vectors = read_ac(path, vectors=3 * branches)
+    if not np.array_equal(branch_frequency, frequency):
+        raise MeasureError(f"{path}: sweep differs from the DCCA's")
+    total = 0
+    for k in range(branches):
+        current, far, node = vectors[3 * k:3 * k + 3]
+        total = total + current * far / (far - node)
+    return total
+
+
 def stability_figures(folder):
     buffer_margins, cm_margins, dcca_peaking = [], [], []
     for name, code in STABILITY_SETTINGS:
         for stage in ("xint1", "xint2"):
             frequency, (xp, xn, zp, zn) = read_ac(
                 os.path.join(folder, f"dcca_{name}_{code}_{stage}.txt"), vectors=4)
-            peaking = loop.transfer_peaking_db(frequency, (zp - zn) / (xp - xn), DCCA_BAND_HZ)
+            stem = os.path.join(folder, f"loads_{name}_{code}_{stage}")
+            source = norton_current(frequency, stem + "_p.txt") - \
+                norton_current(frequency, stem + "_n.txt")
+            peaking = loop.transfer_peaking_db(frequency, (zp - zn) / source, DCCA_BAND_HZ)
             dcca_peaking.append(peaking)
             emit(f"dcca_peaking_{name}_c{code}_{stage}_db", peaking)
+            emit(f"dcca_pin_peaking_{name}_c{code}_{stage}_db",
+                 loop.transfer_peaking_db(frequency, (zp - zn) / (xp - xn), DCCA_BAND_HZ))
 
             probes = ("bp", "bn", "cm") if (name, code) == BUFFER_SETTING else ("cm",)
             for probe in probes:

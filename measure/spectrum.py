@@ -37,6 +37,15 @@ def thd_dbc(samples, periods, count=7):
     return float(20 * np.log10(max(distortion, 1e-30) / amplitude[0]))
 
 
+def value_at(frequency, values, target, tolerance=0.01):
+    """The point of a sweep at target; fails when no point lies within tolerance of it."""
+    frequency = np.asarray(frequency)
+    k = int(np.argmin(np.abs(frequency / target - 1)))
+    if abs(frequency[k] / target - 1) > tolerance:
+        raise MeasureError(f"no point within {tolerance:.0%} of {target:g} Hz")
+    return values[k]
+
+
 def rejection_db(signal_gain, supply_gain):
     """Signal gain over supply gain, in dB."""
     if supply_gain == 0 or signal_gain == 0:

@@ -126,3 +126,137 @@ def test_offset_file_garbled(tmp_path):
     (tmp_path / "offset_fast_8.txt").write_text("0.01\n")
     with pytest.raises(MeasureError):
         post.response_figures(str(tmp_path))
+
+
+def write_psrr(folder, frequency):
+    signal = butterworth(frequency, 2e6)
+    supply = 1e-3 * (1 + 1j * frequency / 1e5)
+    write_ac(folder / "psrr_signal.txt", frequency, signal)
+    write_ac(folder / "psrr_supply.txt", frequency, supply)
+    return signal, supply
+
+
+def test_psrr_taken_at_1mhz_not_first_point(tmp_path, capsys):
+    frequency = np.logspace(4, 7, 31)
+    signal, supply = write_psrr(tmp_path, frequency)
+    post.psrr_figures(str(tmp_path))
+    values = figures(capsys)
+    # the supply gain rises tenfold a decade above 100 kHz, so 1 MHz sits 20 dB under 100 kHz
+    at_1mhz = 20 * np.log10(abs(signal[20]) / abs(supply[20]))
+    assert frequency[0] == pytest.approx(1e4)
+    assert values["psrr_db"] == pytest.approx(at_1mhz, abs=1e-3)
+    assert values["psrr_db"] == pytest.approx(39.16, abs=0.02)
+    assert values["psrr_100k_db"] - values["psrr_db"] == pytest.approx(17.2, abs=0.3)
+
+
+def test_psrr_without_a_point_near_1mhz(tmp_path):
+    write_psrr(tmp_path, np.array([1e5, 2e5, 5e5, 1.5e6, 3e6]))
+    with pytest.raises(MeasureError):
+        post.psrr_figures(str(tmp_path))
+
+
+def test_psrr_swapped_files_give_negative(tmp_path, capsys):
+    frequency = np.logspace(4, 7, 31)
+    write_psrr(tmp_path, frequency)
+    signal = (tmp_path / "psrr_signal.txt").read_text()
+    (tmp_path / "psrr_signal.txt").write_text((tmp_path / "psrr_supply.txt").read_text())
+    (tmp_path / "psrr_supply.txt").write_text(signal)
+    post.psrr_figures(str(tmp_path))
+    assert figures(capsys)["psrr_db"] < 0
+
+
+def write_startup(folder, vout_rest):
+    t = np.arange(0, 100e-6, 50e-9)
+    vcm = np.full_like(t, 1.65)
+    vout = np.where(t > 20e-6, vout_rest, 0.0)
+    np.savetxt(folder / "startup_out.txt",
+               np.column_stack([t, vcm, t, vout, t, np.full_like(t, 4.2e-3)]))
+
+
+@pytest.mark.parametrize("vout_rest, fails", [(0.09, False), (-0.09, False), (0.11, True),
+                                               (-3.2, True), (3.2, True)])
+def test_startup_stuck_output_fails(tmp_path, capsys, monkeypatch, vout_rest, fails):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    write_startup(tmp_path, vout_rest)
+    if fails:
+        with pytest.raises(MeasureError):
+            post.startup_figures(str(tmp_path))
+        assert "cm_error_mv" not in capsys.readouterr().out
+    else:
+        post.startup_figures(str(tmp_path))
+        assert figures(capsys)["offset_mv"] == pytest.approx(vout_rest * 1e3)
+
+
+def write_stability(folder, inductance=2e-6, pin_peak=False):
+    """A DCCA whose input is r + sL with a flat transfer to Z, loaded as at X1.
+
+    Against the pin current the transfer is flat; against the loads' Norton current it peaks
+    where the input inductance resonates with the load capacitance.
+    """
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    admittances = [1 / 8e3, 1 / 5.66e3, 1 / 8e3, s * 1.3e-12]
+    far = [0.5 + 0j, 0.2 - 0.1j, -0.7 + 0.05j, -0.7 + 0.05j]
+    input_z = 20 + s * inductance
+    for name, code in post.STABILITY_SETTINGS:
+        for stage in ("xint1", "xint2"):
+            columns = {}
+            for side, sign in (("p", 1), ("n", -1)):
+                node = sum(y * v * sign for y, v in zip(admittances, far)) / \
+                    (sum(admittances) + 1 / input_z)
+                currents = [y * (v * sign - node) for y, v in zip(admittances, far)]
+                pin = node / input_z
+                columns[side] = pin
+                rows = []
+                for current, v in zip(currents, far):
+                    for vector in (current, v * sign * np.ones_like(s), node):
+                        rows += [frequency, vector.real, vector.imag]
+                np.savetxt(folder / f"loads_{name}_{code}_{stage}_{side}.txt", np.column_stack(rows))
+            gain = code / 64 * (1 + (s / 2e8 if pin_peak else 0))
+            vectors = [columns["p"], columns["n"], gain * columns["p"] / 2, gain * columns["n"] / 2]
+            np.savetxt(folder / f"dcca_{name}_{code}_{stage}.txt",
+                       np.column_stack([c for v in vectors for c in (frequency, v.real, v.imag)]))
+            probes = ("bp", "bn", "cm") if (name, code) == post.BUFFER_SETTING else ("cm",)
+            for probe in probes:
+                loop_gain = 1e3 / (1 + s / 2e3) / (1 + s / 2e8)
+                # forward side of the series probe, and a current that makes Ti equal Tv
+                forward = -1 / (1 + loop_gain)
+                current = -loop_gain / (1 + loop_gain)
+                stem = f"loop_{name}_{code}_{stage}_{probe}"
+                write_ac(folder / f"{stem}_v.txt", frequency, forward)
+                write_ac(folder / f"{stem}_i.txt", frequency, current)
+
+
+def load_peaking_db(inductance):
+    frequency = np.logspace(3, 9, 61)
+    s = 2j * np.pi * frequency
+    load = 1 / 8e3 + 1 / 5.66e3 + 1 / 8e3 + s * 1.3e-12
+    input_z = 20 + s * inductance
+    divider = np.abs(1 / (1 + input_z * load))
+    return 20 * np.log10(divider[frequency >= 20e3].max() / np.mean(divider[(frequency >= 20e3) & (frequency <= 1e6)]))
+
+
+@pytest.mark.parametrize("inductance", [1e-6, 4e-6])
+def test_dcca_peaking_against_the_loads_current(tmp_path, capsys, inductance):
+    write_stability(tmp_path, inductance)
+    post.stability_figures(str(tmp_path))
+    values = figures(capsys)
+    expected = load_peaking_db(inductance)
+    assert expected > 1
+    assert values["dcca_peaking_db"] == pytest.approx(expected, abs=0.05)
+    assert values["dcca_pin_peaking_fast_c63_xint1_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_dcca_peaking_missing_load_file(tmp_path):
+    write_stability(tmp_path)
+    (tmp_path / "loads_fast_63_xint2_n.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.stability_figures(str(tmp_path))
+
+
+def test_dcca_peaking_garbled_load_file(tmp_path):
+    write_stability(tmp_path)
+    path = tmp_path / "loads_slow_8_xint1_p.txt"
+    path.write_text("\n".join(line.rsplit(" ", 3)[0] for line in path.read_text().splitlines()))
+    with pytest.raises(MeasureError):
+        post.stability_figures(str(tmp_path))
