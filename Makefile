@@ -29,3 +29,9 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+.PHONY: layout
+layout: build/gds/dcca.gds
+
+build/gds/dcca.gds: layout/dcca.py circuits/dcca.sp
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/dcca.py circuits/dcca.sp $@

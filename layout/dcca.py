@@ -1,0 +1,390 @@
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+SCHEMATIC = sys.argv[1] if len(sys.argv) > 1 else "circuits/dcca.sp"
+OUTPUT = sys.argv[2] if len(sys.argv) > 2 else "build/gds/dcca.gds"
+TOP = "dcca"
+
+MAX_FINGER = 5.0
+ROW_WIDTH = 90.0
+UNIT_GAP = 1.0
+TRACK_PITCH = 0.6
+TRACK_WIDTH = 0.3
+STUB = 0.2
+PAD = 0.4
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+
+
+# netlist
+
+def value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+\d.eE]+)(meg|[fpnumk])?", text.lower())
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subcircuits(path):
+    lines = []
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    subcircuits, current = {}, None
+    for line in lines:
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            current = subcircuits[words[1]] = {"ports": words[2:], "elements": []}
+        elif key == ".ends":
+            current = None
+        elif current is not None:
+            current["elements"].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, name, nets, prefix, devices, ladder=None):
+    body = subcircuits[name]
+    local = dict(zip(body["ports"], nets))
+    for words in body["elements"]:
+        if not words[0].lower().startswith("x"):
+            # ideal elements stand for parasitics the layout draws itself
+            continue
+        params = {k.lower(): v for k, v in (w.split("=") for w in words if "=" in w)}
+        plain = [w for w in words[1:] if "=" not in w]
+        model, pins = plain[-1], plain[:-1]
+        mapped = [local.get(p) or local.setdefault(p, prefix + p) for p in pins]
+        path = prefix + words[0]
+        if model in subcircuits:
+            inner = path if model.startswith("ladder") else ladder
+            flatten(subcircuits, model, mapped, path + ".", devices, inner)
+        else:
+            devices.append({"name": path, "model": model, "pins": mapped, "ladder": ladder,
+                            "w": value(params.get("w", "0")) * 1e6, "l": value(params.get("l", "0")) * 1e6,
+                            "b": int(params.get("b", "0"))})
+
+
+# devices as drawn units
+
+def kind(device):
+    return {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "cap_cmim": "cap", "rppd": "res"}[device["model"]]
+
+
+def fingers(width):
+    count = max(1, math.ceil(width / MAX_FINGER - 1e-9))
+    while abs(width / count * 100 - round(width / count * 100)) > 1e-6:
+        count += 1
+    return count
+
+
+def split(device):
+    count = fingers(device["w"]) if kind(device) in ("nmos", "pmos") else 1
+    return [dict(device, w=round(device["w"] / count, 3)) for _ in range(count)]
+
+
+def interleave(group):
+    # follower pairs, terminal twins and mirrors: units of one width, spread over each other
+    widths = [round(d["w"] * 1000) for d in group]
+    unit = math.gcd(*widths)
+    parts = 1
+    while unit % parts or (unit // parts) % 10 or unit / parts > MAX_FINGER * 1000:
+        parts += 1
+    unit //= parts
+    counts = [w // unit for w in widths]
+    if len(group) == 1 or unit < 400 or sum(counts) > 32:
+        return [u for d in group for u in split(d)]
+    total = sum(counts)
+    slots = sorted(((k + 0.5) * total / n, i) for i, n in enumerate(counts) for k in range(n))
+    return [dict(group[i], w=unit / 1000) for _, i in slots]
+
+
+def mos_groups(devices):
+    groups = {}
+    for device in devices:
+        d, g, s, b = device["pins"]
+        key = (kind(device), b, g, device["l"], device["name"].rsplit(".", 1)[0])
+        groups.setdefault(key, []).append(device)
+    return groups
+
+
+# drawing
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(TOP)
+        self.layers = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
+        self.cells = {}
+        self.pins = []
+        self.tracks = {}
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, lower, upper, x, y):
+        names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+        for index in range(names.index(lower), names.index(upper)):
+            self.square(f"Via{index + 1}", x, y, 0.19)
+        for name in names[names.index(lower):names.index(upper) + 1]:
+            if name == "Metal1":
+                self.square(name, x, y, 0.31)
+            elif name == "Metal2":
+                self.box(name, x - STUB / 2, y - 0.145, x + STUB / 2, y + 0.145)
+            else:
+                self.square(name, x, y, PAD)
+
+    def pin(self, net, x, y, lower="Metal1"):
+        # a terminal rises on Metal2 to its own net's track in the channel above the row
+        if lower != "Metal2":
+            self.via(lower, "Metal2", x, y)
+        self.pins.append((net, x, y))
+
+
+def draw_mos(drawing, unit, x, y, pins):
+    cell = drawing.pcell("nmosHV" if unit["kind"] == "nmos" else "pmosHV",
+                         {"w": f"{unit['w']:.3f}u", "l": f"{unit['l']:.3f}u", "ng": 1})
+    drawing.place(cell, x, y)
+    w, l = unit["w"], unit["l"]
+    d, g, s = pins
+    left, right, gate = x + 0.15, x + 0.34 + l + 0.11 + 0.08, x + 0.34 + l / 2
+
+    drawing.box("Metal1", left - 0.08, y + w, left + 0.08, y + w + 0.4)
+    drawing.box("Metal1", right - 0.08, y + w, right + 0.08, y + w + 0.4)
+    drawing.pin(d, left, y + w + 0.255)
+    drawing.pin(s, right, y + w + 0.255)
+
+    # gate contact below the channel, clear of Activ by more than Cnt.e
+    drawing.box("GatPoly", x + 0.34, y, x + 0.34 + l, y - 0.54)
+    drawing.square("Cont", gate, y - 0.36, 0.16)
+    drawing.pin(g, gate, y - 0.36)
+    return 0.68 + l
+
+
+def draw_cap(drawing, unit, x, y, pins):
+    w, l = unit["w"], unit["l"]
+    drawing.place(drawing.pcell("cmim", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}), x, y)
+    top, bottom = pins[:2]
+
+    drawing.box("Metal5", x - 0.6, y + l, x + 0.4, y + l + 2.2)
+    drawing.via("Metal2", "Metal5", x - 0.1, y + l + 1.9)
+    drawing.pin(bottom, x - 0.1, y + l + 1.9, "Metal2")
+
+    column = x + w - 0.33 - 0.82
+    drawing.box("TopMetal1", column - 0.82, y + l - 2.0, column + 0.82, y + l + 3.7)
+    drawing.square("Metal5", column, y + l + 3.0, 0.62)
+    drawing.square("TopVia1", column, y + l + 3.0, 0.42)
+    drawing.via("Metal2", "Metal5", column, y + l + 3.0)
+    drawing.pin(top, column, y + l + 3.0, "Metal2")
+    return w
+
+
+def draw_res(drawing, unit, x, y, pins):
+    w, l = unit["w"], unit["l"]
+    params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "b": unit["b"]}
+    drawing.place(drawing.pcell("rppd", params), x + 1.2, y + 0.43)
+    drawing.pin(pins[0], x + 1.2 + w / 2, y + 0.43 + l + 0.28)
+    drawing.box("Metal1", x, y, x + 1.3, y + 0.3)
+    drawing.pin(pins[1], x + 0.3, y + 0.15)
+    return w + 1.2
+
+
+DRAW = {"nmos": draw_mos, "pmos": draw_mos, "cap": draw_cap, "res": draw_res}
+
+
+def height(unit):
+    return {"nmos": unit["w"], "pmos": unit["w"], "cap": unit["l"] + 3.7, "res": unit["l"] + 0.9}[unit["kind"]]
+
+
+def tap(drawing, kind, net, x, y, length):
+    # one strip under the whole row keeps every device within the latch-up distance of a tie
+    cell = drawing.pcell("ntap1" if kind == "pmos" else "ptap1", {"w": f"{length:.2f}u", "l": "1u"})
+    drawing.place(cell, x, y)
+    drawing.pin(net, x + 0.6, y + 0.5)
+
+
+def width(unit):
+    if unit["kind"] in ("nmos", "pmos"):
+        return 0.68 + unit["l"] + UNIT_GAP
+    return unit["w"] + (1.2 if unit["kind"] == "res" else 0.0) + 3.0
+
+
+def draw_row(drawing, row, y0):
+    kind, body = row["kind"], row["body"]
+    start = len(drawing.pins)
+    y = y0 + 2.4
+    x = first = 1.5
+    for unit in row["units"]:
+        DRAW[unit["kind"]](drawing, unit, x, y, unit["pins"])
+        x += width(unit)
+    last = x - UNIT_GAP
+    tap(drawing, kind, body, 0.0, y0, last + 0.5)
+    top = y + max(height(u) for u in row["units"]) + 0.6
+
+    if kind in ("nmos", "pmos"):
+        drawing.box("ThickGateOx", first - 0.8, y - 1.0, last + 0.8, top + 0.2)
+    if kind == "pmos":
+        drawing.box("NWell", -0.5, y0 - 0.5, last + 1.0, top + 0.4)
+    pins = drawing.pins[start:]
+    return {"right": last + 0.5, "top": top, "pins": pins, "nets": sorted({p[0] for p in pins})}
+
+
+def row_step(row):
+    nets = {n for u in row["units"] for n in u["pins"]} | {row["body"]}
+    return 2.4 + max(height(u) for u in row["units"]) + 0.6 + 1.5 + len(nets) * TRACK_PITCH + 2.0
+
+
+# placement
+
+def ladder_rows(ladders, kind):
+    names = sorted(ladders)
+    assert len(names) == 2, f"expected two {kind} ladders, found {names}"
+    first, second = ([dict(u, pins=u["pins"][:3]) for u in ladders[n]] for n in names)
+    count = len(first)
+    assert len(second) == count, f"{names} differ in size"
+
+    # one ladder takes the even columns of the lower row and the odd ones of the upper, the other the rest
+    lower = [first.pop(0) if col % 2 == 0 else second.pop(0) for col in range(count)]
+    upper = [second.pop(0) if col % 2 == 0 else first.pop(0) for col in range(count)]
+    net = "vss" if kind == "nmos" else "vdd"
+    rows = []
+    for units in (lower, upper):
+        dummy = dict(units[0], name="dummy", pins=[net, net, net])
+        rows.append({"kind": kind, "body": net, "units": [dummy] + units + [dict(dummy)]})
+    return rows
+
+
+def plan(devices):
+    ladders = {"nmos": {}, "pmos": {}}
+    classes = {}
+    for device in devices:
+        device["kind"] = kind(device)
+        if device["kind"] == "nmos":
+            assert device["pins"][3] == "vss", f"{device['name']}: NMOS body off the substrate"
+        if device["ladder"] and device["kind"] in ladders:
+            ladders[device["kind"]].setdefault(device["ladder"], []).append(device)
+    for ladder in ladders.values():
+        for units in ladder.values():
+            # series units, legs and switches interleave along the rows
+            units[:] = units[0::2] + units[1::2]
+        if ladder:
+            assert all(u["pins"][3] == ("vss" if u["kind"] == "nmos" else "vdd") for units in ladder.values() for u in units)
+    lower_n, upper_n = ladder_rows(ladders["nmos"], "nmos")
+    lower_p, upper_p = ladder_rows(ladders["pmos"], "pmos")
+    array = [lower_n, lower_p, upper_p, upper_n]
+
+    others = [d for d in devices if not (d["ladder"] and d["kind"] in ladders)]
+    for group in mos_groups([d for d in others if d["kind"] in ("nmos", "pmos")]).values():
+        units = [dict(u, pins=u["pins"][:3]) for u in interleave(group)]
+        classes.setdefault((group[0]["kind"], group[0]["pins"][3]), []).append(units)
+    for kind_name in ("cap", "res"):
+        units = [dict(d, pins=d["pins"][:2]) for d in others if d["kind"] == kind_name]
+        if units:
+            classes[(kind_name, "vss")] = [[u] for u in units]
+
+    rows = []
+    for (kind_name, body), groups in sorted(classes.items(), key=lambda item: (item[0][0] != "pmos", item[0])):
+        row = {"kind": kind_name, "body": body, "units": []}
+        for group in sorted(groups, key=lambda g: (-len(g), g[0]["name"])):
+            if row["units"] and sum(map(width, row["units"] + group)) > ROW_WIDTH:
+                rows.append(row)
+                row = {"kind": kind_name, "body": body, "units": []}
+            row["units"] += group
+        rows.append(row)
+    return array, rows
+
+
+# routing
+
+def route(drawing, boxes, ports):
+    count = {}
+    for row_box in boxes:
+        for net in row_box["nets"]:
+            count[net] = count.get(net, 0) + 1
+    missing = [p for p in ports if p not in count]
+    assert not missing, f"ports with no device terminal: {missing}"
+    trunk_nets = sorted(n for n in count if count[n] > 1 or n in ports)
+    right = max(b["right"] for b in boxes) + 2.0
+    trunks = {net: right + i * TRACK_PITCH for i, net in enumerate(trunk_nets)}
+
+    levels = {}
+    for row_box in boxes:
+        base = row_box["top"] + 1.5
+        for index, net in enumerate(row_box["nets"]):
+            track = base + index * TRACK_PITCH
+            levels.setdefault(net, []).append(track)
+            stubs = [(x, y) for n, x, y in row_box["pins"] if n == net]
+            xs = [x for x, _ in stubs]
+            end = trunks.get(net, max(xs))
+            drawing.box("Metal3", min(xs) - 0.3, track - TRACK_WIDTH / 2, max(end, min(xs) + 0.5) + 0.3,
+                        track + TRACK_WIDTH / 2)
+            for x, y in stubs:
+                drawing.box("Metal2", x - STUB / 2, y - 0.145, x + STUB / 2, track + 0.145)
+                drawing.square("Via2", x, track, 0.19)
+            if net in trunks:
+                drawing.square("Via3", trunks[net], track, 0.19)
+
+    for net, x in trunks.items():
+        ys = levels[net]
+        drawing.box("Metal4", x - TRACK_WIDTH / 2, min(ys) - 0.3, x + TRACK_WIDTH / 2, max(ys) + 0.3)
+        if net in ports:
+            y = max(ys) + 0.3
+            drawing.box("Metal4.pin", x - TRACK_WIDTH / 2, y - 0.6, x + TRACK_WIDTH / 2, y)
+            drawing.top.shapes(drawing.layers["Metal4.pin"]).insert(db.DText(net, db.DTrans(x, y - 0.3)))
+
+
+def main():
+    subcircuits = read_subcircuits(SCHEMATIC)
+    ports = subcircuits[TOP]["ports"]
+    devices = []
+    flatten(subcircuits, TOP, ports, "", devices)
+    array, rows = plan(devices)
+
+    drawing = Drawing()
+    boxes = []
+    y = 0.0
+    # ladder rows keep one pitch, so the N and P rows share the array's centre
+    pitch = max(map(row_step, array))
+    for row in array + rows:
+        boxes.append(draw_row(drawing, row, y))
+        y += pitch if row in array else row_step(row)
+
+    route(drawing, boxes, ports)
+    os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+    drawing.layout.write(OUTPUT)
+    box = drawing.top.dbbox()
+    print(f"{TOP}: {len(devices)} devices in {len(boxes)} rows, {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
