@@ -14,7 +14,7 @@ OUTPUT = sys.argv[2] if len(sys.argv) > 2 else "build/gds/dcca.gds"
 TOP = "dcca"
 
 MAX_FINGER = 5.0
-ROW_WIDTH = 90.0
+ROW_WIDTH = 110.0
 UNIT_GAP = 1.0
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
@@ -135,7 +135,7 @@ class Drawing:
         self.layers = {k: self.layout.layer(*v) for k, v in LAYERS.items()}
         self.cells = {}
         self.pins = []
-        self.tracks = {}
+        self.blocked = []
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -163,6 +163,8 @@ class Drawing:
                 self.box(name, x - STUB / 2, y - 0.145, x + STUB / 2, y + 0.145)
             else:
                 self.square(name, x, y, PAD)
+                if name == "Metal4":
+                    self.blocked.append((x, y))
 
     def pin(self, net, x, y, lower="Metal1"):
         # a terminal rises on Metal2 to its own net's track in the channel above the row
@@ -284,36 +286,19 @@ def ladder_rows(ladders, kind):
     return rows
 
 
-def plan(devices):
-    ladders = {"nmos": {}, "pmos": {}}
+def mos_rows(devices):
     classes = {}
-    for device in devices:
-        device["kind"] = kind(device)
-        if device["kind"] == "nmos":
-            assert device["pins"][3] == "vss", f"{device['name']}: NMOS body off the substrate"
-        if device["ladder"] and device["kind"] in ladders:
-            ladders[device["kind"]].setdefault(device["ladder"], []).append(device)
-    for ladder in ladders.values():
-        for units in ladder.values():
-            # series units, legs and switches interleave along the rows
-            units[:] = units[0::2] + units[1::2]
-        if ladder:
-            assert all(u["pins"][3] == ("vss" if u["kind"] == "nmos" else "vdd") for units in ladder.values() for u in units)
-    lower_n, upper_n = ladder_rows(ladders["nmos"], "nmos")
-    lower_p, upper_p = ladder_rows(ladders["pmos"], "pmos")
-    array = [lower_n, lower_p, upper_p, upper_n]
-
-    others = [d for d in devices if not (d["ladder"] and d["kind"] in ladders)]
-    for group in mos_groups([d for d in others if d["kind"] in ("nmos", "pmos")]).values():
+    for group in mos_groups([d for d in devices if d["kind"] in ("nmos", "pmos")]).values():
         units = [dict(u, pins=u["pins"][:3]) for u in interleave(group)]
         classes.setdefault((group[0]["kind"], group[0]["pins"][3]), []).append(units)
     for kind_name in ("cap", "res"):
-        units = [dict(d, pins=d["pins"][:2]) for d in others if d["kind"] == kind_name]
+        units = [dict(d, pins=d["pins"][:2]) for d in devices if d["kind"] == kind_name]
         if units:
             classes[(kind_name, "vss")] = [[u] for u in units]
 
     rows = []
-    for (kind_name, body), groups in sorted(classes.items(), key=lambda item: (item[0][0] != "pmos", item[0])):
+    order = {"pmos": 0, "nmos": 1, "cap": 2, "res": 3}
+    for (kind_name, body), groups in sorted(classes.items(), key=lambda item: (order[item[0][0]], item[0][1])):
         row = {"kind": kind_name, "body": body, "units": []}
         for group in sorted(groups, key=lambda g: (-len(g), g[0]["name"])):
             if row["units"] and sum(map(width, row["units"] + group)) > ROW_WIDTH:
@@ -321,46 +306,99 @@ def plan(devices):
                 row = {"kind": kind_name, "body": body, "units": []}
             row["units"] += group
         rows.append(row)
-    return array, rows
+    return rows
+
+
+def plan(devices):
+    ladders = {"nmos": {}, "pmos": {}}
+    parts = {}
+    for device in devices:
+        device["kind"] = kind(device)
+        if device["kind"] == "nmos":
+            assert device["pins"][3] == "vss", f"{device['name']}: NMOS body off the substrate"
+        if device["ladder"] and device["kind"] in ladders:
+            ladders[device["kind"]].setdefault(device["ladder"], []).append(device)
+        else:
+            parts.setdefault(device["name"].rpartition(".")[0].split(".")[0], []).append(device)
+    for ladder in ladders.values():
+        for units in ladder.values():
+            assert all(u["pins"][3] == ("vss" if u["kind"] == "nmos" else "vdd") for u in units)
+            # series units, legs and switches interleave along the rows
+            units[:] = units[0::2] + units[1::2]
+    lower_n, upper_n = ladder_rows(ladders["nmos"], "nmos")
+    lower_p, upper_p = ladder_rows(ladders["pmos"], "pmos")
+    array = [lower_n, lower_p, upper_p, upper_n]
+
+    # one half below the ladders, the shared bias and the other half above, so ladder nets stay short
+    halves = sorted(p for p in parts if p)
+    below = mos_rows(parts[halves[0]])[::-1] if halves else []
+    above = mos_rows(parts.get("", []))
+    for half in halves[1:]:
+        above += mos_rows(parts[half])
+    return below, array, above
 
 
 # routing
 
-def route(drawing, boxes, ports):
-    count = {}
+def trunk_columns(drawing, boxes, ports):
+    spans, places = {}, {}
     for row_box in boxes:
-        for net in row_box["nets"]:
-            count[net] = count.get(net, 0) + 1
-    missing = [p for p in ports if p not in count]
-    assert not missing, f"ports with no device terminal: {missing}"
-    trunk_nets = sorted(n for n in count if count[n] > 1 or n in ports)
-    right = max(b["right"] for b in boxes) + 2.0
-    trunks = {net: right + i * TRACK_PITCH for i, net in enumerate(trunk_nets)}
-
-    levels = {}
-    for row_box in boxes:
-        base = row_box["top"] + 1.5
         for index, net in enumerate(row_box["nets"]):
-            track = base + index * TRACK_PITCH
-            levels.setdefault(net, []).append(track)
-            stubs = [(x, y) for n, x, y in row_box["pins"] if n == net]
-            xs = [x for x, _ in stubs]
-            end = trunks.get(net, max(xs))
-            drawing.box("Metal3", min(xs) - 0.3, track - TRACK_WIDTH / 2, max(end, min(xs) + 0.5) + 0.3,
-                        track + TRACK_WIDTH / 2)
-            for x, y in stubs:
-                drawing.box("Metal2", x - STUB / 2, y - 0.145, x + STUB / 2, track + 0.145)
-                drawing.square("Via2", x, track, 0.19)
+            track = row_box["top"] + 1.5 + index * TRACK_PITCH
+            spans.setdefault(net, []).append(track)
+            places.setdefault(net, []).extend(x for n, x, _ in row_box["pins"] if n == net)
+    limit = max(b["right"] for b in boxes)
+    taken = {}
+    columns = {}
+    # longest trunks first, each on the free column nearest the middle of its own terminals
+    for net in sorted(spans, key=lambda n: min(spans[n]) - max(spans[n])):
+        if len(spans[net]) < 2 and net not in ports:
+            continue
+        low, high = min(spans[net]) - 0.6, max(spans[net]) + 0.6
+        xs = sorted(places[net])
+        home = round(xs[len(xs) // 2] / TRACK_PITCH)
+        for step in range(2 * int(limit / TRACK_PITCH) + 4):
+            column = home + (step + 1) // 2 * (1 if step % 2 else -1)
+            x = column * TRACK_PITCH
+            if x < 1.0 or x > limit:
+                continue
+            if any(low < top and bottom < high for bottom, top in taken.get(column, [])):
+                continue
+            if any(abs(x - bx) < 0.6 and low - 0.5 < by < high + 0.5 for bx, by in drawing.blocked):
+                continue
+            taken.setdefault(column, []).append((low, high))
+            columns[net] = x
+            break
+        else:
+            raise RuntimeError(f"no free column for {net}")
+    return columns, spans
+
+
+def route(drawing, boxes, ports):
+    present = {n for b in boxes for n in b["nets"]}
+    missing = [p for p in ports if p not in present]
+    assert not missing, f"ports with no device terminal: {missing}"
+    trunks, spans = trunk_columns(drawing, boxes, ports)
+
+    for row_box in boxes:
+        for index, net in enumerate(row_box["nets"]):
+            track = row_box["top"] + 1.5 + index * TRACK_PITCH
+            xs = [x for n, x, _ in row_box["pins"] if n == net] + ([trunks[net]] if net in trunks else [])
+            right = max(max(xs), min(xs) + 0.6)
+            drawing.box("Metal3", min(xs) - 0.3, track - TRACK_WIDTH / 2, right + 0.3, track + TRACK_WIDTH / 2)
+            for n, x, y in row_box["pins"]:
+                if n == net:
+                    drawing.box("Metal2", x - STUB / 2, y - 0.145, x + STUB / 2, track + 0.145)
+                    drawing.square("Via2", x, track, 0.19)
             if net in trunks:
                 drawing.square("Via3", trunks[net], track, 0.19)
 
     for net, x in trunks.items():
-        ys = levels[net]
-        drawing.box("Metal4", x - TRACK_WIDTH / 2, min(ys) - 0.3, x + TRACK_WIDTH / 2, max(ys) + 0.3)
+        low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
+        drawing.box("Metal4", x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, high)
         if net in ports:
-            y = max(ys) + 0.3
-            drawing.box("Metal4.pin", x - TRACK_WIDTH / 2, y - 0.6, x + TRACK_WIDTH / 2, y)
-            drawing.top.shapes(drawing.layers["Metal4.pin"]).insert(db.DText(net, db.DTrans(x, y - 0.3)))
+            drawing.box("Metal4.pin", x - TRACK_WIDTH / 2, high - 0.6, x + TRACK_WIDTH / 2, high)
+            drawing.top.shapes(drawing.layers["Metal4.pin"]).insert(db.DText(net, db.DTrans(x, high - 0.3)))
 
 
 def main():
@@ -368,14 +406,14 @@ def main():
     ports = subcircuits[TOP]["ports"]
     devices = []
     flatten(subcircuits, TOP, ports, "", devices)
-    array, rows = plan(devices)
+    below, array, above = plan(devices)
 
     drawing = Drawing()
     boxes = []
     y = 0.0
     # ladder rows keep one pitch, so the N and P rows share the array's centre
     pitch = max(map(row_step, array))
-    for row in array + rows:
+    for row in below + array + above:
         boxes.append(draw_row(drawing, row, y))
         y += pitch if row in array else row_step(row)
 
