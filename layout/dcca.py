@@ -14,8 +14,9 @@ OUTPUT = sys.argv[2] if len(sys.argv) > 2 else "build/gds/dcca.gds"
 TOP = "dcca"
 
 MAX_FINGER = 5.0
-ROW_WIDTH = 110.0
+ROW_WIDTH = 90.0
 UNIT_GAP = 1.0
+SEGMENT_GAP = 3.5
 TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
 STUB = 0.2
@@ -242,28 +243,37 @@ def width(unit):
 
 
 def draw_row(drawing, row, y0):
-    kind, body = row["kind"], row["body"]
+    # a row holds segments of one device kind, each with its own body net, tie strip and well
     start = len(drawing.pins)
     y = y0 + 2.4
-    x = first = 1.5
-    for unit in row["units"]:
-        DRAW[unit["kind"]](drawing, unit, x, y, unit["pins"])
-        x += width(unit)
-    last = x - UNIT_GAP
-    tap(drawing, kind, body, 0.0, y0, last + 0.5)
-    top = y + max(height(u) for u in row["units"]) + 0.6
-
-    if kind in ("nmos", "pmos"):
-        drawing.box("ThickGateOx", first - 0.8, y - 1.0, last + 0.8, top + 0.2)
-    if kind == "pmos":
-        drawing.box("NWell", -0.5, y0 - 0.5, last + 1.0, top + 0.4)
+    units = [u for segment in row["segments"] for u in segment["units"]]
+    top = y + max(map(height, units)) + 0.6
+    x = 0.0
+    for segment in row["segments"]:
+        left = x
+        x = first = left + 1.5
+        for unit in segment["units"]:
+            DRAW[unit["kind"]](drawing, unit, x, y, unit["pins"])
+            x += width(unit)
+        last = x - UNIT_GAP
+        tap(drawing, row["kind"], segment["body"], left, y0, last + 0.5 - left)
+        if row["kind"] in ("nmos", "pmos"):
+            drawing.box("ThickGateOx", first - 0.8, y - 1.0, last + 0.8, top + 0.2)
+        if row["kind"] == "pmos":
+            drawing.box("NWell", left - 0.5, y0 - 0.5, last + 1.0, top + 0.4)
+        x = last + SEGMENT_GAP
     pins = drawing.pins[start:]
-    return {"right": last + 0.5, "top": top, "pins": pins, "nets": sorted({p[0] for p in pins})}
+    return {"right": x - SEGMENT_GAP + 0.5, "top": top, "pins": pins, "nets": sorted({p[0] for p in pins})}
 
 
 def row_step(row):
-    nets = {n for u in row["units"] for n in u["pins"]} | {row["body"]}
-    return 2.4 + max(height(u) for u in row["units"]) + 0.6 + 1.5 + len(nets) * TRACK_PITCH + 2.0
+    units = [u for segment in row["segments"] for u in segment["units"]]
+    nets = {n for u in units for n in u["pins"]} | {s["body"] for s in row["segments"]}
+    return 2.4 + max(map(height, units)) + 0.6 + 1.5 + len(nets) * TRACK_PITCH + 2.0
+
+
+def segment_width(segment):
+    return 1.5 + sum(map(width, segment["units"])) + SEGMENT_GAP
 
 
 # placement
@@ -282,7 +292,7 @@ def ladder_rows(ladders, kind):
     rows = []
     for units in (lower, upper):
         dummy = dict(units[0], name="dummy", pins=[net, net, net])
-        rows.append({"kind": kind, "body": net, "units": [dummy] + units + [dict(dummy)]})
+        rows.append({"kind": kind, "segments": [{"body": net, "units": [dummy] + units + [dict(dummy)]}]})
     return rows
 
 
@@ -296,16 +306,28 @@ def mos_rows(devices):
         if units:
             classes[(kind_name, "vss")] = [[u] for u in units]
 
+    segments = []
+    for (kind_name, body), groups in classes.items():
+        segment = {"kind": kind_name, "body": body, "units": []}
+        for group in sorted(groups, key=lambda g: (-len(g), g[0]["name"])):
+            if segment["units"] and segment_width(dict(segment, units=segment["units"] + group)) > ROW_WIDTH:
+                segments.append(segment)
+                segment = {"kind": kind_name, "body": body, "units": []}
+            segment["units"] += group
+        segments.append(segment)
+
     rows = []
     order = {"pmos": 0, "nmos": 1, "cap": 2, "res": 3}
-    for (kind_name, body), groups in sorted(classes.items(), key=lambda item: (order[item[0][0]], item[0][1])):
-        row = {"kind": kind_name, "body": body, "units": []}
-        for group in sorted(groups, key=lambda g: (-len(g), g[0]["name"])):
-            if row["units"] and sum(map(width, row["units"] + group)) > ROW_WIDTH:
-                rows.append(row)
-                row = {"kind": kind_name, "body": body, "units": []}
-            row["units"] += group
-        rows.append(row)
+    for kind_name in sorted({s["kind"] for s in segments}, key=order.get):
+        # first fit, widest segments first
+        pending = sorted((s for s in segments if s["kind"] == kind_name), key=lambda s: (-segment_width(s), s["body"]))
+        for segment in pending:
+            for row in rows:
+                if row["kind"] == kind_name and sum(map(segment_width, row["segments"] + [segment])) <= ROW_WIDTH:
+                    row["segments"].append(segment)
+                    break
+            else:
+                rows.append({"kind": kind_name, "segments": [segment]})
     return rows
 
 
