@@ -31,7 +31,6 @@ clean:
 	rm -rf build
 
 .PHONY: layout
-layout: build/gds/dcca.gds
-
-build/gds/dcca.gds: layout/dcca.py circuits/dcca.sp
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/dcca.py circuits/dcca.sp $@
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/dcca.py circuits/dcca.sp build/gds/dcca.gds

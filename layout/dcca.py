@@ -77,9 +77,13 @@ def flatten(subcircuits, name, nets, prefix, devices, ladder=None):
             inner = path if model.startswith("ladder") else ladder
             flatten(subcircuits, model, mapped, path + ".", devices, inner)
         else:
-            devices.append({"name": path, "model": model, "pins": mapped, "ladder": ladder,
-                            "w": value(params.get("w", "0")) * 1e6, "l": value(params.get("l", "0")) * 1e6,
-                            "b": int(params.get("b", "0"))})
+            # m multiplies a MOS width, and repeats a capacitor or resistor in parallel
+            copies = int(params.get("m", "1"))
+            wide = model.startswith("sg13_hv")
+            for copy in range(1 if wide else copies):
+                devices.append({"name": path + (f".m{copy}" if copy else ""), "model": model, "pins": mapped,
+                                "ladder": ladder, "w": value(params.get("w", "0")) * 1e6 * (copies if wide else 1),
+                                "l": value(params.get("l", "0")) * 1e6, "b": int(params.get("b", "0"))})
 
 
 # devices as drawn units
@@ -242,18 +246,19 @@ def width(unit):
     return unit["w"] + (1.2 if unit["kind"] == "res" else 0.0) + 3.0
 
 
-def draw_row(drawing, row, y0):
+def draw_row(drawing, row, y0, x0=0.0, lift=0.0):
     # a row holds segments of one device kind, each with its own body net, tie strip and well
     start = len(drawing.pins)
-    y = y0 + 2.4
+    y = y0 + 2.4 + lift
     units = [u for segment in row["segments"] for u in segment["units"]]
     top = y + max(map(height, units)) + 0.6
-    x = 0.0
+    x = x0
     for segment in row["segments"]:
         left = x
         x = first = left + 1.5
         for unit in segment["units"]:
             DRAW[unit["kind"]](drawing, unit, x, y, unit["pins"])
+            unit["centre"] = (x + (width(unit) - UNIT_GAP) / 2, y + height(unit) / 2)
             x += width(unit)
         last = x - UNIT_GAP
         tap(drawing, row["kind"], segment["body"], left, y0, last + 0.5 - left)
@@ -278,21 +283,23 @@ def segment_width(segment):
 
 # placement
 
-def ladder_rows(ladders, kind):
+def ladder_rows(ladders, polarity):
     names = sorted(ladders)
-    assert len(names) == 2, f"expected two {kind} ladders, found {names}"
+    assert len(names) == 2, f"expected two {polarity} ladders, found {names}"
     first, second = ([dict(u, pins=u["pins"][:3]) for u in ladders[n]] for n in names)
     count = len(first)
     assert len(second) == count, f"{names} differ in size"
 
-    # one ladder takes the even columns of the lower row and the odd ones of the upper, the other the rest
+    # One ladder takes the even columns of the lower row and the odd ones of the upper, the other the rest.
+    # With an odd unit count each ladder keeps one more unit in one row, so its own centroid sits about
+    # 1/23 of the array height off the centre while the pair's centroid is exact.
     lower = [first.pop(0) if col % 2 == 0 else second.pop(0) for col in range(count)]
     upper = [second.pop(0) if col % 2 == 0 else first.pop(0) for col in range(count)]
-    net = "vss" if kind == "nmos" else "vdd"
+    net = "vss" if polarity == "nmos" else "vdd"
     rows = []
     for units in (lower, upper):
         dummy = dict(units[0], name="dummy", pins=[net, net, net])
-        rows.append({"kind": kind, "segments": [{"body": net, "units": [dummy] + units + [dict(dummy)]}]})
+        rows.append({"kind": polarity, "segments": [{"body": net, "units": [dummy] + units + [dict(dummy)]}]})
     return rows
 
 
@@ -336,8 +343,9 @@ def plan(devices):
     parts = {}
     for device in devices:
         device["kind"] = kind(device)
-        if device["kind"] == "nmos":
-            assert device["pins"][3] == "vss", f"{device['name']}: NMOS body off the substrate"
+        body = {"nmos": 3, "res": 2}.get(device["kind"])
+        if body is not None and len(device["pins"]) > body:
+            assert device["pins"][body] == "vss", f"{device['name']}: body off the substrate"
         if device["ladder"] and device["kind"] in ladders:
             ladders[device["kind"]].setdefault(device["ladder"], []).append(device)
         else:
@@ -423,6 +431,15 @@ def route(drawing, boxes, ports):
             drawing.top.shapes(drawing.layers["Metal4.pin"]).insert(db.DText(net, db.DTrans(x, high - 0.3)))
 
 
+def report_centroids(array):
+    units = [u for row in array for u in row["segments"][0]["units"]]
+    centre = [sum(u["centre"][i] for u in units) / len(units) for i in (0, 1)]
+    for name in sorted({u["ladder"] for u in units if u["name"] != "dummy"}):
+        own = [u["centre"] for u in units if u["ladder"] == name and u["name"] != "dummy"]
+        x, y = (sum(c[i] for c in own) / len(own) - centre[i] for i in (0, 1))
+        print(f"{name}: centroid {x:+.2f}, {y:+.2f} um from the array centre")
+
+
 def main():
     subcircuits = read_subcircuits(SCHEMATIC)
     ports = subcircuits[TOP]["ports"]
@@ -433,11 +450,19 @@ def main():
     drawing = Drawing()
     boxes = []
     y = 0.0
-    # ladder rows keep one pitch, so the N and P rows share the array's centre
+    # ladder rows keep one pitch and one centre line, so the N and P ladders share one centroid
     pitch = max(map(row_step, array))
+    span = max(sum(map(segment_width, r["segments"])) for r in array)
+    tallest = max(height(r["segments"][0]["units"][0]) for r in array)
     for row in below + array + above:
-        boxes.append(draw_row(drawing, row, y))
+        if row in array:
+            offset = (span - sum(map(segment_width, row["segments"]))) / 2
+            lift = (tallest - height(row["segments"][0]["units"][0])) / 2
+            boxes.append(draw_row(drawing, row, y, offset, lift))
+        else:
+            boxes.append(draw_row(drawing, row, y))
         y += pitch if row in array else row_step(row)
+    report_centroids(array)
 
     route(drawing, boxes, ports)
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
