@@ -25,7 +25,7 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     box = view.active_cellview().layout().top_cell().dbbox()
-    height = 900
+    height = 1400
     width = int(height * box.width() / box.height()) + 1
     view.zoom_box(box)
     view.save_image(PNG, width, height)

@@ -66,7 +66,7 @@ def flatten(subcircuits, name, nets, prefix, devices, ladder=None):
     local = dict(zip(body["ports"], nets))
     for words in body["elements"]:
         if not words[0].lower().startswith("x"):
-            # ideal elements stand for parasitics the layout draws itself
+            print(f"note: {prefix}{words[0]} is an ideal element and is not drawn", file=sys.stderr)
             continue
         params = {k.lower(): v for k, v in (w.split("=") for w in words if "=" in w)}
         plain = [w for w in words[1:] if "=" not in w]
@@ -387,10 +387,10 @@ def trunk_columns(drawing, boxes, ports):
         low, high = min(spans[net]) - 0.6, max(spans[net]) + 0.6
         xs = sorted(places[net])
         home = round(xs[len(xs) // 2] / TRACK_PITCH)
-        for step in range(2 * int(limit / TRACK_PITCH) + 4):
+        for step in range(2 * int(limit / TRACK_PITCH) + 200):
             column = home + (step + 1) // 2 * (1 if step % 2 else -1)
             x = column * TRACK_PITCH
-            if x < 1.0 or x > limit:
+            if x < 1.0 or x > limit + 50.0:
                 continue
             if any(low < top and bottom < high for bottom, top in taken.get(column, [])):
                 continue
@@ -441,6 +441,9 @@ def report_centroids(array):
 
 
 def main():
+    # a failed run must not leave an older layout behind for the checks to judge
+    if os.path.exists(OUTPUT):
+        os.remove(OUTPUT)
     subcircuits = read_subcircuits(SCHEMATIC)
     ports = subcircuits[TOP]["ports"]
     devices = []
