@@ -291,8 +291,8 @@ def ladder_rows(ladders, polarity):
     assert len(second) == count, f"{names} differ in size"
 
     # One ladder takes the even columns of the lower row and the odd ones of the upper, the other the rest.
-    # With an odd unit count each ladder keeps one more unit in one row, so its own centroid sits about
-    # 1/23 of the array height off the centre while the pair's centroid is exact.
+    # With an odd unit count each ladder keeps one more unit in one row, so its own centroid sits 1/(2 count)
+    # of its row spacing off the centre (printed below) while the pair's centroid is exact.
     lower = [first.pop(0) if col % 2 == 0 else second.pop(0) for col in range(count)]
     upper = [second.pop(0) if col % 2 == 0 else first.pop(0) for col in range(count)]
     net = "vss" if polarity == "nmos" else "vdd"
@@ -303,7 +303,7 @@ def ladder_rows(ladders, polarity):
     return rows
 
 
-def mos_rows(devices):
+def block_rows(devices):
     classes = {}
     for group in mos_groups([d for d in devices if d["kind"] in ("nmos", "pmos")]).values():
         units = [dict(u, pins=u["pins"][:3]) for u in interleave(group)]
@@ -353,7 +353,7 @@ def plan(devices):
     for ladder in ladders.values():
         for units in ladder.values():
             assert all(u["pins"][3] == ("vss" if u["kind"] == "nmos" else "vdd") for u in units)
-            # series units, legs and switches interleave along the rows
+            # alternate units go to the two rows, so every part of a ladder spans both
             units[:] = units[0::2] + units[1::2]
     lower_n, upper_n = ladder_rows(ladders["nmos"], "nmos")
     lower_p, upper_p = ladder_rows(ladders["pmos"], "pmos")
@@ -361,10 +361,10 @@ def plan(devices):
 
     # one half below the ladders, the shared bias and the other half above, so ladder nets stay short
     halves = sorted(p for p in parts if p)
-    below = mos_rows(parts[halves[0]])[::-1] if halves else []
-    above = mos_rows(parts.get("", []))
+    below = block_rows(parts[halves[0]])[::-1] if halves else []
+    above = block_rows(parts.get("", []))
     for half in halves[1:]:
-        above += mos_rows(parts[half])
+        above += block_rows(parts[half])
     return below, array, above
 
 
