@@ -112,19 +112,24 @@ def interleave(group):
     while unit % parts or (unit // parts) % 10 or unit / parts > MAX_FINGER * 1000:
         parts += 1
     unit //= parts
+    while min(widths) < 2 * unit and unit % 20 == 0 and unit >= 1000 and sum(widths) // (unit // 2) <= 32:
+        unit //= 2
     counts = [w // unit for w in widths]
     if len(group) == 1 or unit < 400 or sum(counts) > 32:
         return [u for d in group for u in split(d)]
     total = sum(counts)
-    slots = sorted(((k + 0.5) * total / n, i) for i, n in enumerate(counts) for k in range(n))
-    return [dict(group[i], w=unit / 1000) for _, i in slots]
+    # mirrored about the middle, so twins read A B B A
+    slots = sorted(((k + 0.5) * total / n, i if (k + 0.5) * total / n < total / 2 else -i)
+                   for i, n in enumerate(counts) for k in range(n))
+    return [dict(group[abs(i)], w=unit / 1000) for _, i in slots]
 
 
 def mos_groups(devices):
+    # devices on one gate line; their bodies may differ where a PMOS has its own well
     groups = {}
     for device in devices:
-        d, g, s, b = device["pins"]
-        key = (kind(device), b, g, device["l"], device["name"].rsplit(".", 1)[0])
+        gate = device["pins"][1]
+        key = (kind(device), gate, device["l"], device["name"].rpartition(".")[0])
         groups.setdefault(key, []).append(device)
     return groups
 
@@ -304,37 +309,51 @@ def ladder_rows(ladders, polarity):
 
 
 def block_rows(devices):
-    classes = {}
+    # a cluster is a list of segments that stay side by side in one row
+    clusters, classes = [], {}
     for group in mos_groups([d for d in devices if d["kind"] in ("nmos", "pmos")]).values():
-        units = [dict(u, pins=u["pins"][:3]) for u in interleave(group)]
-        classes.setdefault((group[0]["kind"], group[0]["pins"][3]), []).append(units)
+        units = [dict(u, pins=u["pins"][:3], body=u["pins"][3]) for u in interleave(group)]
+        if len({u["body"] for u in units}) == 1:
+            classes.setdefault((group[0]["kind"], units[0]["body"]), []).append(units)
+            continue
+        # units in wells of their own alternate, each run of one body in its own well
+        runs = []
+        for unit in units:
+            if runs and runs[-1]["body"] == unit["body"]:
+                runs[-1]["units"].append(unit)
+            else:
+                runs.append({"kind": unit["kind"], "body": unit["body"], "units": [unit]})
+        clusters.append(runs)
     for kind_name in ("cap", "res"):
         units = [dict(d, pins=d["pins"][:2]) for d in devices if d["kind"] == kind_name]
         if units:
             classes[(kind_name, "vss")] = [[u] for u in units]
 
-    segments = []
     for (kind_name, body), groups in classes.items():
         segment = {"kind": kind_name, "body": body, "units": []}
         for group in sorted(groups, key=lambda g: (-len(g), g[0]["name"])):
             if segment["units"] and segment_width(dict(segment, units=segment["units"] + group)) > ROW_WIDTH:
-                segments.append(segment)
+                clusters.append([segment])
                 segment = {"kind": kind_name, "body": body, "units": []}
             segment["units"] += group
-        segments.append(segment)
+        clusters.append([segment])
 
     rows = []
     order = {"pmos": 0, "nmos": 1, "cap": 2, "res": 3}
-    for kind_name in sorted({s["kind"] for s in segments}, key=order.get):
-        # first fit, widest segments first
-        pending = sorted((s for s in segments if s["kind"] == kind_name), key=lambda s: (-segment_width(s), s["body"]))
-        for segment in pending:
+
+    def span(segments):
+        return sum(map(segment_width, segments))
+
+    for kind_name in sorted({c[0]["kind"] for c in clusters}, key=order.get):
+        # first fit, widest clusters first
+        pending = sorted((c for c in clusters if c[0]["kind"] == kind_name), key=lambda c: (-span(c), c[0]["body"]))
+        for cluster in pending:
             for row in rows:
-                if row["kind"] == kind_name and sum(map(segment_width, row["segments"] + [segment])) <= ROW_WIDTH:
-                    row["segments"].append(segment)
+                if row["kind"] == kind_name and span(row["segments"] + cluster) <= ROW_WIDTH:
+                    row["segments"] += cluster
                     break
             else:
-                rows.append({"kind": kind_name, "segments": [segment]})
+                rows.append({"kind": kind_name, "segments": list(cluster)})
     return rows
 
 
