@@ -33,3 +33,8 @@ crossed:
 
 clean:
 	rm -rf build
+
+.PHONY: layout
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/dcca.py circuits/dcca.sp build/gds/dcca.gds
