@@ -20,14 +20,11 @@ foreach slowrange 1 0
       wrdata dcca_{$range}_{$step}_{$int}.txt i(v.xdut.{$int}.vprobe_xp) i(v.xdut.{$int}.vprobe_xn) i(v.xdut.{$int}.vprobe_zp) i(v.xdut.{$int}.vprobe_zn)
     end
     foreach side p n
-      if $side = p
-        set other = n
-      else
-        set other = p
-      end
       wrdata loads_{$range}_{$step}_xint1_{$side}.txt i(v.xdut.vprobe_rin_{$side}) v(in{$side}) v(xdut.x1{$side}) i(v.xdut.vprobe_rq_{$side}) v(xdut.bp{$side}) v(xdut.x1{$side}) i(v.xdut.vprobe_r_{$side}) v(out{$side}) v(xdut.x1{$side}) i(v.xdut.vprobe_cf_{$side}) v(out{$side}) v(xdut.x1{$side})
-      wrdata loads_{$range}_{$step}_xint2_{$side}.txt i(v.xdut.vprobe_r2_{$side}) v(xdut.bp{$other}) v(xdut.x2{$side})
     end
+    * R2 crosses the sides
+    wrdata loads_{$range}_{$step}_xint2_p.txt i(v.xdut.vprobe_r2_p) v(xdut.bpn) v(xdut.x2p)
+    wrdata loads_{$range}_{$step}_xint2_n.txt i(v.xdut.vprobe_r2_n) v(xdut.bpp) v(xdut.x2n)
     destroy all
     alter vsp acmag = 0
     alter vsn acmag = 0

@@ -97,3 +97,97 @@ second review of the same plan, and their status is given from the first transis
        in its mismatch runs too, and fails when half the offset plus 0.25 V leaves the buffer's
        0.3 V input range.
      - response bench with mismatch
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was reviewed by reading its circuits, benches, measurement code and sign-off run,
+with two block runs at typical to confirm the findings. A second pass recomputed the revised
+budgets by hand (C9 to C12).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The psrr figure took the first point of a sweep from 100 kHz, so it was a 100 kHz figure
+       where the row asks for 1 MHz.
+     - high
+     - The bench sweeps 10 kHz to 10 MHz and the figure takes the point at 1 MHz by value,
+       failing when no point lies within 1% of it.
+     - psrr row with mismatch; tests/test_post.py (psrr at 1 MHz, no point near 1 MHz, swapped
+       files)
+   * - C2
+     - The DCCA transfer was divided by the pin current, which fixes every internal state and so
+       cannot show the X load. The block benches loaded X with the old Cf and resistance.
+     - high
+     - The stability bench forms the Norton current of Rin, R, Rq and Cf at X1 and of R2 at X2
+       from probes in series with each load, and prints the X error loop's margin by double
+       injection at the error amplifier's output. The block benches carry the filter's loads.
+     - stability row; dcca block bench with both X loads; tests/test_post.py (peaking against
+       the loads' current, missing and garbled load files)
+   * - C3
+     - With the logic powered first and the fast range held, a VDD ramp leaves the bank open and
+       the next change to slow pulls the Z nodes about 1.26 V down.
+     - medium
+     - A VDD-domain hold forces the range shifter to slow while VCM is under about 0.45 VDD.
+     - startup bench, second run, recovery time
+   * - C4
+     - The loop delay was 9.2 to 9.7 ns against 2.5 ns, and the DCCAs alone gave 155 nV/sqrt(Hz)
+       per side at the output.
+     - high
+     - Current where the delay is, narrow copy cascodes, degenerated Z sources, Cf recentred.
+     - dcca and buffer block benches (delay table, noise table); ratio, noise and stability rows
+   * - C5
+     - Ladder units of 0.4 um2 give a unit sigma near 1.5% at ss_cold and 3.5 to 4.9% of ratio
+       error over 8 seeds.
+     - high
+     - Larger units at the same length, sized from the kit's mismatch model.
+     - dcca bench with 8 seeds at ss_cold; gain_ratio row of the drawn core; ratio row
+   * - C6
+     - Cf set to null the error at tt left +1.3% at ss_hot and -3.7% at ss_cold.
+     - high
+     - Cf centred on the four corners' spread of loop delay over RC.
+     - ratio row at every corner
+   * - C7
+     - CI took about 70 minutes, set by the startup bench at ss_cold (28 CPU minutes) and its
+       rerun for the planted fault, and by response runs of 5 to 8 CPU minutes.
+     - high
+     - The cause of the slow ramp mended, faster operating points, the fault aimed at a short
+       bench.
+     - CPU time of each bench in the README; time of .ci/run
+   * - C8
+     - The startup row judged only the output common mode, so a differential output stuck at a
+       rail passed.
+     - medium
+     - The startup figures fail when the differential output at rest leaves room for no signal
+       in the buffer's input range, by the same rule as the code 8 offsets.
+     - startup bench; tests/test_post.py (stuck output)
+   * - C9
+     - A gain error of 0.6% allowed at each code gives 1.2% of ratio error from one DCCA, and the
+       unit estimate left out the kit's length term.
+     - high
+     - Gain ratio within 0.15% between any two codes; units sized with the length term.
+     - dcca bench gain ratio; gain_ratio row; ratio row
+   * - C10
+     - A 0.1 uA Z offset and a 0.6 ns DCCA cannot both be had at the copies.
+     - high
+     - A slow servo trims Z2 to hold the band-pass node's DC at zero; only Z1 is budgeted.
+     - response bench offsets at code 8 with mismatch; servo margin in the stability bench
+   * - C11
+     - A hold released when VG reaches VDD/2 lets go when VCM is at VDD/4, and a short dip never
+       trips it.
+     - medium
+     - The hold compares VCM with 0.45 VDD, which also covers the recovery from a dip.
+     - startup bench, second run
+   * - C12
+     - An error amplifier at 80 uA gives about 4.3 nV/sqrt(Hz) at X, and antiphase sources add at
+       twice their power.
+     - medium
+     - Error amplifiers near 160 uA; antiphase sources counted at twice their power.
+     - noise row; dcca bench noise table

@@ -38,6 +38,15 @@ Operating point at ss_cold
    would have taken over an hour. ngspice spent it in direct Newton iterations that failed
    before gmin stepping. The option noopiter goes straight to gmin stepping, 18 s.
 
+Start-up transient at ss_cold
+   The startup bench took about 28 CPU minutes at ss_cold against about 2 at the other corners,
+   13 of them in the first 12 us of the VDD ramp. A rerun of those 12 us with ngspice's own
+   counters gave 937 accepted time points and 47 s of device evaluation, but 564 s of matrix
+   factoring. At low VDD and -20 C most devices are off and many pivots fall under the sparse
+   solver's default pivot threshold of 1e-13, so it searched for new pivots at every step. With
+   pivtol=1e-18 the same 12 us took 49 s with the same 937 time points. The option is set for
+   every simulation.
+
 Still open
 ----------
 
