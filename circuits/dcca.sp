@@ -137,7 +137,6 @@ xsp2 op fp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ twin of xs
 xcp fp gp1 op vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ weak inversion at 8 uA
 xgp gp1 op vdd vdd sg13_hv_pmos w=12u l=1u as=6p ad=6p ps=25u pd=25u $ its gate voltage at 2 uA sets the terminal, near vdd-0.7 V
 xcgp1 gp1 vdd cap_cmim w=5.7u l=5.7u $ 50 fF
-cbp1 vdd vss 6f $ bottom plate, estimate
 xgpl gp1 vbn vss vss sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u $ 2 uA
 xfp fp vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u $ 8 uA, sets the speed of the terminal
 xspd dp fpd vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
@@ -145,7 +144,6 @@ xspd2 dp fpd vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
 xcpd fpd gp2 dp vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
 xgpd gp2 dp vdd vdd sg13_hv_pmos w=12u l=1u as=6p ad=6p ps=25u pd=25u
 xcgp2 gp2 vdd cap_cmim w=5.7u l=5.7u
-cbp2 vdd vss 6f $ bottom plate, estimate
 xgpdl gp2 vbn vss vss sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xfpd fpd vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u
 
