@@ -1,13 +1,14 @@
-CONFIG := signoff/spelf.toml
+CONFIGS := signoff/spelf.toml signoff/dcca.toml
 CORNER ?= tt
 VVP := build/tb/spelf_ctrl.vvp
+GDS := build/gds/dcca.gds
 
-.PHONY: all main vvp test pytest signoff crossed clean
+.PHONY: all main vvp layout test pytest signoff crossed clean
 
 all: main
 
-main: $(VVP)
-	signoff sim $(CONFIG) main --corner $(CORNER)
+main: $(VVP) layout
+	signoff sim signoff/spelf.toml main --corner $(CORNER)
 
 vvp: $(VVP)
 
@@ -15,15 +16,24 @@ $(VVP): rtl/spelf_ctrl.sv tb/spelf_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s spelf_ctrl_cosim $^
 
-sim-%: $(VVP)
-	signoff sim $(CONFIG) $* --corner $(CORNER)
+# always redrawn, so that a patched script never leaves a stale layout behind
+layout:
+	mkdir -p $(dir $(GDS))
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/dcca.py circuits/dcca.sp $(GDS)
+
+sim-%: $(VVP) layout
+	signoff sim signoff/spelf.toml $* --corner $(CORNER)
 
 pytest:
 	python3 -m pytest -q tests
 
-signoff: $(VVP)
-	signoff run $(CONFIG) | tee build/signoff.log
-	tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+# each configuration in turn, since each run takes every core
+signoff: $(VVP) layout
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config | tee build/signoff-$$name.log; \
+		tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
 
 test: pytest signoff
 
@@ -33,8 +43,3 @@ crossed:
 
 clean:
 	rm -rf build
-
-.PHONY: layout
-layout:
-	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/dcca.py circuits/dcca.sp build/gds/dcca.gds
