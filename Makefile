@@ -19,7 +19,7 @@ $(VVP): rtl/spelf_ctrl.sv tb/spelf_ctrl_cosim.sv
 # always redrawn, so that a patched script never leaves a stale layout behind
 layout:
 	mkdir -p $(dir $(GDS))
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $${PYTHON_EXE:-python3} layout/dcca.py circuits/dcca.sp $(GDS)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout python3 layout/dcca.py circuits/dcca.sp $(GDS)
 
 sim-%: $(VVP) layout
 	signoff sim signoff/spelf.toml $* --corner $(CORNER)
