@@ -1,4 +1,7 @@
 * spelf: state-variable lowpass from two DCCA integrators
+* side of each square Cf, set from the loop delay over RC at the four corners
+.param cf_side=29.3u
+
 .subckt spelf inp inn outp outn c5 c4 c3 c2 c1 c0 cn5 cn4 cn3 cn2 cn1 cn0 s sn
 + ibias vdd vdd_core vss
 
@@ -25,8 +28,8 @@ xr2_n bpn r2_x2p vss rppd w=2u l=61.65u b=0
 
 * Cf = 1.3 pF, nulls the fast-range ratio error of a 10 ns loop at tt
 * bottom plate on the buffer side, estimated from the kit's metal5 rules
-xcf_p cf_x1p outp cap_cmim w=29.3u l=29.3u
-xcf_n cf_x1n outn cap_cmim w=29.3u l=29.3u
+xcf_p cf_x1p outp cap_cmim w={cf_side} l={cf_side}
+xcf_n cf_x1n outn cap_cmim w={cf_side} l={cf_side}
 
 * zero-valued probes: each load's current into X, from which the stability bench forms the
 * Norton current that the loads deliver to the DCCA
