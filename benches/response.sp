@@ -2,11 +2,9 @@
 .include $ROOT/benches/fixture.inc
 
 .control
-save outp outn
+save outp outn xdut.bpp xdut.bpn
 foreach slowrange 1 0
   foreach step 8 9 15 16 31 32 48 63
-    alterparam slowrange=$slowrange
-    alterparam code=$step
     if $slowrange = 1
       set range = slow
       let fnom = $step*9.29e3
@@ -14,7 +12,24 @@ foreach slowrange 1 0
       set range = fast
       let fnom = $step*63.2e3
     end
-    reset
+
+    * code and range by the sources, since a reset would parse the whole deck again
+    let core = @vcore[dc]
+    let code = $step
+    let weight = 32
+    foreach bit 5 4 3 2 1 0
+      let level = floor(code/weight) - 2*floor(code/(2*weight))
+      let high = core*level
+      let low = core*(1 - level)
+      alter vc{$bit} dc = $&high
+      alter vcn{$bit} dc = $&low
+      let weight = weight/2
+    end
+    let high = core*$slowrange
+    let low = core*(1 - $slowrange)
+    alter vrange dc = $&high
+    alter vrangen dc = $&low
+
     if $step = 8
       op
       let offset_bp = v(xdut.bpp) - v(xdut.bpn)
