@@ -1,196 +1,208 @@
-* ladder sizing
-* A unit's time constant goes as L^2/(mobility*overdrive), so the units are short, and narrow to
-* keep their resistance up: 11 kOhm (N) and 10 kOhm (P) at typical, an estimated 15 ps each. The out
-* noise current of a ladder is about sqrt(4kT/(3R)), 0.7 pA/sqrt(Hz) here, and four ladders reach
-* each Z node, so units under about 5 kOhm would spend most of the 2.6 pA/sqrt(Hz) on their own.
-* Units of 30 um2 cannot also stay under 0.05 ns, which would bound R under 1 kOhm.
-* At code 8 the out current is I/8, and a difference dV between out and dump drives about
-* dV/(3R) through the ladder. Keeping that under 0.6% of I/8 at the 35 uA signal peak (26 nA)
-* with R = 11 kOhm bounds dV at 0.9 mV. The signal itself makes that difference across the two
-* terminal resistances, so each terminal is a flipped voltage follower whose common-gate device is
-* boosted by a common-source stage. Both terminals are the same circuit and rest at the same
-* voltage, and their difference stays under 0.1 mV at full signal.
-
+* units on the gate rail vg; the switch is half of each 2R leg
 .subckt ladder_n in out dump b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vg vss
 * series units
-xr4 in vg n4 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u $ 11 kOhm
-xr3 n4 vg n3 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xr2 n3 vg n2 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xr1 n2 vg n1 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xr0 n1 vg n0 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xr4 in vg n4 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u $ 2.2 kOhm; 3 um2 keeps one unit near 0.5% (1 sigma) at ss_cold, 1.2 um keeps its time constant near 0.04 ns
+xr3 n4 vg n3 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xr2 n3 vg n2 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xr1 n2 vg n1 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xr0 n1 vg n0 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
 
 * legs, fixed half then switch pair
-xf5 in vg l5 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xo5 l5 b5 out vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xd5 l5 bn5 dump vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xf4 n4 vg l4 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xo4 l4 b4 out vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xd4 l4 bn4 dump vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xf3 n3 vg l3 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xo3 l3 b3 out vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xd3 l3 bn3 dump vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xf2 n2 vg l2 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xo2 l2 b2 out vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xd2 l2 bn2 dump vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xf1 n1 vg l1 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xo1 l1 b1 out vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xd1 l1 bn1 dump vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xf0 n0 vg l0 vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xo0 l0 b0 out vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xd0 l0 bn0 dump vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xf5 in vg l5 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xo5 l5 b5 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xd5 l5 bn5 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xf4 n4 vg l4 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xo4 l4 b4 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xd4 l4 bn4 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xf3 n3 vg l3 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xo3 l3 b3 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xd3 l3 bn3 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xf2 n2 vg l2 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xo2 l2 b2 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xd2 l2 bn2 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xf1 n1 vg l1 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xo1 l1 b1 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xd1 l1 bn1 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xf0 n0 vg l0 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xo0 l0 b0 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xd0 l0 bn0 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
 
 * termination
-xt1 n0 vg lt vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xt2 lt vg dump vss sg13_hv_nmos w=0.4u l=1u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xt1 n0 vg lt vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xt2 lt vg dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
 .ends ladder_n
 
-* the out switches of the P ladder take the complement bits
+* units on vss; the out switches take the complement bits
 .subckt ladder_p in out dump b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vss vdd
 * series units
-xr4 in vss n4 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u $ 10 kOhm
-xr3 n4 vss n3 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xr2 n3 vss n2 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xr1 n2 vss n1 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xr0 n1 vss n0 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
+xr4 in vss n4 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u $ 3.1 kOhm; 0.7 um is the shortest length whose length term stays under 0.45%
+xr3 n4 vss n3 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xr2 n3 vss n2 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xr1 n2 vss n1 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xr0 n1 vss n0 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
 
 * legs, fixed half then switch pair
-xf5 in vss l5 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xo5 l5 bn5 out vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xd5 l5 b5 dump vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xf4 n4 vss l4 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xo4 l4 bn4 out vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xd4 l4 b4 dump vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xf3 n3 vss l3 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xo3 l3 bn3 out vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xd3 l3 b3 dump vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xf2 n2 vss l2 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xo2 l2 bn2 out vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xd2 l2 b2 dump vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xf1 n1 vss l1 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xo1 l1 bn1 out vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xd1 l1 b1 dump vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xf0 n0 vss l0 vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xo0 l0 bn0 out vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xd0 l0 b0 dump vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
+xf5 in vss l5 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xo5 l5 bn5 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xd5 l5 b5 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xf4 n4 vss l4 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xo4 l4 bn4 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xd4 l4 b4 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xf3 n3 vss l3 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xo3 l3 bn3 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xd3 l3 b3 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xf2 n2 vss l2 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xo2 l2 bn2 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xd2 l2 b2 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xf1 n1 vss l1 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xo1 l1 bn1 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xd1 l1 b1 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xf0 n0 vss l0 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xo0 l0 bn0 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xd0 l0 b0 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
 
 * termination
-xt1 n0 vss lt vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
-xt2 lt vss dump vdd sg13_hv_pmos w=0.9u l=0.5u as=0.45p ad=0.45p ps=2.8u pd=2.8u
+xt1 n0 vss lt vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xt2 lt vss dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
 .ends ladder_p
 
-* Each half conveys its X current to its own Z and, inverted, to the other Z. The current that zp
-* draws from its load is alpha*(Ix+ - Ix-)/2, with Ix the current that the load pushes into x, so
-* zp follows xp like a positive current conveyor and common-mode X current does not reach Z.
-.subckt dcca_half x zown zother b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss
-+ vbp vbn vbpc vbnc vcn vcp
+* Each half holds x at vcm and conveys its current to zown and, inverted, to zother, so zp
+* draws alpha*(Ix+ - Ix-)/2 and common-mode X current does not reach Z. amp is the error
+* amplifier's output and drive the follower drive that it feeds; the level above joins them.
+.subckt dcca_half x zown zother amp drive b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss
++ bias vbn vbh vph vbpc vbnc vcn vcp
 * error amplifier
-xa1 mid x tail tail sg13_hv_pmos w=40u l=1u as=20p ad=20p ps=81u pd=81u $ PMOS in its own well, wide for low flicker noise
-xa2 a2 vcm tail tail sg13_hv_pmos w=40u l=1u as=20p ad=20p ps=81u pd=81u
-xa3 a2 a2 vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u $ long, for low noise
-xa4 mid a2 vss vss sg13_hv_nmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
-xat tail vbp vdd vdd sg13_hv_pmos w=30u l=2u as=15p ad=15p ps=61u pd=61u $ 20 uA, twice the reference
-xcc mid vss cap_cmim w=7.3u l=7.3u $ 80 fF, phase margin with 0.3 pF on x, bottom plate on vss
+xa1 amp x tail tail sg13_hv_pmos w=120u l=0.5u ng=8 as=37.5p ad=30p ps=80u pd=64u $ wide and short: near weak inversion at 80 uA for gm, with 60 um2 of gate for flicker noise
+xa2 a2 vcm tail tail sg13_hv_pmos w=120u l=0.5u ng=8 as=37.5p ad=30p ps=80u pd=64u
+xa3 a2 a2 vss vss sg13_hv_nmos w=7u l=1.5u as=3.5p ad=3.5p ps=15u pd=15u $ about 0.5 V overdrive, so its noise stays small against the pair
+xa4 amp a2 vss vss sg13_hv_nmos w=7u l=1.5u as=3.5p ad=3.5p ps=15u pd=15u
+xat tail bias vdd vdd sg13_hv_pmos w=160u l=1u ng=8 as=50p ad=40p ps=105u pd=84u $ 160 uA, sixteen times xbd
+xrz amp cz vss rppd w=1u l=3.74u b=0 $ about 1 kOhm in series with xcc damps the X node with the X1 load
+xcc cz vss cap_cmim w=16.3u l=16.3u $ 0.4 pF sets the X loop near 130 MHz and the X1 node delay near 0.45 ns
 
-* class-AB follower
-xtp gn vbp vdd vdd sg13_hv_pmos w=9u l=2u as=4.5p ad=4.5p ps=19u pd=19u $ 6 uA
-xdn gn gn mid vss sg13_hv_nmos w=9u l=0.5u as=4.5p ad=4.5p ps=19u pd=19u $ three quarters of xmn, 8 uA quiescent
-xdp gp gp mid mid sg13_hv_pmos w=12u l=0.5u as=6p ad=6p ps=25u pd=25u $ three quarters of xmp, own well as xmp
-xtn gp vbn vss vss sg13_hv_nmos w=1.2u l=2u as=0.6p ad=0.6p ps=3.4u pd=3.4u $ 6 uA
-xmn pin gn x vss sg13_hv_nmos w=12u l=0.5u as=6p ad=6p ps=25u pd=25u $ short, for speed
-xmp nin gp x x sg13_hv_pmos w=16u l=0.5u as=8p ad=8p ps=33u pd=33u $ own well, so gp stays above the saturation voltage of xtn
+* class-ab follower
+xtp gn bias vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=18u pd=9u $ 8 uA
+xdn gn gn drive vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ a third of xmn, so the followers idle at 24 uA
+xdp gp gp drive drive sg13_hv_pmos w=14u l=0.5u as=7p ad=7p ps=29u pd=29u $ a third of xmp, own well as xmp
+xtn gp vbn vss vss sg13_hv_nmos w=6.4u l=2u as=3.2p ad=3.2p ps=13.8u pd=13.8u $ 8 uA
+xmn pin gn x vss sg13_hv_nmos w=12u l=0.5u as=6p ad=6p ps=25u pd=25u $ short, near weak inversion at 24 uA for gm
+xmp nin gp x x sg13_hv_pmos w=42u l=0.5u as=21p ad=21p ps=85u pd=85u $ own well, so gp stays above the saturation voltage of xtn
 
 * ladders
 xln nin on dn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vg vss ladder_n
 xlp pin op dp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vss vdd ladder_p
 
-* N ladder out and dump terminals
-xsn on fn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ 0.3 V overdrive at typical current, for low noise
-xsn2 on fn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ twin of xsn, so each copy below takes half
-xcn fn gn1 on vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ weak inversion at 8 uA
-xgn gn1 on vss vss sg13_hv_nmos w=4u l=1u as=2p ad=2p ps=9u pd=9u $ its gate voltage at 2 uA sets the terminal, near 0.7 V
-xcgn1 gn1 vss cap_cmim w=5.7u l=5.7u $ 50 fF, keeps the boost loop damped
-xgnl gn1 vbp vdd vdd sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ 2 uA
-xfn fn vbp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ 8 uA, sets the speed of the terminal
-xsnd dn fnd vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
-xsnd2 dn fnd vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
-xcnd fnd gn2 dn vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u
-xgnd gn2 dn vss vss sg13_hv_nmos w=4u l=1u as=2p ad=2p ps=9u pd=9u
-xcgn2 gn2 vss cap_cmim w=5.7u l=5.7u
-xgndl gn2 vbp vdd vdd sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u
-xfnd fnd vbp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u
+* Out terminals are boosted flipped followers. The dump terminals are small and fast rather than
+* copies of the out terminals: the ladder error is the out-to-dump voltage over 3R, and a dump node
+* that rises with the large dump current at code 8 would make that error grow with frequency.
+* n ladder out terminal
+xsn on tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ about 0.4 V overdrive at code 63; xsn2 is its twin, so each copy below takes half
+xsn2 on tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
+xcn tn gn1 on vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ 20 uA; wide, so its gm damps the terminal against the ladder capacitance on on
+xgn gn1 on vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 2 uA sets the terminal near 0.75 V; 8 um2 for flicker noise, which reaches Z as out-to-dump voltage
+xgnl gn1 vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u $ 2 uA
+xcgn1 gn1 vss cap_cmim w=15u l=15u $ 0.34 pF holds the boost loop well under the terminal loop
+xfn tn vph vdd vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u $ 20 uA, at 0.5 V overdrive to keep its drain small
 
-* N ladder copies, direct to own Z and into the inverting mirror
-xz1 c1 fn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ one of the two terminal devices, so a differential input gives alpha at each Z
-xk1 zown vcn c1 vss sg13_hv_nmos w=24u l=0.5u as=12p ad=12p ps=49u pd=49u $ wide, so the copy's drain moves little with signal
-xz2 c2 fn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
-xk2 pm vcn c2 vss sg13_hv_nmos w=24u l=0.5u as=12p ad=12p ps=49u pd=49u
+* n ladder dump terminal
+xsnd dn tnd vss vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ small and fast: the dump node must stay stiff at high frequency, and it carries no copy
+xsnd2 dn tnd vss vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u
+xcnd tnd gn2 dn vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ as xcn
+xgnd gn2 dn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+xgndl gn2 vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u
+xcgn2 gn2 vss cap_cmim w=15u l=15u $ as xcgn1
+xfnd tnd vph vdd vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u
 
-* inverting PMOS mirror to the other Z
-xpd pd pm vdd vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ short, this mirror adds a pole to one path only
-xpdk pm vbpc pd vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ wide-swing cascode, both drains match
+* n ladder copies, own z and inverting mirror
+xz1 c1 tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ one of the two terminal devices, so a differential input gives alpha at each Z
+xk1 zown vcn c1 vss sg13_hv_nmos w=20u l=0.5u ng=4 as=7.5p ad=5p ps=18u pd=12u $ wide, in weak inversion at every code, so the copy keeps one ratio to its twin
+xz2 c2 tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
+xk2 pm vcn c2 vss sg13_hv_nmos w=20u l=0.5u ng=4 as=7.5p ad=5p ps=18u pd=12u
+xpd pd pm vdd vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ short, since this mirror adds a pole to one path only
+xpdk pm vbpc pd vdd sg13_hv_pmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ narrow: diode and output carry one current, so their drains match anyway
 xpo po pm vdd vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
-xpok zother vbpc po vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
+xpok zother vbpc po vdd sg13_hv_pmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u
 
-* P ladder out and dump terminals
-xsp op fp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ 0.35 V overdrive at typical current, for low noise
-xsp2 op fp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ twin of xsp
-xcp fp gp1 op vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ weak inversion at 8 uA
-xgp gp1 op vdd vdd sg13_hv_pmos w=12u l=1u as=6p ad=6p ps=25u pd=25u $ its gate voltage at 2 uA sets the terminal, near vdd-0.7 V
-xcgp1 gp1 vdd cap_cmim w=5.7u l=5.7u $ 50 fF
-cbp1 vdd vss 6f $ bottom plate, estimate
-xgpl gp1 vbn vss vss sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u $ 2 uA
-xfp fp vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u $ 8 uA, sets the speed of the terminal
-xspd dp fpd vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
-xspd2 dp fpd vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
-xcpd fpd gp2 dp vdd sg13_hv_pmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u
-xgpd gp2 dp vdd vdd sg13_hv_pmos w=12u l=1u as=6p ad=6p ps=25u pd=25u
-xcgp2 gp2 vdd cap_cmim w=5.7u l=5.7u
-cbp2 vdd vss 6f $ bottom plate, estimate
-xgpdl gp2 vbn vss vss sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xfpd fpd vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u
+* p ladder out terminal
+xsp op tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ about 0.5 V overdrive at code 63; xsp2 is its twin
+xsp2 op tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
+xcp tp gp1 op vdd sg13_hv_pmos w=16u l=0.5u ng=2 as=8p ad=4p ps=18u pd=9u $ 20 uA
+xgp gp1 op vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ 2 uA sets the terminal near vdd-0.8 V; 24 um2 for flicker noise
+xgpl gp1 vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u $ 2 uA, long for flicker noise
+xcgp1 gp1 vss cap_cmim w=15u l=15u $ 0.34 pF, bottom plate on vss
+xfp tp vbh vss vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u $ 20 uA, long for flicker noise, since its current goes to Z
 
-* P ladder copies, direct to own Z and into the inverting mirror
-xzp1 e1 fp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ one of the two terminal devices, as xz1
-xkp1 zown vcp e1 vdd sg13_hv_pmos w=36u l=0.5u as=18p ad=18p ps=73u pd=73u $ wide, as xk1
-xzp2 e2 fp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
-xkp2 nm vcp e2 vdd sg13_hv_pmos w=36u l=0.5u as=18p ad=18p ps=73u pd=73u
+* p ladder dump terminal
+xspd dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u $ small and fast, as xsnd
+xspd2 dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u
+xcpd tpd gp2 dp vdd sg13_hv_pmos w=16u l=0.5u ng=2 as=8p ad=4p ps=18u pd=9u
+xgpd gp2 dp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u
+xgpdl gp2 vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u
+xcgp2 gp2 vss cap_cmim w=15u l=15u
+xfpd tpd vbh vss vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u
 
-* inverting NMOS mirror to the other Z
+* p ladder copies, own z and inverting mirror
+xzp1 e1 tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ one of the two terminal devices, as xz1
+xkp1 zown vcp e1 vdd sg13_hv_pmos w=60u l=0.5u ng=4 as=22.5p ad=15p ps=48u pd=32u $ wide, as xk1
+xzp2 e2 tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
+xkp2 nm vcp e2 vdd sg13_hv_pmos w=60u l=0.5u ng=4 as=22.5p ad=15p ps=48u pd=32u
 xnd nd nm vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ same as xsn
-xndk nm vbnc nd vss sg13_hv_nmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u $ wide-swing cascode, both drains match
+xndk nm vbnc nd vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u $ narrow, as xpdk
 xno no nm vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
-xnok zother vbnc no vss sg13_hv_nmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u
+xnok zother vbnc no vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
 .ends dcca_half
 
-.subckt dcca xp xn zp zn cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias
+* ap and an are the error amplifiers' outputs, fp and fn the follower drives that they feed,
+* joined at the level above through the probes that open the X loops. cmc is the gate of the
+* cmfb's output diode, bias takes 10 uA from the bias block, and vg is the ladder gate rail.
+.subckt dcca xp xn zp zn ap an fp fn cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias
 * bias lines
-xbd bias bias vdd vdd sg13_hv_pmos w=15u l=2u as=7.5p ad=7.5p ps=31u pd=31u $ 0.3 V overdrive at 10 uA leaves headroom for every source
-xbp vbn bias vdd vdd sg13_hv_pmos w=15u l=2u as=7.5p ad=7.5p ps=31u pd=31u $ 10 uA
-xbn vbn vbn vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u $ same as the cmc sinks
-xbpcs vbpc vbn vss vss sg13_hv_nmos w=0.8u l=2u as=0.4p ad=0.4p ps=2.6u pd=2.6u $ 4 uA
-xbpc vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u $ about 1.35 V under vdd
-xbncs vbnc bias vdd vdd sg13_hv_pmos w=6u l=2u as=3p ad=3p ps=13u pd=13u $ 4 uA
-xbnc vbnc vbnc vss vss sg13_hv_nmos w=0.4u l=4u as=0.2p ad=0.2p ps=1.8u pd=1.8u $ about 1.5 V
+xbd bias bias vdd vdd sg13_hv_pmos w=10u l=1u as=5p ad=5p ps=21u pd=21u $ 10 uA reference from the bias block
+xbns vbn bias vdd vdd sg13_hv_pmos w=10u l=1u as=5p ad=5p ps=21u pd=21u
+xbn vbn vbn vss vss sg13_hv_nmos w=8u l=2u as=4p ad=4p ps=17u pd=17u $ 10 uA, long for flicker noise, since xtn mirrors it into the follower drive
+xbhs vbh bias vdd vdd sg13_hv_pmos w=10u l=1u as=5p ad=5p ps=21u pd=21u
+xbh vbh vbh vss vss sg13_hv_nmos w=0.58u l=1u as=0.29p ad=0.29p ps=2.16u pd=2.16u $ 0.5 V overdrive, for the small sinks
+xphs vph vbn vss vss sg13_hv_nmos w=8u l=2u as=4p ad=4p ps=17u pd=17u
+xph vph vph vdd vdd sg13_hv_pmos w=2.7u l=1u as=1.35p ad=1.35p ps=6.4u pd=6.4u $ 0.5 V overdrive, for the small sources
+xbpcs vbpc vbh vss vss sg13_hv_nmos w=0.47u l=2u as=0.235p ad=0.235p ps=1.94u pd=1.94u
+xbpc vbpc vbpc vdd vdd sg13_hv_pmos w=0.42u l=2u as=0.21p ad=0.21p ps=1.84u pd=1.84u $ about 1.75 V under vdd
+xbncs vbnc vph vdd vdd sg13_hv_pmos w=1.08u l=1u as=0.54p ad=0.54p ps=3.16u pd=3.16u
+xbnc vbnc vbnc vss vss sg13_hv_nmos w=0.35u l=6u as=0.175p ad=0.175p ps=1.7u pd=1.7u $ about 1.85 V
 
-* copy cascode gates, replicas of the terminals
-xcns vcn bias vdd vdd sg13_hv_pmos w=3u l=2u as=1.5p ad=1.5p ps=7u pd=7u $ 2 uA
-xcnr vcn vcn rn vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u $ puts the copy drains near the out terminal
-xcng rn rn vss vss sg13_hv_nmos w=4u l=1u as=2p ad=2p ps=9u pd=9u $ same as xgn at its current
-xcps vcp vbn vss vss sg13_hv_nmos w=0.4u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u $ 2 uA
-xcpr vcp vcp rp vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u $ puts the copy drains near the out terminal
-xcpg rp rp vdd vdd sg13_hv_pmos w=12u l=1u as=6p ad=6p ps=25u pd=25u $ same as xgp at its current
+* bias line bypass
+xcbias bias vdd cap_cmim w=10u l=10u $ 0.15 pF; every bias line is bypassed, so the terminals do not talk through the lines
+xcbvph vph vdd cap_cmim w=10u l=10u
+xcbvbn vbn vss cap_cmim w=10u l=10u
+xcbvbh vbh vss cap_cmim w=10u l=10u
+xcbvbpc vbpc vdd cap_cmim w=10u l=10u
+xcbvbnc vbnc vss cap_cmim w=10u l=10u
+xcbvcn vcn vss cap_cmim w=10u l=10u
+xcbvcp vcp vdd cap_cmim w=10u l=10u
+
+* copy cascode gates
+xcns vcn vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u $ 2 uA
+xcnr vcn vcn rn vss sg13_hv_nmos w=0.3u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u $ puts the copy drains near the out terminal
+xcng rn rn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ same as xgn at its current
+xcps vcp vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u $ 2 uA
+xcpr vcp vcp rp vdd sg13_hv_pmos w=0.45u l=0.5u as=0.225p ad=0.225p ps=1.9u pd=1.9u $ puts the copy drains near the out terminal
+xcpg rp rp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ same as xgp at its current
 
 * halves
-xhp xp zp zn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbpc vbnc vcn vcp dcca_half
-xhn xn zn zp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbpc vbnc vcn vcp dcca_half
+xhp xp zp zn ap fp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp dcca_half
+xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp dcca_half
 
-* Z current sources, the sinks follow cmc
-xzpa zpa bias vdd vdd sg13_hv_pmos w=15u l=2u as=7.5p ad=7.5p ps=31u pd=31u $ 10 uA, same as xbd
-xzpak zp vbpc zpa vdd sg13_hv_pmos w=15u l=0.5u as=7.5p ad=7.5p ps=31u pd=31u $ cascode for the Z resistance
-xzpb zpb cmc vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u $ copies the CMFB's diode exactly
+* z sources, the sinks follow cmc
+xzr zrs zr zr vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u $ 5 uA replica of xzpa, half its width over twice its resistor
+xzrr vdd zrs vss rppd w=0.5u l=155u b=0 $ 80 kOhm
+xzrs zr vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 5 uA
+xzpr vdd zpa vss rppd w=0.5u l=77.4u b=0 $ 40 kOhm degenerates xzpa to about a quarter of its noise current
+xzpa zpk zr zpa vdd sg13_hv_pmos w=10.8u l=1u as=5.4p ad=5.4p ps=22.6u pd=22.6u $ 10 uA, balances the cmfb sink at the centre of its range
+xzpak zp vbpc zpk vdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=17u pd=17u $ cascode for the Z resistance
+xzpb zpb cmc vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u $ copies the cmfb diode exactly
 xzpbk zp vbnc zpb vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ cascode for the Z resistance
-xzna zna bias vdd vdd sg13_hv_pmos w=15u l=2u as=7.5p ad=7.5p ps=31u pd=31u
-xznak zn vbpc zna vdd sg13_hv_pmos w=15u l=0.5u as=7.5p ad=7.5p ps=31u pd=31u
+xznr vdd zna vss rppd w=0.5u l=77.4u b=0
+xzna znk zr zna vdd sg13_hv_pmos w=10.8u l=1u as=5.4p ad=5.4p ps=22.6u pd=22.6u
+xznak zn vbpc znk vdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=17u pd=17u
 xznb znb cmc vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
 xznbk zn vbnc znb vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u
 .ends dcca

@@ -2,7 +2,8 @@
 .subckt integrator xp xn outp outn slow b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0
 + vcm vg bd bbp bbn bc vdd vss
 
-xdcca xdp xdn zdp zdn fb_cm b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bd dcca
+xdcca xdp xdn zdp zdn ampp ampn fb_ap fb_an fb_cm b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss
++ bd dcca
 
 xcapp zp slow vss capbank
 xcapn zn slow vss capbank
@@ -25,8 +26,14 @@ vprobe_bn outn fb_bn dc 0
 iprobe_bn vss fb_bn dc 0
 vprobe_cm cmc fb_cm dc 0
 iprobe_cm vss fb_cm dc 0
+vprobe_ap ampp fb_ap dc 0
+iprobe_ap vss fb_ap dc 0
+vprobe_an ampn fb_an dc 0
+iprobe_an vss fb_an dc 0
 
 * wire load estimates
+cwire_xp xdp vss 20f
+cwire_xn xdn vss 20f
 cwire_zp zp vss 80f
 cwire_zn zn vss 80f
 cwire_outp outp vss 40f
