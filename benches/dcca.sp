@@ -171,12 +171,12 @@ foreach ld 2 1
   alter ixp acmag = 0
   alter ixn acmag = 0
   alter vprobe_ap acmag = 1
-  ac dec 20 1e4 3e9
+  ac dec 10 1e4 3e9
   let fwd = v(fb_ap)
   set vplot = $curplot
   alter vprobe_ap acmag = 0
   alter iprobe_ap acmag = 1
-  ac dec 20 1e4 3e9
+  ac dec 10 1e4 3e9
   let pi_ = i(vprobe_ap)
   let fw = {$vplot}.fwd
   let vr = -(fw + 1)/fw
@@ -255,18 +255,18 @@ foreach run 1 2
   if $run = 2
     alter rlxp = 1e9
     alter rlxn = 1e9
-    noise v(nzd) ixp dec 10 1e4 1e6 1
+    noise v(nzd) ixp dec 10 1e5 1e6 1
     set out = z
     set unit = pa
     set scale = 1e12
   else
-    noise v(xp) ixp dec 10 1e4 1e6 1
+    noise v(xp) ixp dec 10 1e5 1e6 1
     set out = x
     set unit = nv
     set scale = 1e9
   end
   setplot previous
-  let total = onoise_spectrum[10]*$scale
+  let total = onoise_spectrum[0]*$scale
   echo "noise_{$out}_{$unit} = $&total"
   let amp = 0
   let follow = 0
@@ -278,55 +278,55 @@ foreach run 1 2
   let biasl = 0
   foreach h xhp xhn
     foreach d xa1 xa2 xat
-      let amp = amp + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[10]^2
+      let amp = amp + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
     end
     foreach d xa3 xa4
-      let amp = amp + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[10]^2
+      let amp = amp + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
     end
-    let amp = amp + onoise_n.xdut.{$h}.xrz.nr1[10]^2
+    let amp = amp + onoise_n.xdut.{$h}.xrz.nr1[0]^2
     foreach d xtp xdp xmp
-      let follow = follow + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[10]^2
+      let follow = follow + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
     end
     foreach d xdn xtn xmn
-      let follow = follow + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[10]^2
+      let follow = follow + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
     end
     foreach d xr4 xr3 xr2 xr1 xr0 xf5 xf4 xf3 xf2 xf1 xf0 xo5 xo4 xo3 xo2 xo1 xo0 xd5 xd4 xd3 xd2 xd1 xd0 xt1 xt2
-      let ladder = ladder + onoise_n.xdut.{$h}.xln.{$d}.nsg13_hv_nmos[10]^2
-      let ladder = ladder + onoise_n.xdut.{$h}.xlp.{$d}.nsg13_hv_pmos[10]^2
+      let ladder = ladder + onoise_n.xdut.{$h}.xln.{$d}.nsg13_hv_nmos[0]^2
+      let ladder = ladder + onoise_n.xdut.{$h}.xlp.{$d}.nsg13_hv_pmos[0]^2
     end
     foreach d xsn xsn2 xcn xgn xsnd xsnd2 xcnd xgnd xgpl xfp xgpdl xfpd
-      let term = term + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[10]^2
+      let term = term + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
     end
     foreach d xgnl xfn xgndl xfnd xsp xsp2 xcp xgp xspd xspd2 xcpd xgpd
-      let term = term + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[10]^2
+      let term = term + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
     end
     foreach d xz1 xk1 xz2 xk2
-      let copy = copy + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[10]^2
+      let copy = copy + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
     end
     foreach d xzp1 xkp1 xzp2 xkp2
-      let copy = copy + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[10]^2
+      let copy = copy + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
     end
     foreach d xpd xpdk xpo xpok
-      let mirror = mirror + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[10]^2
+      let mirror = mirror + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
     end
     foreach d xnd xndk xno xnok
-      let mirror = mirror + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[10]^2
+      let mirror = mirror + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
     end
   end
   foreach d xzr xzpa xzpak xzna xznak
-    let zsrc = zsrc + onoise_n.xdut.{$d}.nsg13_hv_pmos[10]^2
+    let zsrc = zsrc + onoise_n.xdut.{$d}.nsg13_hv_pmos[0]^2
   end
   foreach d xzrs xzpb xzpbk xznb xznbk
-    let zsrc = zsrc + onoise_n.xdut.{$d}.nsg13_hv_nmos[10]^2
+    let zsrc = zsrc + onoise_n.xdut.{$d}.nsg13_hv_nmos[0]^2
   end
   foreach d xzrr xzpr xznr
-    let zsrc = zsrc + onoise_n.xdut.{$d}.nr1[10]^2
+    let zsrc = zsrc + onoise_n.xdut.{$d}.nr1[0]^2
   end
   foreach d xbd xbns xbhs xph xbpc xbncs xcns xcpr xcpg
-    let biasl = biasl + onoise_n.xdut.{$d}.nsg13_hv_pmos[10]^2
+    let biasl = biasl + onoise_n.xdut.{$d}.nsg13_hv_pmos[0]^2
   end
   foreach d xbn xbh xphs xbpcs xbnc xcnr xcng xcps
-    let biasl = biasl + onoise_n.xdut.{$d}.nsg13_hv_nmos[10]^2
+    let biasl = biasl + onoise_n.xdut.{$d}.nsg13_hv_nmos[0]^2
   end
   foreach g amp follow ladder term copy mirror zsrc biasl
     let part = sqrt({$g})*$scale
