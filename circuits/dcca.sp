@@ -98,7 +98,7 @@ xlp pin op dp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vss vdd ladder_p
 * n ladder out terminal
 xsn on tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ about 0.4 V overdrive at code 63; xsn2 is its twin, so each copy below takes half
 xsn2 on tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
-xcn tn gn1 on vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ 20 uA; wide, so its gm damps the terminal against the ladder capacitance on on
+xcn tn gn1 on vss sg13_hv_nmos w=12u l=0.5u ng=2 as=6p ad=3p ps=14u pd=7u $ 20 uA; wide, for the gm that damps the terminal against the ladder capacitance and for a low saturation voltage
 xgn gn1 on vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 2 uA sets the terminal near 0.75 V; 8 um2 for flicker noise, which reaches Z as out-to-dump voltage
 xgnl gn1 vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u $ 2 uA
 xcgn1 gn1 vss cap_cmim w=15u l=15u $ 0.34 pF holds the boost loop well under the terminal loop
@@ -107,7 +107,7 @@ xfn tn vph vdd vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u $ 
 * n ladder dump terminal
 xsnd dn tnd vss vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ small and fast: the dump node must stay stiff at high frequency, and it carries no copy
 xsnd2 dn tnd vss vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u
-xcnd tnd gn2 dn vss sg13_hv_nmos w=6u l=0.5u as=3p ad=3p ps=13u pd=13u $ as xcn
+xcnd tnd gn2 dn vss sg13_hv_nmos w=12u l=0.5u ng=2 as=6p ad=3p ps=14u pd=7u $ as xcn
 xgnd gn2 dn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 xgndl gn2 vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u
 xcgn2 gn2 vss cap_cmim w=15u l=15u $ as xcgn1
@@ -126,7 +126,7 @@ xpok zother vbpc po vdd sg13_hv_pmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u
 * p ladder out terminal
 xsp op tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ about 0.5 V overdrive at code 63; xsp2 is its twin
 xsp2 op tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
-xcp tp gp1 op vdd sg13_hv_pmos w=16u l=0.5u ng=2 as=8p ad=4p ps=18u pd=9u $ 20 uA
+xcp tp gp1 op vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=12p ad=8p ps=27u pd=18u $ 20 uA
 xgp gp1 op vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ 2 uA sets the terminal near vdd-0.8 V; 24 um2 for flicker noise
 xgpl gp1 vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u $ 2 uA, long for flicker noise
 xcgp1 gp1 vss cap_cmim w=15u l=15u $ 0.34 pF, bottom plate on vss
@@ -135,7 +135,7 @@ xfp tp vbh vss vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u
 * p ladder dump terminal
 xspd dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u $ small and fast, as xsnd
 xspd2 dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u
-xcpd tpd gp2 dp vdd sg13_hv_pmos w=16u l=0.5u ng=2 as=8p ad=4p ps=18u pd=9u
+xcpd tpd gp2 dp vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=12p ad=8p ps=27u pd=18u
 xgpd gp2 dp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u
 xgpdl gp2 vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u
 xcgp2 gp2 vss cap_cmim w=15u l=15u
@@ -147,9 +147,9 @@ xkp1 zown vcp e1 vdd sg13_hv_pmos w=60u l=0.5u ng=4 as=22.5p ad=15p ps=48u pd=32
 xzp2 e2 tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
 xkp2 nm vcp e2 vdd sg13_hv_pmos w=60u l=0.5u ng=4 as=22.5p ad=15p ps=48u pd=32u
 xnd nd nm vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ same as xsn
-xndk nm vbnc nd vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u $ narrow, as xpdk
+xndk nm vbnc nd vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ narrow, as xpdk
 xno no nm vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
-xnok zother vbnc no vss sg13_hv_nmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u
+xnok zother vbnc no vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u
 .ends dcca_half
 
 * ap and an are the error amplifiers' outputs, fp and fn the follower drives that they feed,
@@ -167,7 +167,7 @@ xph vph vph vdd vdd sg13_hv_pmos w=2.7u l=1u as=1.35p ad=1.35p ps=6.4u pd=6.4u $
 xbpcs vbpc vbh vss vss sg13_hv_nmos w=0.47u l=2u as=0.235p ad=0.235p ps=1.94u pd=1.94u
 xbpc vbpc vbpc vdd vdd sg13_hv_pmos w=0.42u l=2u as=0.21p ad=0.21p ps=1.84u pd=1.84u $ about 1.75 V under vdd
 xbncs vbnc vph vdd vdd sg13_hv_pmos w=1.08u l=1u as=0.54p ad=0.54p ps=3.16u pd=3.16u
-xbnc vbnc vbnc vss vss sg13_hv_nmos w=0.35u l=6u as=0.175p ad=0.175p ps=1.7u pd=1.7u $ about 1.85 V
+xbnc vbnc vbnc vss vss sg13_hv_nmos w=0.7u l=6u as=0.35p ad=0.35p ps=2.4u pd=2.4u $ about 1.55 V, so the nmos mirror keeps its margin at ss_cold
 
 * bias line bypass
 xcbias bias vdd cap_cmim w=10u l=10u $ 0.15 pF; every bias line is bypassed, so the terminals do not talk through the lines
@@ -193,14 +193,14 @@ xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias
 
 * z sources, the sinks follow cmc
 xzr zrs zr zr vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u $ 5 uA replica of xzpa, half its width over twice its resistor
-xzrr vdd zrs vss rppd w=0.5u l=155u b=0 $ 80 kOhm
+xzrr vdd zrs vss rppd w=0.5u l=96.8u b=0 $ 50 kOhm
 xzrs zr vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 5 uA
-xzpr vdd zpa vss rppd w=0.5u l=77.4u b=0 $ 40 kOhm degenerates xzpa to about a quarter of its noise current
+xzpr vdd zpa vss rppd w=0.5u l=48.4u b=0 $ 25 kOhm, which leaves xzpa 0.1 V above saturation at ss_cold
 xzpa zpk zr zpa vdd sg13_hv_pmos w=10.8u l=1u as=5.4p ad=5.4p ps=22.6u pd=22.6u $ 10 uA, balances the cmfb sink at the centre of its range
 xzpak zp vbpc zpk vdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=17u pd=17u $ cascode for the Z resistance
 xzpb zpb cmc vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u $ copies the cmfb diode exactly
 xzpbk zp vbnc zpb vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ cascode for the Z resistance
-xznr vdd zna vss rppd w=0.5u l=77.4u b=0
+xznr vdd zna vss rppd w=0.5u l=48.4u b=0
 xzna znk zr zna vdd sg13_hv_pmos w=10.8u l=1u as=5.4p ad=5.4p ps=22.6u pd=22.6u
 xznak zn vbpc znk vdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=17u pd=17u
 xznb znb cmc vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
