@@ -20,6 +20,7 @@ cfxp xpl 0 {cf}
 cfxn xnl 0 {cf}
 cwxp xpl 0 {cwire}
 cwxn xnl 0 {cwire}
+* rx2 only carries the X2 load value into the control section
 rx2 x2ref 0 {rx2}
 ixp 0 xpl dc 0 ac 1
 ixn 0 xnl dc 0 ac -1
@@ -73,7 +74,6 @@ set rx2v = $&rx2now
 * gain at 10 kHz against the pin current; delays at 10 MHz, pin to Z and Norton to pin;
 * peaking of Z against the Norton current; X1 load at every code, X2 load at four
 set codes = ( 8 9 15 16 31 32 48 63 )
-
 set rmax = 0
 set rmin = 100
 foreach ld 1 2
