@@ -14,11 +14,12 @@ OUTPUT = sys.argv[2] if len(sys.argv) > 2 else "build/gds/dcca.gds"
 TOP = "dcca"
 
 MAX_FINGER = 5.0
-ROW_WIDTH = 90.0
-UNIT_GAP = 1.0
+UNIT_GAP = 0.5
 SEGMENT_GAP = 3.5
-TRACK_PITCH = 0.6
+TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.3
+TRACK_SPACE = 0.4
+NOMINAL_PITCH = 25.0
 STUB = 0.2
 PAD = 0.4
 
@@ -137,7 +138,8 @@ def mos_groups(devices):
 # drawing
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, dry=False):
+        self.dry = dry
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
@@ -148,15 +150,21 @@ class Drawing:
         self.blocked = []
 
     def pcell(self, name, params):
+        if self.dry:
+            return None
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
         return self.cells[key]
 
     def place(self, cell, x, y):
+        if self.dry:
+            return
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
 
     def box(self, layer, x0, y0, x1, y1):
+        if self.dry:
+            return
         self.top.shapes(self.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def square(self, layer, x, y, size):
@@ -200,6 +208,7 @@ def draw_mos(drawing, unit, x, y, pins):
     drawing.box("GatPoly", x + 0.34, y, x + 0.34 + l, y - 0.54)
     drawing.square("Cont", gate, y - 0.36, 0.16)
     drawing.pin(g, gate, y - 0.36)
+    unit["gate"] = (gate, y - 0.36)
     return 0.68 + l
 
 
@@ -251,39 +260,91 @@ def width(unit):
     return unit["w"] + (1.2 if unit["kind"] == "res" else 0.0) + 3.0
 
 
-def draw_row(drawing, row, y0, x0=0.0, lift=0.0):
-    # a row holds segments of one device kind, each with its own body net, tie strip and well
-    start = len(drawing.pins)
-    y = y0 + 2.4 + lift
+def draw_row(drawing, row, y0):
+    # a row holds segments of any kind, each with its own body net, tie strip and well
+    start, first_block = len(drawing.pins), len(drawing.blocked)
+    y = y0 + 2.4 + row.get("lift", 0.0)
     units = [u for segment in row["segments"] for u in segment["units"]]
     top = y + max(map(height, units)) + 0.6
-    x = x0
+    dropped = set()
     for segment in row["segments"]:
-        left = x
+        left = segment["x"]
         x = first = left + 1.5
+        previous = None
         for unit in segment["units"]:
-            DRAW[unit["kind"]](drawing, unit, x, y, unit["pins"])
+            pins = unit["pins"]
+            mos = unit["kind"] in ("nmos", "pmos")
+            # a finger turns round where that lets it share a terminal net with the finger on its left
+            if mos and previous and pins[2] == previous[1][2] and pins[0] != previous[1][2]:
+                pins = [pins[2], pins[1], pins[0]]
+            DRAW[unit["kind"]](drawing, unit, x, y, pins)
+            if mos and previous and previous[1][2] == pins[0] and previous[0]["w"] == unit["w"]:
+                pin_y = y + unit["w"] + 0.255
+                drawing.box("Metal2", previous[2] - STUB / 2, pin_y - 0.145, x + 0.15 + STUB / 2, pin_y + 0.145)
+                dropped.add((round(x + 0.15, 3), round(pin_y, 3)))
+            previous = (unit, pins, x + 0.53 + unit["l"]) if mos else None
             unit["centre"] = (x + (width(unit) - UNIT_GAP) / 2, y + height(unit) / 2)
             x += width(unit)
         last = x - UNIT_GAP
-        tap(drawing, row["kind"], segment["body"], left, y0, last + 0.5 - left)
-        if row["kind"] in ("nmos", "pmos"):
+        if segment["kind"] == "pmos":
+            # pSD bridges each gap between fingers, which would otherwise leave a notch
+            for unit, after in zip(segment["units"], segment["units"][1:]):
+                gap = unit["centre"][0] + (width(unit) - UNIT_GAP) / 2
+                drawing.box("pSD", gap - 0.2, y - 0.4, gap + UNIT_GAP + 0.2, y + min(unit["w"], after["w"]) + 0.4)
+        tap(drawing, segment["kind"], segment["body"], left, y0, last + 0.5 - left)
+        if segment["kind"] in ("nmos", "pmos"):
             drawing.box("ThickGateOx", first - 0.8, y - 1.0, last + 0.8, top + 0.2)
-        if row["kind"] == "pmos":
+        if segment["kind"] == "pmos":
             drawing.box("NWell", left - 0.5, y0 - 0.5, last + 1.0, top + 0.4)
-        x = last + SEGMENT_GAP
-    pins = drawing.pins[start:]
-    return {"right": x - SEGMENT_GAP + 0.5, "top": top, "pins": pins, "nets": sorted({p[0] for p in pins})}
+    pins = [p for p in drawing.pins[start:] if (round(p[1], 3), round(p[2], 3)) not in dropped]
+    pins = gate_bars(drawing, pins, row)
+    return {"top": top - y0, "pins": pins, "nets": sorted({p[0] for p in pins}),
+            "blocked": drawing.blocked[first_block:]}
 
 
-def row_step(row):
-    units = [u for segment in row["segments"] for u in segment["units"]]
-    nets = {n for u in units for n in u["pins"]} | {s["body"] for s in row["segments"]}
-    return 2.4 + max(map(height, units)) + 0.6 + 1.5 + len(nets) * TRACK_PITCH + 2.0
+def gate_bars(drawing, pins, row):
+    # Neighbouring gates of one net are joined on Metal2 under the row, and only the middle one rises to
+    # the channel. Gate pins are the only terminals below the devices, so the bar meets nothing else.
+    gates = {(u["pins"][1], round(u["gate"][0], 3)) for s in row["segments"] for u in s["units"] if "gate" in u}
+    runs, kept = [], []
+    for pin in pins:
+        if (pin[0], round(pin[1], 3)) not in gates:
+            kept.append(pin)
+        elif runs and runs[-1][-1][0] == pin[0] and pin[1] - runs[-1][-1][1] < 6.0:
+            runs[-1].append(pin)
+        else:
+            runs.append([pin])
+    for run in runs:
+        if len(run) > 1:
+            drawing.box("Metal2", run[0][1] - STUB / 2, run[0][2] - 0.145, run[-1][1] + STUB / 2, run[0][2] + 0.145)
+        kept.append(run[len(run) // 2])
+    return kept
 
 
 def segment_width(segment):
     return 1.5 + sum(map(width, segment["units"])) + SEGMENT_GAP
+
+
+def span(segments):
+    return sum(map(segment_width, segments))
+
+
+def lay_out(segments, left):
+    for segment in segments:
+        segment["x"] = left
+        left += segment_width(segment)
+    return segments
+
+
+def merge(segments):
+    # neighbours of one kind and body share a tie strip and a well
+    merged = []
+    for segment in segments:
+        if merged and (merged[-1]["kind"], merged[-1]["body"]) == (segment["kind"], segment["body"]):
+            merged[-1] = dict(merged[-1], units=merged[-1]["units"] + segment["units"])
+        else:
+            merged.append(dict(segment))
+    return merged
 
 
 # placement
@@ -304,60 +365,122 @@ def ladder_rows(ladders, polarity):
     rows = []
     for units in (lower, upper):
         dummy = dict(units[0], name="dummy", pins=[net, net, net])
-        rows.append({"kind": polarity, "segments": [{"body": net, "units": [dummy] + units + [dict(dummy)]}]})
+        rows.append({"kind": polarity, "segments": [{"kind": polarity, "body": net,
+                                                     "units": [dummy] + units + [dict(dummy)]}]})
     return rows
 
 
-def block_rows(devices):
-    # a cluster is a list of segments that stay side by side in one row
-    clusters, classes = [], {}
+def blocks_of(devices):
+    # a block is a list of segments that stay side by side: one gate line, or one capacitor or resistor
+    blocks = []
     for group in mos_groups([d for d in devices if d["kind"] in ("nmos", "pmos")]).values():
-        units = [dict(u, pins=u["pins"][:3], body=u["pins"][3]) for u in interleave(group)]
-        if len({u["body"] for u in units}) == 1:
-            classes.setdefault((group[0]["kind"], units[0]["body"]), []).append(units)
-            continue
-        # units in wells of their own alternate, each run of one body in its own well
         runs = []
-        for unit in units:
+        for unit in interleave(group):
+            unit = dict(unit, pins=unit["pins"][:3], body=unit["pins"][3])
+            # units in wells of their own alternate, each run of one body in its own well
             if runs and runs[-1]["body"] == unit["body"]:
                 runs[-1]["units"].append(unit)
             else:
                 runs.append({"kind": unit["kind"], "body": unit["body"], "units": [unit]})
-        clusters.append(runs)
-    for kind_name in ("cap", "res"):
-        units = [dict(d, pins=d["pins"][:2]) for d in devices if d["kind"] == kind_name]
-        if units:
-            classes[(kind_name, "vss")] = [[u] for u in units]
+        blocks.append(runs)
+    for device in devices:
+        if device["kind"] in ("cap", "res"):
+            blocks.append([{"kind": device["kind"], "body": "vss", "units": [dict(device, pins=device["pins"][:2])]}])
+    return blocks
 
-    for (kind_name, body), groups in classes.items():
+
+def block_rows(devices, row_width):
+    classes = {}
+    for block in blocks_of(devices):
+        for segment in block:
+            classes.setdefault((segment["kind"], segment["body"]), []).append(segment["units"])
+    segments = []
+    for (kind_name, body), groups in sorted(classes.items()):
         segment = {"kind": kind_name, "body": body, "units": []}
         for group in sorted(groups, key=lambda g: (-len(g), g[0]["name"])):
-            if segment["units"] and segment_width(dict(segment, units=segment["units"] + group)) > ROW_WIDTH:
-                clusters.append([segment])
+            if segment["units"] and segment_width(dict(segment, units=segment["units"] + group)) > row_width:
+                segments.append(segment)
                 segment = {"kind": kind_name, "body": body, "units": []}
             segment["units"] += group
-        clusters.append([segment])
-
+        segments.append(segment)
     rows = []
-    order = {"pmos": 0, "nmos": 1, "cap": 2, "res": 3}
-
-    def span(segments):
-        return sum(map(segment_width, segments))
-
-    for kind_name in sorted({c[0]["kind"] for c in clusters}, key=order.get):
-        # first fit, widest clusters first
-        pending = sorted((c for c in clusters if c[0]["kind"] == kind_name), key=lambda c: (-span(c), c[0]["body"]))
-        for cluster in pending:
-            for row in rows:
-                if row["kind"] == kind_name and span(row["segments"] + cluster) <= ROW_WIDTH:
-                    row["segments"] += cluster
-                    break
-            else:
-                rows.append({"kind": kind_name, "segments": list(cluster)})
+    for segment in sorted(segments, key=lambda s: (-segment_width(s), s["kind"], s["body"])):
+        for row in rows:
+            if span(row["segments"] + [segment]) <= row_width:
+                row["segments"].append(segment)
+                break
+        else:
+            rows.append({"segments": [segment]})
     return rows
 
 
-def plan(devices):
+def names(block):
+    return tuple(sorted(u["name"].split(".", 1)[1] for segment in block for u in segment["units"]))
+
+
+def block_nets(block):
+    nets = {n for segment in block for u in segment["units"] for n in u["pins"]}
+    return (nets | {segment["body"] for segment in block}) - {"vdd", "vss"}
+
+
+def unit_places(row, y):
+    places = []
+    for segment in row["segments"]:
+        x = segment["x"] + 1.5
+        for unit in segment["units"]:
+            places.append((x + width(unit) / 2, y, set(unit["pins"])))
+            x += width(unit)
+    return places
+
+
+def place_half(blocks, attractors, inner, netmap, weight):
+    # Greedy growth outward from the centre: the block most tied to what is placed goes next, to the row
+    # where its nets are nearest. Nets shared with the other half also count its mirror image.
+    places = {}
+
+    def add(net, x, y):
+        places.setdefault(net, []).append((x, y))
+
+    for x, y, nets in attractors:
+        for net in nets:
+            add(net, x, y)
+    frontier = dict(inner)
+    placed = {r: [] for r in frontier}
+    pending = list(blocks)
+    while pending:
+        def pull(block):
+            return sum(weight(n) for n in block_nets(block) if n in places)
+
+        block = max(pending, key=lambda b: (pull(b), span(b), names(b)))
+        pending.remove(block)
+        size = span(block)
+        best = None
+        for r in frontier:
+            x, y = frontier[r] - size / 2, r * NOMINAL_PITCH
+            cost = 0.02 * abs(x)
+            for net in block_nets(block):
+                if net in places:
+                    mx = sum(p[0] for p in places[net]) / len(places[net])
+                    my = sum(p[1] for p in places[net]) / len(places[net])
+                    cost += weight(net) * (abs(x - mx) + abs(y - my))
+            if best is None or cost < best[0]:
+                best = (cost, r, x, y)
+        _, r, x, y = best
+        frontier[r] -= size
+        placed[r].append(block)
+        for net in block_nets(block):
+            add(net, x, y)
+            if net in netmap:
+                add(netmap[net], -x, y)
+    return placed
+
+
+def mirror(block, counterparts):
+    twin = counterparts[names(block)]
+    return [dict(segment, units=segment["units"][::-1]) for segment in twin[::-1]]
+
+
+def plan(devices, subcircuits):
     ladders = {"nmos": {}, "pmos": {}}
     parts = {}
     for device in devices:
@@ -374,76 +497,144 @@ def plan(devices):
             assert all(u["pins"][3] == ("vss" if u["kind"] == "nmos" else "vdd") for u in units)
             # alternate units go to the two rows, so every part of a ladder spans both
             units[:] = units[0::2] + units[1::2]
+
+    # N rows outside the P rows, so both kinds share one centre line
     lower_n, upper_n = ladder_rows(ladders["nmos"], "nmos")
     lower_p, upper_p = ladder_rows(ladders["pmos"], "pmos")
     array = [lower_n, lower_p, upper_p, upper_n]
+    array_span = max(span(r["segments"]) for r in array)
+    tallest = max(height(r["segments"][0]["units"][0]) for r in array)
+    centre = {}
+    for index, row in enumerate(array):
+        row["array"] = True
+        row["lift"] = (tallest - height(row["segments"][0]["units"][0])) / 2
+        lay_out(row["segments"], -span(row["segments"]) / 2)
+        centre[index] = row
 
-    # one half below the ladders, the shared bias and the other half above, so ladder nets stay short
+    # shared bias and Z sources in the middle, alternately below and above the array
+    shared = block_rows(parts.get("", []), array_span)
+    for count, row in enumerate(shared):
+        index = -(count // 2) - 1 if count % 2 == 0 else len(array) + count // 2
+        lay_out(row["segments"], -span(row["segments"]) / 2)
+        centre[index] = row
+
     halves = sorted(p for p in parts if p)
-    below = block_rows(parts[halves[0]])[::-1] if halves else []
-    above = block_rows(parts.get("", []))
-    for half in halves[1:]:
-        above += block_rows(parts[half])
-    return below, array, above
+    assert len(halves) == 2, f"expected two halves, found {halves}"
+    left_name, right_name = halves
+    netmap = half_netmap(subcircuits, left_name, right_name)
+    uses = {}
+    for device in devices:
+        for net in set(device["pins"]):
+            uses[net] = uses.get(net, 0) + 1
+
+    def weight(net):
+        return 1.0 if uses.get(net, 0) <= 12 else 0.1
+
+    low, high = min(centre) - 1, max(centre) + 1
+    inner = {r: (centre[r]["segments"][0]["x"] if r in centre else 0.0) for r in range(low, high + 1)}
+    attractors = [p for r, row in centre.items() for p in unit_places(row, r * NOMINAL_PITCH)]
+    left_blocks = blocks_of(parts[left_name])
+    counterparts = {names(b): b for b in blocks_of(parts[right_name])}
+    missing = [names(b) for b in left_blocks if names(b) not in counterparts]
+    assert not missing, f"halves differ: {missing}"
+    placed = place_half(left_blocks, attractors, inner, netmap, weight)
+
+    rows = []
+    for r in range(low, high + 1):
+        middle = centre.get(r, {"segments": []})
+        left = merge([s for block in placed[r][::-1] for s in block])
+        right = merge([s for block in placed[r] for s in mirror(block, counterparts)])
+        if not (left or middle["segments"] or right):
+            continue
+        edge = middle["segments"][0]["x"] if middle["segments"] else 0.0
+        lay_out(left, edge - span(left))
+        lay_out(right, edge + span(middle["segments"]))
+        rows.append(dict(middle, segments=left + middle["segments"] + right))
+    return rows, array
+
+
+def half_netmap(subcircuits, left_name, right_name):
+    # the top level's nets as the two halves see them: zp of one half is zn of the other
+    calls = {}
+    for words in subcircuits[TOP]["elements"]:
+        calls[words[0]] = [w for w in words[1:] if "=" not in w][:-1]
+    netmap = {}
+    for mine, theirs in zip(calls[left_name], calls[right_name]):
+        netmap[mine] = theirs
+    return netmap
 
 
 # routing
 
-def trunk_columns(drawing, boxes, ports):
-    spans, places = {}, {}
-    for row_box in boxes:
-        for index, net in enumerate(row_box["nets"]):
-            track = row_box["top"] + 1.5 + index * TRACK_PITCH
-            spans.setdefault(net, []).append(track)
-            places.setdefault(net, []).extend(x for n, x, _ in row_box["pins"] if n == net)
-    limit = max(b["right"] for b in boxes)
-    taken = {}
-    columns = {}
+def trunk_columns(infos, ports):
+    rows_of, places, blocked = {}, {}, []
+    for index, info in enumerate(infos):
+        for net in info["nets"]:
+            rows_of.setdefault(net, []).append(index)
+        for net, x, _ in info["pins"]:
+            places.setdefault(net, []).append(x)
+        blocked += [(x, index) for x, _ in info["blocked"]]
+    taken, columns = {}, {}
     # longest trunks first, each on the free column nearest the middle of its own terminals
-    for net in sorted(spans, key=lambda n: min(spans[n]) - max(spans[n])):
-        if len(spans[net]) < 2 and net not in ports:
+    for net in sorted(rows_of, key=lambda n: (min(rows_of[n]) - max(rows_of[n]), n)):
+        if len(rows_of[net]) < 2 and net not in ports:
             continue
-        low, high = min(spans[net]) - 0.6, max(spans[net]) + 0.6
+        low, high = min(rows_of[net]), max(rows_of[net])
         xs = sorted(places[net])
         home = round(xs[len(xs) // 2] / TRACK_PITCH)
-        for step in range(2 * int(limit / TRACK_PITCH) + 200):
+        for step in range(100000):
             column = home + (step + 1) // 2 * (1 if step % 2 else -1)
             x = column * TRACK_PITCH
-            if x < 1.0 or x > limit + 50.0:
+            if any(low <= top and bottom <= high for bottom, top in taken.get(column, [])):
                 continue
-            if any(low < top and bottom < high for bottom, top in taken.get(column, [])):
-                continue
-            if any(abs(x - bx) < 0.6 and low - 0.5 < by < high + 0.5 for bx, by in drawing.blocked):
+            if any(abs(x - bx) < 0.6 and low <= row <= high for bx, row in blocked):
                 continue
             taken.setdefault(column, []).append((low, high))
             columns[net] = x
             break
+    return columns
+
+
+def pack(info, trunks):
+    # nets with the most terminals take the lowest tracks, and nets apart along the row share one
+    spans = []
+    for net in info["nets"]:
+        xs = [x for n, x, _ in info["pins"] if n == net] + ([trunks[net]] if net in trunks else [])
+        spans.append((-len(xs), min(xs) - 0.3, max(max(xs), min(xs) + 0.6) + 0.3, net))
+    tracks, assigned = [], {}
+    for _, low, high, net in sorted(spans):
+        for index, used in enumerate(tracks):
+            if all(high + TRACK_SPACE <= a or b + TRACK_SPACE <= low for a, b in used):
+                used.append((low, high))
+                break
         else:
-            raise RuntimeError(f"no free column for {net}")
-    return columns, spans
+            index = len(tracks)
+            tracks.append([(low, high)])
+        assigned[net] = (index, low, high)
+    info["tracks"] = assigned
+    info["count"] = len(tracks)
 
 
-def route(drawing, boxes, ports):
-    present = {n for b in boxes for n in b["nets"]}
-    missing = [p for p in ports if p not in present]
-    assert not missing, f"ports with no device terminal: {missing}"
-    trunks, spans = trunk_columns(drawing, boxes, ports)
+def row_step(info):
+    return info["top"] + 1.5 + info["count"] * TRACK_PITCH + 2.0
 
-    for row_box in boxes:
-        for index, net in enumerate(row_box["nets"]):
-            track = row_box["top"] + 1.5 + index * TRACK_PITCH
-            xs = [x for n, x, _ in row_box["pins"] if n == net] + ([trunks[net]] if net in trunks else [])
-            right = max(max(xs), min(xs) + 0.6)
-            drawing.box("Metal3", min(xs) - 0.3, track - TRACK_WIDTH / 2, right + 0.3, track + TRACK_WIDTH / 2)
-            for n, x, y in row_box["pins"]:
+
+def route(drawing, infos, ys, trunks, ports):
+    levels = {}
+    for info, y in zip(infos, ys):
+        for net, (index, low, high) in info["tracks"].items():
+            track = y + info["top"] + 1.5 + index * TRACK_PITCH
+            drawing.box("Metal3", low, track - TRACK_WIDTH / 2, high, track + TRACK_WIDTH / 2)
+            for n, x, y_pin in info["pins"]:
                 if n == net:
-                    drawing.box("Metal2", x - STUB / 2, y - 0.145, x + STUB / 2, track + 0.145)
+                    drawing.box("Metal2", x - STUB / 2, y + y_pin - 0.145, x + STUB / 2, track + 0.145)
                     drawing.square("Via2", x, track, 0.19)
             if net in trunks:
                 drawing.square("Via3", trunks[net], track, 0.19)
+                levels.setdefault(net, []).append(track)
 
     for net, x in trunks.items():
-        low, high = min(spans[net]) - 0.3, max(spans[net]) + 0.3
+        low, high = min(levels[net]) - 0.3, max(levels[net]) + 0.3
         drawing.box("Metal4", x - TRACK_WIDTH / 2, low, x + TRACK_WIDTH / 2, high)
         if net in ports:
             drawing.box("Metal4.pin", x - TRACK_WIDTH / 2, high - 0.6, x + TRACK_WIDTH / 2, high)
@@ -467,30 +658,36 @@ def main():
     ports = subcircuits[TOP]["ports"]
     devices = []
     flatten(subcircuits, TOP, ports, "", devices)
-    below, array, above = plan(devices)
+    rows, array = plan(devices, subcircuits)
+
+    # pins first, from a dry pass, so the tracks can be packed before the rows get their heights
+    dry = Drawing(dry=True)
+    infos = [draw_row(dry, row, 0.0) for row in rows]
+    present = {n for info in infos for n in info["nets"]}
+    missing = [p for p in ports if p not in present]
+    assert not missing, f"ports with no device terminal: {missing}"
+    trunks = trunk_columns(infos, ports)
+    for info in infos:
+        pack(info, trunks)
+
+    # ladder rows keep one pitch, so the N and P ladders share one centroid
+    pitch = max(row_step(info) for row, info in zip(rows, infos) if row.get("array"))
+    ys, y = [], 0.0
+    for row, info in zip(rows, infos):
+        ys.append(y)
+        y += pitch if row.get("array") else row_step(info)
 
     drawing = Drawing()
-    boxes = []
-    y = 0.0
-    # ladder rows keep one pitch and one centre line, so the N and P ladders share one centroid
-    pitch = max(map(row_step, array))
-    span = max(sum(map(segment_width, r["segments"])) for r in array)
-    tallest = max(height(r["segments"][0]["units"][0]) for r in array)
-    for row in below + array + above:
-        if row in array:
-            offset = (span - sum(map(segment_width, row["segments"]))) / 2
-            lift = (tallest - height(row["segments"][0]["units"][0])) / 2
-            boxes.append(draw_row(drawing, row, y, offset, lift))
-        else:
-            boxes.append(draw_row(drawing, row, y))
-        y += pitch if row in array else row_step(row)
+    for row, info, y in zip(rows, infos, ys):
+        drawn = draw_row(drawing, row, y)
+        assert [p[:2] for p in drawn["pins"]] == [p[:2] for p in info["pins"]]
     report_centroids(array)
+    route(drawing, infos, ys, trunks, ports)
 
-    route(drawing, boxes, ports)
     os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
     drawing.layout.write(OUTPUT)
     box = drawing.top.dbbox()
-    print(f"{TOP}: {len(devices)} devices in {len(boxes)} rows, {box.width():.1f} x {box.height():.1f} um")
+    print(f"{TOP}: {len(devices)} devices in {len(rows)} rows, {box.width():.1f} x {box.height():.1f} um")
 
 
 if __name__ == "__main__":
