@@ -349,6 +349,50 @@ def merge(segments):
 
 # placement
 
+def series_order(units):
+    # Depth first along the ladder's own nets, short branches first, so a leg's fixed unit, switches and the
+    # next series unit come in a row and most internal nets span a few columns.
+    links = {}
+    for unit in units:
+        for net in {unit["pins"][0], unit["pins"][2]}:
+            links.setdefault(net, []).append(unit["name"])
+    local = {n for n, names in links.items() if len(names) <= 3}
+    by_name = {u["name"]: u for u in units}
+    names_in_order = [u["name"] for u in units]
+
+    def neighbours(name, free, closed=()):
+        unit = by_name[name]
+        nets = {unit["pins"][0], unit["pins"][2]} & local - set(closed)
+        return [m for n in sorted(nets) for m in links[n] if m in free]
+
+    def reach(name, free, closed=()):
+        # units reachable without going back through the nets of the unit before
+        seen, todo = {name}, [name]
+        while todo:
+            for other in neighbours(todo.pop(), free, closed):
+                if other not in seen:
+                    seen.add(other)
+                    todo.append(other)
+        return len(seen)
+
+    free = set(by_name)
+    start = min((u["name"] for u in units if links[u["pins"][0]] is links[units[0]["pins"][0]]),
+                key=lambda n: (reach(n, free), n))
+    order, stack = [], [start]
+    free.discard(start)
+    order.append(start)
+    while free:
+        while stack and not neighbours(stack[-1], free):
+            stack.pop()
+        closed = {by_name[stack[-1]]["pins"][0], by_name[stack[-1]]["pins"][2]} if stack else set()
+        options = neighbours(stack[-1], free) if stack else sorted(free)
+        chosen = min(options, key=lambda n: (reach(n, free, closed), names_in_order.index(n)))
+        free.discard(chosen)
+        order.append(chosen)
+        stack.append(chosen)
+    return [by_name[n] for n in order]
+
+
 def ladder_rows(ladders, polarity):
     names = sorted(ladders)
     assert len(names) == 2, f"expected two {polarity} ladders, found {names}"
@@ -356,7 +400,8 @@ def ladder_rows(ladders, polarity):
     count = len(first)
     assert len(second) == count, f"{names} differ in size"
 
-    # One ladder takes the even columns of the lower row and the odd ones of the upper, the other the rest.
+    # Each ladder's series order runs through the lower row and on through the upper one. One ladder takes
+    # the even columns of the lower row and the odd ones of the upper, the other the rest.
     # With an odd unit count each ladder keeps one more unit in one row, so its own centroid sits 1/(2 count)
     # of its row spacing off the centre (printed below) while the pair's centroid is exact.
     lower = [first.pop(0) if col % 2 == 0 else second.pop(0) for col in range(count)]
@@ -415,7 +460,7 @@ def block_rows(devices, row_width):
 
 
 def names(block):
-    return tuple(sorted(u["name"].split(".", 1)[1] for segment in block for u in segment["units"]))
+    return tuple(sorted(u["name"].split(".", 1)[-1] for segment in block for u in segment["units"]))
 
 
 def block_nets(block):
@@ -457,7 +502,7 @@ def place_half(blocks, attractors, inner, netmap, weight):
         best = None
         for r in frontier:
             x, y = frontier[r] - size / 2, r * NOMINAL_PITCH
-            cost = 0.02 * abs(x)
+            cost = 0.3 * abs(x)
             for net in block_nets(block):
                 if net in places:
                     mx = sum(p[0] for p in places[net]) / len(places[net])
@@ -472,7 +517,111 @@ def place_half(blocks, attractors, inner, netmap, weight):
             add(net, x, y)
             if net in netmap:
                 add(netmap[net], -x, y)
+    return placed, places
+
+
+def place_shared(blocks, places, rows, weight):
+    # Blocks of the top level go on the centre line, in the free row where their nets are nearest. A block
+    # there pushes both halves of its row outward, which the width term charges.
+    widths = {r: 0.0 for r in rows}
+    placed = {r: [] for r in rows}
+    pending = list(blocks)
+    while pending:
+        block = max(pending, key=lambda b: (sum(weight(n) for n in block_nets(b) if n in places), span(b), names(b)))
+        pending.remove(block)
+        best = None
+        for r in rows:
+            y = r * NOMINAL_PITCH
+            cost = 0.3 * (widths[r] + span(block))
+            for net in block_nets(block):
+                if net in places:
+                    mx = sum(p[0] for p in places[net]) / len(places[net])
+                    my = sum(p[1] for p in places[net]) / len(places[net])
+                    cost += weight(net) * (abs(mx) + abs(y - my))
+            if best is None or cost < best[0]:
+                best = (cost, r)
+        r = best[1]
+        widths[r] += span(block)
+        placed[r].append(block)
+        for net in block_nets(block):
+            places.setdefault(net, []).append((0.0, r * NOMINAL_PITCH))
     return placed
+
+
+def improve(placed, shared, centre, attractors, netmap, weight, moves=6000):
+    # Annealing on the half-perimeter of every net, the other half taken as the mirror image. A move takes
+    # one block of a half, or of the centre line, to another place in any row.
+    fixed = {}
+    for x, y, nets in attractors:
+        for net in nets:
+            box = fixed.setdefault(net, [x, x, y, y])
+            box[:] = [min(box[0], x), max(box[1], x), min(box[2], y), max(box[3], y)]
+    nets_of, sizes = {}, {}
+    for blocks in list(placed.values()) + list(shared.values()):
+        for block in blocks:
+            nets_of[id(block)] = [(n, weight(n), netmap.get(n)) for n in block_nets(block)]
+            sizes[id(block)] = span(block)
+    ladder_edge = {r: row["segments"][0]["x"] for r, row in centre.items()}
+
+    def cost():
+        boxes = {n: list(b) for n, b in fixed.items()}
+        total = 0.0
+
+        def add(net, x, y):
+            box = boxes.get(net)
+            if box is None:
+                boxes[net] = [x, x, y, y]
+            else:
+                box[:] = [min(box[0], x), max(box[1], x), min(box[2], y), max(box[3], y)]
+
+        for r in placed:
+            y = r * NOMINAL_PITCH
+            middle = sum(sizes[id(b)] for b in shared.get(r, []))
+            x = -middle / 2
+            for block in shared.get(r, []):
+                for net, _, _ in nets_of[id(block)]:
+                    add(net, x + sizes[id(block)] / 2, y)
+                x += sizes[id(block)]
+            edge = ladder_edge.get(r, -middle / 2)
+            for block in placed[r]:
+                size = sizes[id(block)]
+                centre_x = edge - size / 2
+                for net, _, twin in nets_of[id(block)]:
+                    add(net, centre_x, y)
+                    if twin:
+                        add(twin, -centre_x, y)
+                edge -= size
+            total += 0.05 * (middle / 2 - edge)
+        weights = {}
+        for blocks in list(placed.values()) + list(shared.values()):
+            for block in blocks:
+                for net, w, _ in nets_of[id(block)]:
+                    weights[net] = w
+        for net, w in weights.items():
+            box = boxes[net]
+            total += w * (box[1] - box[0] + box[3] - box[2])
+        return total
+
+    random = __import__("random").Random(1)
+    current = cost()
+    rows = list(placed)
+    free_rows = [r for r in shared]
+    for step in range(moves):
+        temperature = 20.0 * (1 - step / moves) + 0.05
+        table = placed if random.random() < 0.8 or not free_rows else shared
+        sources = [r for r in (rows if table is placed else free_rows) if table[r]]
+        source = random.choice(sources)
+        index = random.randrange(len(table[source]))
+        block = table[source].pop(index)
+        target = random.choice(rows if table is placed else free_rows)
+        place = random.randrange(len(table[target]) + 1)
+        table[target].insert(place, block)
+        trial = cost()
+        if trial <= current or random.random() < math.exp((current - trial) / temperature):
+            current = trial
+        else:
+            table[target].pop(place)
+            table[source].insert(index, block)
 
 
 def mirror(block, counterparts):
@@ -495,8 +644,7 @@ def plan(devices, subcircuits):
     for ladder in ladders.values():
         for units in ladder.values():
             assert all(u["pins"][3] == ("vss" if u["kind"] == "nmos" else "vdd") for u in units)
-            # alternate units go to the two rows, so every part of a ladder spans both
-            units[:] = units[0::2] + units[1::2]
+            units[:] = series_order(units)
 
     # N rows outside the P rows, so both kinds share one centre line
     lower_n, upper_n = ladder_rows(ladders["nmos"], "nmos")
@@ -508,13 +656,6 @@ def plan(devices, subcircuits):
     for index, row in enumerate(array):
         row["array"] = True
         row["lift"] = (tallest - height(row["segments"][0]["units"][0])) / 2
-        lay_out(row["segments"], -span(row["segments"]) / 2)
-        centre[index] = row
-
-    # shared bias and Z sources in the middle, alternately below and above the array
-    shared = block_rows(parts.get("", []), array_span)
-    for count, row in enumerate(shared):
-        index = -(count // 2) - 1 if count % 2 == 0 else len(array) + count // 2
         lay_out(row["segments"], -span(row["segments"]) / 2)
         centre[index] = row
 
@@ -530,14 +671,22 @@ def plan(devices, subcircuits):
     def weight(net):
         return 1.0 if uses.get(net, 0) <= 12 else 0.1
 
-    low, high = min(centre) - 1, max(centre) + 1
+    # the halves first, around the ladders, then the shared bias and Z sources between them
+    low, high = min(centre) - 3, max(centre) + 3
     inner = {r: (centre[r]["segments"][0]["x"] if r in centre else 0.0) for r in range(low, high + 1)}
     attractors = [p for r, row in centre.items() for p in unit_places(row, r * NOMINAL_PITCH)]
     left_blocks = blocks_of(parts[left_name])
     counterparts = {names(b): b for b in blocks_of(parts[right_name])}
     missing = [names(b) for b in left_blocks if names(b) not in counterparts]
     assert not missing, f"halves differ: {missing}"
-    placed = place_half(left_blocks, attractors, inner, netmap, weight)
+    placed, places = place_half(left_blocks, attractors, inner, netmap, weight)
+    free = [r for r in range(low, high + 1) if r not in centre]
+    shared = place_shared(blocks_of(parts.get("", [])), places, free, weight)
+    improve(placed, shared, centre, attractors, netmap, weight)
+    for r, blocks in shared.items():
+        if blocks:
+            segments = merge([s for block in blocks for s in block])
+            centre[r] = {"segments": lay_out(segments, -span(segments) / 2)}
 
     rows = []
     for r in range(low, high + 1):
@@ -596,11 +745,12 @@ def trunk_columns(infos, ports):
 
 
 def pack(info, trunks):
-    # nets with the most terminals take the lowest tracks, and nets apart along the row share one
+    # short nets take the lowest tracks, and nets apart along the row share one
     spans = []
     for net in info["nets"]:
         xs = [x for n, x, _ in info["pins"] if n == net] + ([trunks[net]] if net in trunks else [])
-        spans.append((-len(xs), min(xs) - 0.3, max(max(xs), min(xs) + 0.6) + 0.3, net))
+        low, high = min(xs) - 0.3, max(max(xs), min(xs) + 0.6) + 0.3
+        spans.append((high - low, low, high, net))
     tracks, assigned = [], {}
     for _, low, high, net in sorted(spans):
         for index, used in enumerate(tracks):
