@@ -21,6 +21,7 @@ TRACK_WIDTH = 0.3
 TRACK_SPACE = 0.4
 NOMINAL_PITCH = 25.0
 STUB = 0.2
+LONG_RESISTOR = 12.0
 PAD = 0.4
 
 LAYERS = {
@@ -233,6 +234,15 @@ def draw_cap(drawing, unit, x, y, pins):
 def draw_res(drawing, unit, x, y, pins):
     w, l = unit["w"], unit["l"]
     params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "b": unit["b"]}
+    if lying(unit):
+        # turned on its side, so a long body does not set the height of its row
+        right = x + 0.6 + l + 0.43
+        cell = drawing.pcell("rppd", params)
+        if not drawing.dry:
+            drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(right, y + 0.2))))
+        drawing.pin(pins[0], right - l - 0.28, y + 0.2 + w / 2)
+        drawing.pin(pins[1], right + 0.28, y + 0.2 + w / 2)
+        return l + 2.0
     drawing.place(drawing.pcell("rppd", params), x + 1.2, y + 0.43)
     drawing.pin(pins[0], x + 1.2 + w / 2, y + 0.43 + l + 0.28)
     drawing.box("Metal1", x, y, x + 1.3, y + 0.3)
@@ -243,7 +253,13 @@ def draw_res(drawing, unit, x, y, pins):
 DRAW = {"nmos": draw_mos, "pmos": draw_mos, "cap": draw_cap, "res": draw_res}
 
 
+def lying(unit):
+    return unit["kind"] == "res" and unit["l"] > LONG_RESISTOR
+
+
 def height(unit):
+    if lying(unit):
+        return unit["w"] + 0.9
     return {"nmos": unit["w"], "pmos": unit["w"], "cap": unit["l"] + 3.7, "res": unit["l"] + 0.9}[unit["kind"]]
 
 
@@ -257,6 +273,8 @@ def tap(drawing, kind, net, x, y, length):
 def width(unit):
     if unit["kind"] in ("nmos", "pmos"):
         return 0.68 + unit["l"] + UNIT_GAP
+    if lying(unit):
+        return unit["l"] + 2.0 + 3.0
     return unit["w"] + (1.2 if unit["kind"] == "res" else 0.0) + 3.0
 
 
@@ -548,7 +566,7 @@ def place_shared(blocks, places, rows, weight):
     return placed
 
 
-def improve(placed, shared, centre, attractors, netmap, weight, moves=6000):
+def improve(placed, shared, centre, attractors, netmap, weight, moves=20000):
     # Annealing on the half-perimeter of every net, the other half taken as the mirror image. A move takes
     # one block of a half, or of the centre line, to another place in any row.
     fixed = {}
@@ -745,12 +763,14 @@ def trunk_columns(infos, ports):
 
 
 def pack(info, trunks):
-    # short nets take the lowest tracks, and nets apart along the row share one
+    # nets of many terminals take the lowest tracks, then the short ones, then the rails; nets apart along
+    # the row share one
     spans = []
     for net in info["nets"]:
         xs = [x for n, x, _ in info["pins"] if n == net] + ([trunks[net]] if net in trunks else [])
         low, high = min(xs) - 0.3, max(max(xs), min(xs) + 0.6) + 0.3
-        spans.append((high - low, low, high, net))
+        rail = net in ("vdd", "vss")
+        spans.append(((rail, -len(xs) if len(xs) >= 5 and not rail else 0, high - low), low, high, net))
     tracks, assigned = [], {}
     for _, low, high, net in sorted(spans):
         for index, used in enumerate(tracks):
