@@ -279,11 +279,14 @@ def width(unit):
 
 
 def draw_row(drawing, row, y0):
-    # a row holds segments of any kind, each with its own body net, tie strip and well
+    # A row holds segments of any kind, each with its own body net, tie strip and well. Units hang from
+    # the top of the row, so every drain and source sits just under the channel; ladder units are centred
+    # on one line instead, so the N and P ladders share their centroid.
     start, first_block = len(drawing.pins), len(drawing.blocked)
-    y = y0 + 2.4 + row.get("lift", 0.0)
+    y = y0 + 2.4
     units = [u for segment in row["segments"] for u in segment["units"]]
-    top = y + max(map(height, units)) + 0.6
+    ceiling = y + row.get("height", max(map(height, units)))
+    top = ceiling + 0.6
     dropped = set()
     for segment in row["segments"]:
         left = segment["x"]
@@ -292,23 +295,29 @@ def draw_row(drawing, row, y0):
         for unit in segment["units"]:
             pins = unit["pins"]
             mos = unit["kind"] in ("nmos", "pmos")
+            drop = (row["ladder"] + height(unit)) / 2 if unit.get("ladder") else height(unit)
+            base = ceiling - drop
             # a finger turns round where that lets it share a terminal net with the finger on its left
             if mos and previous and pins[2] == previous[1][2] and pins[0] != previous[1][2]:
                 pins = [pins[2], pins[1], pins[0]]
-            DRAW[unit["kind"]](drawing, unit, x, y, pins)
-            if mos and previous and previous[1][2] == pins[0] and previous[0]["w"] == unit["w"]:
-                pin_y = y + unit["w"] + 0.255
+            DRAW[unit["kind"]](drawing, unit, x, base, pins)
+            if mos and previous and previous[1][2] == pins[0] and previous[0]["w"] == unit["w"] \
+                    and previous[3] == base:
+                pin_y = base + unit["w"] + 0.255
                 drawing.box("Metal2", previous[2] - STUB / 2, pin_y - 0.145, x + 0.15 + STUB / 2, pin_y + 0.145)
                 dropped.add((round(x + 0.15, 3), round(pin_y, 3)))
-            previous = (unit, pins, x + 0.53 + unit["l"]) if mos else None
-            unit["centre"] = (x + (width(unit) - UNIT_GAP) / 2, y + height(unit) / 2)
+            previous = (unit, pins, x + 0.53 + unit["l"], base) if mos else None
+            unit["centre"] = (x + (width(unit) - UNIT_GAP) / 2, base + height(unit) / 2)
+            unit["base"] = base
             x += width(unit)
         last = x - UNIT_GAP
         if segment["kind"] == "pmos":
             # pSD bridges each gap between fingers, which would otherwise leave a notch
             for unit, after in zip(segment["units"], segment["units"][1:]):
                 gap = unit["centre"][0] + (width(unit) - UNIT_GAP) / 2
-                drawing.box("pSD", gap - 0.2, y - 0.4, gap + UNIT_GAP + 0.2, y + min(unit["w"], after["w"]) + 0.4)
+                low = max(unit["base"], after["base"]) - 0.4
+                high = min(unit["base"] + unit["w"], after["base"] + after["w"]) + 0.4
+                drawing.box("pSD", gap - 0.2, low, gap + UNIT_GAP + 0.2, high)
         tap(drawing, segment["kind"], segment["body"], left, y0, last + 0.5 - left)
         if segment["kind"] in ("nmos", "pmos"):
             drawing.box("ThickGateOx", first - 0.8, y - 1.0, last + 0.8, top + 0.2)
@@ -328,7 +337,7 @@ def gate_bars(drawing, pins, row):
     for pin in pins:
         if (pin[0], round(pin[1], 3)) not in gates:
             kept.append(pin)
-        elif runs and runs[-1][-1][0] == pin[0] and pin[1] - runs[-1][-1][1] < 6.0:
+        elif runs and runs[-1][-1][0] == pin[0] and pin[1] - runs[-1][-1][1] < 6.0 and pin[2] == runs[-1][-1][2]:
             runs[-1].append(pin)
         else:
             runs.append([pin])
@@ -673,7 +682,6 @@ def plan(devices, subcircuits):
     centre = {}
     for index, row in enumerate(array):
         row["array"] = True
-        row["lift"] = (tallest - height(row["segments"][0]["units"][0])) / 2
         lay_out(row["segments"], -span(row["segments"]) / 2)
         centre[index] = row
 
@@ -717,6 +725,12 @@ def plan(devices, subcircuits):
         lay_out(left, edge - span(left))
         lay_out(right, edge + span(middle["segments"]))
         rows.append(dict(middle, segments=left + middle["segments"] + right))
+    # ladder rows keep one shape, so their units stay on one pitch
+    ceiling = max(height(u) for row in rows if row.get("array") for s in row["segments"] for u in s["units"])
+    for row in rows:
+        row["ladder"] = tallest
+        if row.get("array"):
+            row["height"] = ceiling
     return rows, array
 
 
