@@ -1,5 +1,6 @@
 import math
 import os
+import random
 import re
 import sys
 
@@ -20,6 +21,8 @@ TRACK_PITCH = 1.0
 TRACK_WIDTH = 0.3
 TRACK_SPACE = 0.4
 NOMINAL_PITCH = 25.0
+ARRAY_HEIGHT_COST = 30.0
+SEEDS = (1, 2, 3)
 STUB = 0.2
 LONG_RESISTOR = 12.0
 PAD = 0.4
@@ -583,11 +586,12 @@ def improve(placed, shared, centre, attractors, netmap, weight, moves=20000):
         for net in nets:
             box = fixed.setdefault(net, [x, x, y, y])
             box[:] = [min(box[0], x), max(box[1], x), min(box[2], y), max(box[3], y)]
-    nets_of, sizes = {}, {}
+    nets_of, sizes, tall = {}, {}, {}
     for blocks in list(placed.values()) + list(shared.values()):
         for block in blocks:
             nets_of[id(block)] = [(n, weight(n), netmap.get(n)) for n in block_nets(block)]
             sizes[id(block)] = span(block)
+            tall[id(block)] = max(height(u) for segment in block for u in segment["units"])
     ladder_edge = {r: row["segments"][0]["x"] for r, row in centre.items()}
 
     def cost():
@@ -619,6 +623,8 @@ def improve(placed, shared, centre, attractors, netmap, weight, moves=20000):
                         add(twin, -centre_x, y)
                 edge -= size
             total += 0.05 * (middle / 2 - edge)
+        # a tall block in a ladder row stretches all of them, and every net that crosses the array
+        total += ARRAY_HEIGHT_COST * max([tall[id(b)] for r in ladder_edge for b in placed[r]] or [0.0])
         weights = {}
         for blocks in list(placed.values()) + list(shared.values()):
             for block in blocks:
@@ -629,7 +635,21 @@ def improve(placed, shared, centre, attractors, netmap, weight, moves=20000):
             total += w * (box[1] - box[0] + box[3] - box[2])
         return total
 
-    random = __import__("random").Random(1)
+    # a few fixed seeds, keeping the best end state
+    start = ({r: list(b) for r, b in placed.items()}, {r: list(b) for r, b in shared.items()})
+    best = None
+    for seed in SEEDS:
+        placed.update({r: list(b) for r, b in start[0].items()})
+        shared.update({r: list(b) for r, b in start[1].items()})
+        anneal(placed, shared, cost, random.Random(seed), moves)
+        final = cost()
+        if best is None or final < best[0]:
+            best = (final, {r: list(b) for r, b in placed.items()}, {r: list(b) for r, b in shared.items()})
+    placed.update(best[1])
+    shared.update(best[2])
+
+
+def anneal(placed, shared, cost, random, moves):
     current = cost()
     rows = list(placed)
     free_rows = [r for r in shared]
