@@ -23,6 +23,7 @@ TRACK_SPACE = 0.4
 NOMINAL_PITCH = 25.0
 ARRAY_HEIGHT_COST = 30.0
 SEEDS = (1, 2, 3)
+CROSSING_WEIGHT = 3.0
 STUB = 0.2
 LONG_RESISTOR = 12.0
 PAD = 0.4
@@ -714,7 +715,12 @@ def plan(devices, subcircuits):
         for net in set(device["pins"]):
             uses[net] = uses.get(net, 0) + 1
 
+    # the Z nodes run from one half to the other, so they weigh more
+    crossing = {n for n, m in netmap.items() if m != n and m in netmap}
+
     def weight(net):
+        if net in crossing:
+            return CROSSING_WEIGHT
         return 1.0 if uses.get(net, 0) <= 12 else 0.1
 
     # the halves first, around the ladders, then the shared bias and Z sources between them
