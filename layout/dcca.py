@@ -25,6 +25,7 @@ ARRAY_HEIGHT_COST = 30.0
 SEEDS = (1, 2, 3)
 CROSSING_WEIGHT = 3.0
 STUB = 0.2
+TIE_REACH = 14.0
 LONG_RESISTOR = 12.0
 PAD = 0.4
 
@@ -301,6 +302,9 @@ def draw_row(drawing, row, y0):
             mos = unit["kind"] in ("nmos", "pmos")
             drop = (row["ladder"] + height(unit)) / 2 if unit.get("ladder") else height(unit)
             base = ceiling - drop
+            if mos:
+                # no closer to the channel than the latch-up distance to the tie strip allows
+                base = min(base, y + TIE_REACH - height(unit))
             # a finger turns round where that lets it share a terminal net with the finger on its left
             if mos and previous and pins[2] == previous[1][2] and pins[0] != previous[1][2]:
                 pins = [pins[2], pins[1], pins[0]]
