@@ -411,7 +411,8 @@ def series_order(units):
         return len(seen)
 
     free = set(by_name)
-    start = min((u["name"] for u in units if links[u["pins"][0]] is links[units[0]["pins"][0]]),
+    # start at the ladder's input, on the side with the shorter branch
+    start = min((u["name"] for u in units if units[0]["pins"][0] in (u["pins"][0], u["pins"][2])),
                 key=lambda n: (reach(n, free), n))
     order, stack = [], [start]
     free.discard(start)
@@ -467,31 +468,6 @@ def blocks_of(devices):
         if device["kind"] in ("cap", "res"):
             blocks.append([{"kind": device["kind"], "body": "vss", "units": [dict(device, pins=device["pins"][:2])]}])
     return blocks
-
-
-def block_rows(devices, row_width):
-    classes = {}
-    for block in blocks_of(devices):
-        for segment in block:
-            classes.setdefault((segment["kind"], segment["body"]), []).append(segment["units"])
-    segments = []
-    for (kind_name, body), groups in sorted(classes.items()):
-        segment = {"kind": kind_name, "body": body, "units": []}
-        for group in sorted(groups, key=lambda g: (-len(g), g[0]["name"])):
-            if segment["units"] and segment_width(dict(segment, units=segment["units"] + group)) > row_width:
-                segments.append(segment)
-                segment = {"kind": kind_name, "body": body, "units": []}
-            segment["units"] += group
-        segments.append(segment)
-    rows = []
-    for segment in sorted(segments, key=lambda s: (-segment_width(s), s["kind"], s["body"])):
-        for row in rows:
-            if span(row["segments"] + [segment]) <= row_width:
-                row["segments"].append(segment)
-                break
-        else:
-            rows.append({"segments": [segment]})
-    return rows
 
 
 def names(block):
@@ -654,22 +630,22 @@ def improve(placed, shared, centre, attractors, netmap, weight, moves=20000):
     shared.update(best[2])
 
 
-def anneal(placed, shared, cost, random, moves):
+def anneal(placed, shared, cost, chance, moves):
     current = cost()
     rows = list(placed)
     free_rows = [r for r in shared]
     for step in range(moves):
         temperature = 20.0 * (1 - step / moves) + 0.05
-        table = placed if random.random() < 0.8 or not free_rows else shared
+        table = placed if chance.random() < 0.8 or not free_rows else shared
         sources = [r for r in (rows if table is placed else free_rows) if table[r]]
-        source = random.choice(sources)
-        index = random.randrange(len(table[source]))
+        source = chance.choice(sources)
+        index = chance.randrange(len(table[source]))
         block = table[source].pop(index)
-        target = random.choice(rows if table is placed else free_rows)
-        place = random.randrange(len(table[target]) + 1)
+        target = chance.choice(rows if table is placed else free_rows)
+        place = chance.randrange(len(table[target]) + 1)
         table[target].insert(place, block)
         trial = cost()
-        if trial <= current or random.random() < math.exp((current - trial) / temperature):
+        if trial <= current or chance.random() < math.exp((current - trial) / temperature):
             current = trial
         else:
             table[target].pop(place)
@@ -702,7 +678,6 @@ def plan(devices, subcircuits):
     lower_n, upper_n = ladder_rows(ladders["nmos"], "nmos")
     lower_p, upper_p = ladder_rows(ladders["pmos"], "pmos")
     array = [lower_n, lower_p, upper_p, upper_n]
-    array_span = max(span(r["segments"]) for r in array)
     tallest = max(height(r["segments"][0]["units"][0]) for r in array)
     centre = {}
     for index, row in enumerate(array):
