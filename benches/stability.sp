@@ -29,9 +29,9 @@ foreach slowrange 1 0
     alter vsp acmag = 0
     alter vsn acmag = 0
 
-    * loops opened by double injection; the buffers' loops do not depend on the code
+    * loops opened by double injection; the buffers' and the X error loops do not depend on the code
     if $slowrange = 0 & $step = 63
-      set probes = ( bp bn cm )
+      set probes = ( bp bn cm ap )
     else
       set probes = ( cm )
     end

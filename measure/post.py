@@ -188,7 +188,7 @@ def norton_current(frequency, path):
 
 
 def stability_figures(folder):
-    buffer_margins, cm_margins, dcca_peaking = [], [], []
+    buffer_margins, cm_margins, x_margins, dcca_peaking = [], [], [], []
     for name, code in STABILITY_SETTINGS:
         for stage in ("xint1", "xint2"):
             frequency, (xp, xn, zp, zn) = read_ac(
@@ -202,7 +202,7 @@ def stability_figures(folder):
             emit(f"dcca_pin_peaking_{name}_c{code}_{stage}_db",
                  loop.transfer_peaking_db(frequency, (zp - zn) / (xp - xn), DCCA_BAND_HZ))
 
-            probes = ("bp", "bn", "cm") if (name, code) == BUFFER_SETTING else ("cm",)
+            probes = ("bp", "bn", "cm", "ap") if (name, code) == BUFFER_SETTING else ("cm",)
             for probe in probes:
                 stem = os.path.join(folder, f"loop_{name}_{code}_{stage}_{probe}")
                 frequency, forward = read_ac(stem + "_v.txt")
@@ -210,7 +210,7 @@ def stability_figures(folder):
                 # the series probe holds the return side one volt above the forward side
                 gain = loop.double_injection_loop_gain(forward + 1, forward, current)
                 margin = loop.phase_margin_deg(frequency, gain)
-                (cm_margins if probe == "cm" else buffer_margins).append(margin)
+                {"cm": cm_margins, "ap": x_margins}.get(probe, buffer_margins).append(margin)
                 emit(f"pm_{name}_c{code}_{stage}_{probe}_deg", margin)
                 emit(f"ugf_{name}_c{code}_{stage}_{probe}_mhz",
                      loop.unity_frequency(frequency, gain) / 1e6)
@@ -218,6 +218,7 @@ def stability_figures(folder):
     emit("buffer_pm_deg", min(buffer_margins))
     emit("cmfb_pm_deg", min(cm_margins))
     emit("dcca_peaking_db", max(dcca_peaking))
+    emit("x_loop_pm_deg", min(x_margins))
 
 
 FIGURES = {"response": response_figures, "psrr": psrr_figures, "thd": thd_figures,

@@ -216,7 +216,7 @@ def write_stability(folder, inductance=2e-6, pin_peak=False):
             vectors = [columns["p"], columns["n"], gain * columns["p"] / 2, gain * columns["n"] / 2]
             np.savetxt(folder / f"dcca_{name}_{code}_{stage}.txt",
                        np.column_stack([c for v in vectors for c in (frequency, v.real, v.imag)]))
-            probes = ("bp", "bn", "cm") if (name, code) == post.BUFFER_SETTING else ("cm",)
+            probes = ("bp", "bn", "cm", "ap") if (name, code) == post.BUFFER_SETTING else ("cm",)
             for probe in probes:
                 loop_gain = 1e3 / (1 + s / 2e3) / (1 + s / 2e8)
                 # forward side of the series probe, and a current that makes Ti equal Tv
