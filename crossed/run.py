@@ -19,8 +19,8 @@ CORNERS = {
 # figure, bound, limit: the block budgets of the architecture that each bench prints
 BUDGETS = {
     "dcca": [("rx_ohm", "max", 50), ("cm_gain", "max", 0.05), ("rz_mohm", "min", 5),
-             ("delay_change_ns", "max", 0.05), ("gain_ratio_error_pct", "max", 0.15),
-             ("in_noise_z_pa", "max", 2.6), ("vn_x_nv", "max", 5)],
+             ("delay_x1_change_ns", "max", 0.05), ("gain_ratio_error_pct", "max", 0.15),
+             ("noise_z_pa", "max", 2.6), ("noise_x_nv", "max", 5)],
     "buffer": [("pm_out_deg", "min", 60), ("pm_bp_deg", "min", 60), ("psr_db", "max", -40),
                ("delay_out_ns", "max", 0.8), ("delay_bp_ns", "max", 0.5),
                ("swing_out_mv", "min", 300), ("swing_bp_mv", "min", 300)],

@@ -14,7 +14,7 @@ SCHEMATIC = sys.argv[1] if len(sys.argv) > 1 else "circuits/dcca.sp"
 OUTPUT = sys.argv[2] if len(sys.argv) > 2 else "build/gds/dcca.gds"
 TOP = "dcca"
 
-MAX_FINGER = 5.0
+MAX_FINGER = 10.0
 UNIT_GAP = 0.5
 SEGMENT_GAP = 3.5
 TRACK_PITCH = 1.0
