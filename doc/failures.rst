@@ -47,6 +47,56 @@ Start-up transient at ss_cold
    pivtol=1e-18 the same 12 us took 49 s with the same 937 time points. The option is set for
    every simulation.
 
+Code 8 peaking from matched ladder terminals
+   The first DCCA block bench run of the redesign gave 6.4 dB of peaking at code 8 with the X1
+   load. The ladder's error is the out-to-dump difference over three unit resistances, and with
+   both terminals inductive it grows as (1 - 2 alpha)/alpha. The dump terminals are now small and
+   fast, carry no copies and have a slow boost, which gave 1.4 to 1.9 dB.
+
+Gain ratio from narrow copy cascodes
+   Narrow copy cascodes gave 0.73% of gain ratio error at tt in the dcca bench. The copy-to-twin
+   error, gds over gm of the cascode, grows with the code-dependent copy current. Wide cascodes
+   in weak inversion gave 0.08%.
+
+Boost reference flicker noise at Z
+   Separate boost references of 1 by 0.5 um for the out and dump terminals put about 7 pA/sqrt(Hz)
+   each across the ladder in the dcca bench's noise table. The references are now 8 and 24 um2.
+
+P terminal resonance
+   A wide boost device and its cascode loaded the op node and resonated at 140 to 160 MHz in the
+   dcca bench. A narrower boost device moved it out.
+
+DCCA headroom at ss_cold
+   At ss_cold and 3.0 V the Z sources and the NMOS mirror cascode sat 14 and 17 mV under
+   saturation with 0.28 V of signal on Z. The Z sources got 25 kOhm of rppd degeneration and the
+   mirror cascode bias was lowered to about 1.55 V. The four terminal cascodes and the P copy
+   cascode still keep less than 100 mV there.
+
+Ideal plate capacitors in the drawn cell's schematic
+   LVS of the first layout refused the DCCA schematic, which still held four ideal bottom-plate
+   estimates. They were removed, since extraction supplies the plate parasitics.
+
+Latch-up spacing of the first layout
+   KLayout's DRC gave 183 LU.a and 114 LU.b errors, since the only substrate and well ties were
+   at the ends of rows up to 90 um long. A tie strip now runs under every row, and transistors
+   stay within 14 um of it.
+
+Wiring of the first layout
+   The first layout, one column of 86.6 by 444.8 um with full-width tracks and trunks, extracted
+   to 3.47 pF of wiring (Z 131 and 159 fF). In the dcca bench at tt the extracted core's delay
+   at code 8 rose from 1.86 to 3.06 ns and its change over the codes from 0.27 to 0.95 ns. The
+   halves were then mirrored about a central ladder array, placed by annealing on net spans,
+   with tracks only as long as their nets, which gave 1.6 pF on the same netlist.
+
+pSD notches between fingers
+   Closing the finger gap to 0.5 um gave 236, then 472, pSD.b errors, since the pmosHV PCell's
+   pSD reaches 0.4 um past Activ. A pSD bridge now fills each gap.
+
+Extracted device count
+   Fingers of at most 5 um split the redesigned core into 653 extracted transistors against 252
+   in the schematic, and every filter bench paid for each one. Fingers of up to 10 um give 494
+   with DRC and LVS clean. Wider fingers broke the latch-up reach of the tie strips.
+
 Still open
 ----------
 
