@@ -1,6 +1,6 @@
 * spelf: state-variable lowpass from two DCCA integrators
 * side of each square Cf, set from the loop delay over RC at the four corners
-.param cf_side=24.4u
+.param cf_side=24.2u
 
 .subckt spelf inp inn outp outn c5 c4 c3 c2 c1 c0 cn5 cn4 cn3 cn2 cn1 cn0 s sn
 + ibias vdd vdd_core vss
