@@ -6,16 +6,20 @@ vripple vdd_dut vdd dc 0 ac 0
 vsense vdd_dut vdd_sense dc 0
 vcm vcm 0 {vdd/2}
 
+* cf as drawn in the filter, recentred with the loop delay
+.param cf=0.35p
+
 * input around vcm, shared by both closed-loop copies
 vsig sig vcm dc 0 ac 1
 
-* loads as in the filter, with the cmfb sense (100 kOhm, 0.3 pF), cf, bottom plates and wiring
+* loads as in the filter: R or R2 and Rq into virtual grounds, the cmfb sense (100 kOhm, 0.3 pF),
+* cf, 2 pF at the output, bottom plates and wiring
 
 * closed loop, output load
 xclosed_out sig out_cl_out out_cl_out vdd_dut 0 bias_cl_out buffer
 ibias_cl_out bias_cl_out 0 10u
 rload_cl_out out_cl_out vcm 8k
-cfeed_cl_out out_cl_out vcm 0.3p
+cfeed_cl_out out_cl_out vcm {cf}
 rsense_cl_out out_cl_out vcm 100k
 csense_cl_out out_cl_out vcm 0.3p
 cload_cl_out out_cl_out 0 2p
@@ -40,7 +44,7 @@ ibias_ol_out bias_ol_out 0 10u
 lbreak_ol_out out_ol_out inn_ol_out 1e6
 cbreak_ol_out inn_ol_out test 1
 rload_ol_out out_ol_out vcm 8k
-cfeed_ol_out out_ol_out vcm 0.3p
+cfeed_ol_out out_ol_out vcm {cf}
 rsense_ol_out out_ol_out vcm 100k
 csense_ol_out out_ol_out vcm 0.3p
 cload_ol_out out_ol_out 0 2p

@@ -33,8 +33,8 @@ xpcasc_mirror mirror_gate pcasc fold_mirror vdd sg13_hv_pmos w=24u l=0.4u ng=3 a
 xpcasc_out gate_p pcasc fold_out vdd sg13_hv_pmos w=24u l=0.4u ng=3 as=8p ad=8p ps=34u pd=34u ; matched to xpcasc_mirror
 xncasc_mirror mirror_gate ncasc sink_mirror vss sg13_hv_nmos w=10u l=0.5u as=5p ad=5p ps=21u pd=21u ; 50 uA, short for speed
 xncasc_out gate_n ncasc sink_out vss sg13_hv_nmos w=10u l=0.5u as=5p ad=5p ps=21u pd=21u ; matched to xncasc_mirror
-xsink_mirror sink_mirror mirror_gate vss vss sg13_hv_nmos w=25u l=1u ng=2 as=12.5p ad=6.25p ps=52u pd=26u ; 50 uA, long for mirror accuracy
-xsink_out sink_out mirror_gate vss vss sg13_hv_nmos w=25u l=1u ng=2 as=12.5p ad=6.25p ps=52u pd=26u ; matched to xsink_mirror
+xsink_mirror sink_mirror mirror_gate vss vss sg13_hv_nmos w=12.5u l=0.5u ng=2 as=6.25p ad=3.13p ps=27u pd=14u ; 50 uA, short, its pole sits in the gate_n path
+xsink_out sink_out mirror_gate vss vss sg13_hv_nmos w=12.5u l=0.5u ng=2 as=6.25p ad=3.13p ps=27u pd=14u ; matched to xsink_mirror
 
 * floating class-ab control
 xab_p gate_n abp gate_p vdd sg13_hv_pmos w=10u l=0.5u as=5p ad=5p ps=21u pd=21u ; half of the 50 uA branch
@@ -47,8 +47,8 @@ xout_n out gate_n vss vss sg13_hv_nmos w=90u l=0.45u ng=8 as=28.1p ad=22.5p ps=1
 * miller compensation
 xzero_p gate_p comp_p vss rppd w=2u l=13u b=0 ; 1.7 kOhm, zero near the 2 pF output pole
 xzero_n gate_n comp_n vss rppd w=2u l=13u b=0 ; 1.7 kOhm, zero near the 2 pF output pole
-xcomp_p comp_p out cap_cmim w=20u l=20u ; 0.6 pF, 60 deg margin into 2 pF at ff_cold
-xcomp_n comp_n out cap_cmim w=20u l=20u ; 0.6 pF, 60 deg margin into 2 pF at ff_cold
+xcomp_p comp_p out cap_cmim w=18u l=18u ; 0.49 pF, sets the delay, 60 deg margin into the output load at ff_cold
+xcomp_n comp_n out cap_cmim w=18u l=18u ; 0.49 pF
 
 * bottom plates (kit metal5 extraction rules) and wiring, estimated
 cplate_p out vss 5f
