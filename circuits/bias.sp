@@ -1,4 +1,4 @@
-.subckt bias ibias vcm vg bd1 bd2 bb1 bb2 bb3 bb4 bc1 bc2 vdd vss
+.subckt bias ibias vcm vg hold holdn bd1 bd2 bb1 bb2 bb3 bb4 bc1 bc2 bs vdd vss
 
 * reference, cascoded diode pair
 xcascode0 ibias ibias ref vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
@@ -21,6 +21,8 @@ xmirror7 tail7 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
 xcascode7 bc1 ibias tail7 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
 xmirror8 tail8 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
 xcascode8 bc2 ibias tail8 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
+xmirror9 tail9 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
+xcascode9 bs ibias tail9 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
 
 * vcm divider, 250 kohm thevenin
 xupper vdd vcm vss rhigh w=1u l=360u b=0
@@ -36,5 +38,28 @@ xvgcap1 vg vss cap_cmim w=71u l=71u
 xvgcap2 vg vss cap_cmim w=71u l=71u
 xvgcap3 vg vss cap_cmim w=71u l=71u
 xvgcap4 vg vss cap_cmim w=71u l=71u
+
+* range hold, asserted while vcm is under 0.45 vdd
+* The divider is not filtered, so it follows vdd at once while vcm lags by its own time constant,
+* which holds the bank closed through a vdd ramp and through the recovery from a dip.
+xdivide_upper vdd tap vss rppd w=0.5u l=1279u b=0 ; 660 kOhm
+xdivide_lower tap vss vss rppd w=0.5u l=1047u b=0 ; 540 kOhm, 2.8 uA at 3.3 V
+xhold_sink hold_bias ref vss vss sg13_hv_nmos w=0.8u l=4u as=0.4p ad=0.4p ps=2.6u pd=2.6u ; 1 uA
+xhold_diode hold_bias hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+xhold_tail hold_tail hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
+
+* pmos pair, so the comparator works from about 1.7 V of vdd
+xcompare_vcm sense_vcm vcm hold_tail hold_tail sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+xcompare_tap decide tap hold_tail hold_tail sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+xcompare_diode sense_vcm sense_vcm vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
+xcompare_mirror decide sense_vcm vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
+
+* decide rests low while vdd is too low for the pair, so hold is asserted by default
+xdecide_low decide vss cap_cmim w=5u l=5u
+xhold_high vdd hold cap_cmim w=5u l=5u
+xhold_p hold decide vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+xhold_n hold decide vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
+xholdn_p holdn hold vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+xholdn_n holdn hold vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 
 .ends bias

@@ -1,6 +1,6 @@
 * integrator: one DCCA, two capbanks, two buffers and their common-mode loop
 .subckt integrator xp xn outp outn slow b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0
-+ vcm vg bd bbp bbn bc vdd vss
++ vcm vg bd bbp bbn bc vdd vss zp zn
 
 xdcca xdp xdn zdp zdn fb_cm b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bd dcca
 

@@ -1,8 +1,20 @@
-.subckt lvlshift a an y yn vdd_core vg vss
+* The rest state is y high. The cell returns to it while both inputs are low, and is held there while
+* hold is high. The code shifters tie hold to vss and holdn to vg.
+.subckt lvlshift a an y yn hold holdn vdd_core vg vss
 
 * input pull-downs, wide for 1.08 V gate drive at ss_cold
 xpulla latchn a vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
-xpullan latch an vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
+xpullan latch an enable vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
+xenable enable holdn vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u ; cuts the fast input while held, so hold never fights it
+
+* hold, and rest while both inputs are low
+* The nor runs on vdd_core, where the inputs swing fully, so it draws no static current.
+xhold latchn hold vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+xrest latchn rest vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
+xrest_pa rest_mid a vdd_core vdd_core sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+xrest_pan rest an rest_mid rest_mid sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u ; own well: on the shared well the operating point of the filter failed to converge
+xrest_na rest a vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
+xrest_nan rest an vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.25p ad=0.25p ps=2u pd=2u
 
 * cross-coupled loads, weak so that the inputs win
 xloadn latchn latch vg vg sg13_hv_pmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u

@@ -2,16 +2,16 @@
 .subckt spelf inp inn outp outn c5 c4 c3 c2 c1 c0 cn5 cn4 cn3 cn2 cn1 cn0 s sn
 + ibias vdd vdd_core vss
 
-xbias ibias vcm vg bd1 bd2 bb1 bb2 bb3 bb4 bc1 bc2 vdd vss bias
+xbias ibias vcm vg hold holdn bd1 bd2 bb1 bb2 bb3 bb4 bc1 bc2 bs vdd vss bias
 
-* code and range level shifters
-xls5 c5 cn5 b5 bn5 vdd_core vg vss lvlshift
-xls4 c4 cn4 b4 bn4 vdd_core vg vss lvlshift
-xls3 c3 cn3 b3 bn3 vdd_core vg vss lvlshift
-xls2 c2 cn2 b2 bn2 vdd_core vg vss lvlshift
-xls1 c1 cn1 b1 bn1 vdd_core vg vss lvlshift
-xls0 c0 cn0 b0 bn0 vdd_core vg vss lvlshift
-xlsr s sn slow slown vdd_core vg vss lvlshift
+* code and range level shifters, only the range shifter takes the hold
+xls5 c5 cn5 b5 bn5 vss vg vdd_core vg vss lvlshift
+xls4 c4 cn4 b4 bn4 vss vg vdd_core vg vss lvlshift
+xls3 c3 cn3 b3 bn3 vss vg vdd_core vg vss lvlshift
+xls2 c2 cn2 b2 bn2 vss vg vdd_core vg vss lvlshift
+xls1 c1 cn1 b1 bn1 vss vg vdd_core vg vss lvlshift
+xls0 c0 cn0 b0 bn0 vss vg vdd_core vg vss lvlshift
+xlsr s sn slow slown hold holdn vdd_core vg vss lvlshift
 
 * Rin, R and R2 at 8 kOhm, Rq at R/sqrt 2; rppd at 258 Ohm/sq plus 35 Ohm of heads
 xrin_p inp x1p vss rppd w=2u l=61.65u b=0
@@ -31,9 +31,17 @@ cbot_cf_p outp vss 9f
 cbot_cf_n outn vss 9f
 
 xint1 x1p x1n bpp bpn slow b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg bd1 bb1 bb2 bc1 vdd vss
-+ integrator
++ z1p z1n integrator
 xint2 x2p x2n outp outn slow b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg bd2 bb3 bb4 bc2 vdd vss
-+ integrator
++ z2p z2n integrator
+
+* offset servo, holds the band-pass node's dc at zero by trimming Z2
+* crossed, zp to z2n, for negative feedback
+xservo bpp bpn servo_out servo_ctl z2n z2p vcm vdd vss bs servo
+
+* zero-valued probes: the stability bench opens the servo loop here by double injection
+vprobe_servo servo_out servo_ctl dc 0
+iprobe_servo vss servo_ctl dc 0
 
 * wire load estimates
 cwire_x1p x1p vss 60f
