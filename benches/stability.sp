@@ -46,5 +46,21 @@ foreach slowrange 1 0
     alter vsn acmag = 0.5
   end
 end
+
+* offset servo loop at slow code 8, where its gain is highest
+alterparam slowrange=1
+alterparam code=8
+reset
+alter vsp acmag = 0
+alter vsn acmag = 0
+alter @v.xdut.vprobe_servo[acmag] = 1
+ac dec 10 1 1meg
+wrdata loop_servo_v.txt v(xdut.servo_ctl)
+destroy all
+alter @v.xdut.vprobe_servo[acmag] = 0
+alter @i.xdut.iprobe_servo[acmag] = 1
+ac dec 10 1 1meg
+wrdata loop_servo_i.txt i(v.xdut.vprobe_servo)
+destroy all
 .endc
 .end

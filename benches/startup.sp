@@ -1,19 +1,24 @@
 * spelf startup: vdd ramps, vdd_core and reset come late, then the input common mode steps at code 63
+* From 100 us a second run follows in the same transient, since the co-simulated logic cannot be
+* restarted: vdd drops while vdd_core and the logic hold fast code 63, ramps again over 100 us,
+* dips for 3 us, and the logic loads the slow range once vcm has settled again.
 .include $ROOT/benches/logic.inc
 
-vdd vdd 0 pwl(0 0 10u {vdd})
+vdd vdd 0 pwl(0 0 10u {vdd} 100u {vdd} 101u 0 115u 0 215u {vdd} 230u {vdd} 230.5u 0 233u 0 233.5u {vdd})
 vcore vdd_core 0 pwl(0 0 30u 0 35u {vdd_core})
 ibias vdd ibias 10u
 
-* input common mode at vdd/2, 0.1 V higher from 75 us, 5 ns edge
-bsrcp srcp 0 v = v(vdd)/2 + 0.1*(time > 75u)*min(1, (time - 75u)/5n)
+* input common mode at vdd/2, 0.1 V higher from 75 us to 100 us, 5 ns edge
+bsrcp srcp 0 v = v(vdd)/2 + 0.1*(time > 75u)*(time < 100u)*min(1, (time - 75u)/5n)
 bsrcn srcn 0 v = v(srcp)
 
 vrst rst_n 0 pwl(0 0 40u 0 40.005u {vdd_core})
-vload load 0 pwl(0 0 45.005u 0 45.01u {vdd_core} 45.055u {vdd_core} 45.06u 0)
-* one clock edge inside the load, high before and after
-vclk clk 0 pwl(0 0 30u 0 35u {vdd_core} 45.02u {vdd_core} 45.0202u 0 45.03u 0 45.0302u {vdd_core})
-vslow slow_in 0 0
+vload load 0 pwl(0 0 45.005u 0 45.01u {vdd_core} 45.055u {vdd_core} 45.06u 0
++ 262.005u 0 262.01u {vdd_core} 262.055u {vdd_core} 262.06u 0)
+* one clock edge inside each load, high before and after
+vclk clk 0 pwl(0 0 30u 0 35u {vdd_core} 45.02u {vdd_core} 45.0202u 0 45.03u 0 45.0302u {vdd_core}
++ 262.02u {vdd_core} 262.0202u 0 262.03u 0 262.0302u {vdd_core})
+vslow slow_in 0 pwl(0 0 261u 0 261.005u {vdd_core})
 vci5 code_in5 0 {vdd_core}
 vci4 code_in4 0 {vdd_core}
 vci3 code_in3 0 {vdd_core}
@@ -22,11 +27,12 @@ vci1 code_in1 0 {vdd_core}
 vci0 code_in0 0 {vdd_core}
 
 .control
-save outp outn vdd#branch
-tran 10n 100u 0 50n
+save outp outn vdd#branch xdut.hold xdut.slow xdut.vcm vdd
+tran 10n 280u 0 50n
 let vcm = (v(outp) + v(outn))/2
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)
 wrdata startup_out.txt vcm vout idd
+wrdata startup_hold.txt v(xdut.hold) v(xdut.slow) v(xdut.vcm) v(vdd)
 .endc
 .end

@@ -121,13 +121,36 @@ def main_figures(folder):
     emit("gain_db", gain)
 
 
+# the second run of the startup bench follows the first in the same transient
+FIRST_RUN_END_S = 100e-6
+DIP_END_S = 233.5e-6
+RANGE_LOAD_S = 262.03e-6
+SETTLED_WINDOW_S = 5e-6
+
+
+def hold_figures(folder):
+    """Release of the range hold after the vdd dip, and the bank's switch gate while held."""
+    time, (hold, slow, vcm, vdd) = read_tran(os.path.join(folder, "startup_hold.txt"), vectors=4)
+    asserted = (time > DIP_END_S) & (time < RANGE_LOAD_S) & (hold > vdd / 2)
+    if not asserted.any():
+        raise MeasureError("the range hold is not asserted after the vdd dip")
+    release = np.nonzero(asserted)[0][-1]
+    if release + 1 >= time.size or time[release] >= RANGE_LOAD_S - SETTLED_WINDOW_S:
+        raise MeasureError("the range hold is still asserted at the change to slow")
+    held = asserted & (vdd > 0.9 * vdd.max())
+    emit("hold_release_us", (time[release] - DIP_END_S) * 1e6)
+    emit("hold_release_ratio", vcm[release] / vdd[release])
+    emit("slow_held_min_v", np.min(slow[held]) if held.any() else 0.0)
+
+
 def startup_figures(folder):
     time, (vcm, vout, idd) = read_tran(os.path.join(folder, "startup_out.txt"), vectors=3)
     half = float(os.environ["SIGNOFF_VDD"]) / 2
+    first = time < FIRST_RUN_END_S
     powered = (time >= 65e-6) & (time < 75e-6)
-    stepped = time >= 95e-6
-    after = time >= 75e-6
-    if not powered.any() or not stepped.any():
+    stepped = (time >= 95e-6) & first
+    after = (time >= 75e-6) & first
+    if not powered.any() or not stepped.any() or time[-1] < RANGE_LOAD_S + 2 * SETTLED_WINDOW_S:
         raise MeasureError("the transient ends before its windows")
     error_powered = abs(np.mean(vcm[powered]) - half)
     error_stepped = abs(np.mean(vcm[stepped]) - half)
@@ -137,6 +160,21 @@ def startup_figures(folder):
     emit("offset_mv", np.mean(vout[powered]) * 1e3)
     emit("cm_error_mv", max(error_powered, error_stepped) * 1e3)
     emit("idd_ma", np.mean(idd[powered]) * 1e3)
+
+    # second run: recovery from the change to slow after the vdd ramp and dip
+    settled_from = time[-1] - SETTLED_WINDOW_S
+    settled = time >= settled_from
+    recovery = max(recovery_time(time, vcm, RANGE_LOAD_S, settled_from),
+                   recovery_time(time, vout, RANGE_LOAD_S, settled_from))
+    drift = max(np.ptp(vcm[settled]), np.ptp(vout[settled]))
+    if RANGE_LOAD_S + recovery > settled_from or drift > RECOVERY_BAND_V:
+        raise MeasureError("the output has not settled after the change to slow")
+    changed = time > RANGE_LOAD_S
+    final = np.mean(vcm[settled])
+    emit("range_cm_peak_mv", np.max(np.abs(vcm[changed] - final)) * 1e3)
+    emit("range_cm_error_mv", abs(final - half) * 1e3)
+    emit("range_recovery_us", recovery * 1e6)
+    hold_figures(folder)
 
 
 STABILITY_SETTINGS = [(name, code) for name in ("slow", "fast") for code in (8, 63)]
@@ -171,6 +209,13 @@ def stability_figures(folder):
     emit("buffer_pm_deg", min(buffer_margins))
     emit("cmfb_pm_deg", min(cm_margins))
     emit("dcca_peaking_db", max(dcca_peaking))
+
+    stem = os.path.join(folder, "loop_servo")
+    frequency, forward = read_ac(stem + "_v.txt")
+    _, current = read_ac(stem + "_i.txt")
+    gain = loop.double_injection_loop_gain(forward + 1, forward, current)
+    emit("servo_pm_deg", loop.phase_margin_deg(frequency, gain))
+    emit("servo_ugf_hz", loop.unity_frequency(frequency, gain))
 
 
 FIGURES = {"response": response_figures, "psrr": psrr_figures, "thd": thd_figures,

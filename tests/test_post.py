@@ -98,17 +98,63 @@ def test_main_figures_wrong_code_prints_no_gain(tmp_path, capsys, fast_db, slow_
     assert "gain_db" not in capsys.readouterr().out
 
 
+def startup_record(path, excursion=0.3, tau=1e-6):
+    t = np.arange(0, 280e-6, 50e-9)
+    vcm = np.where(t < 75e-6, 1.66, 1.62)
+    vcm = np.where(t >= 100e-6, 1.65, vcm)
+    change = t > post.RANGE_LOAD_S
+    vcm[change] -= excursion * np.exp(-(t[change] - post.RANGE_LOAD_S) / tau)
+    vout = np.zeros_like(t)
+    np.savetxt(path, np.column_stack([t, vcm, t, vout, t, np.full_like(t, 4.2e-3)]))
+    # hold asserted for 12 us after the dip, switch gate at vdd while held
+    vdd = np.full_like(t, 3.3)
+    hold = np.where((t > 233.5e-6) & (t < 245.5e-6), 3.3, 0.0)
+    slow = np.where(hold > 0, 3.3, 0.0)
+    vcm_inner = np.full_like(t, 1.65)
+    np.savetxt(path.parent / "startup_hold.txt",
+               np.column_stack([t, hold, t, slow, t, vcm_inner, t, vdd]))
+
+
 def test_startup_figures(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
-    t = np.arange(0, 100e-6, 50e-9)
-    vcm = np.where(t < 75e-6, 1.66, 1.62)
-    np.savetxt(tmp_path / "startup_out.txt",
-               np.column_stack([t, vcm, t, np.zeros_like(t), t, np.full_like(t, 4.2e-3)]))
+    startup_record(tmp_path / "startup_out.txt")
     post.startup_figures(str(tmp_path))
     values = figures(capsys)
     assert values["cm_error_powerup_mv"] == pytest.approx(10, abs=0.01)
     assert values["cm_error_mv"] == pytest.approx(30, abs=0.01)
     assert values["idd_ma"] == pytest.approx(4.2)
+    # 0.3 V decaying with 1 us enters the 20 mV band after ln(15) us
+    assert values["range_recovery_us"] == pytest.approx(np.log(15), abs=0.06)
+    assert values["range_cm_peak_mv"] == pytest.approx(300, abs=10)
+    assert values["range_cm_error_mv"] == pytest.approx(0, abs=0.01)
+    assert values["hold_release_us"] == pytest.approx(12, abs=0.1)
+    assert values["slow_held_min_v"] == pytest.approx(3.3)
+
+
+def test_startup_hold_never_asserted_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_record(tmp_path / "startup_out.txt")
+    data = np.loadtxt(tmp_path / "startup_hold.txt")
+    data[:, 1] = 0.0
+    np.savetxt(tmp_path / "startup_hold.txt", data)
+    with pytest.raises(MeasureError):
+        post.startup_figures(str(tmp_path))
+
+
+def test_startup_not_settled_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_record(tmp_path / "startup_out.txt", tau=10e-6)
+    with pytest.raises(MeasureError):
+        post.startup_figures(str(tmp_path))
+
+
+def test_startup_short_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    t = np.arange(0, 100e-6, 50e-9)
+    np.savetxt(tmp_path / "startup_out.txt",
+               np.column_stack([t, np.full_like(t, 1.65), t, np.zeros_like(t), t, np.full_like(t, 4e-3)]))
+    with pytest.raises(MeasureError):
+        post.startup_figures(str(tmp_path))
 
 
 @pytest.mark.parametrize("offset, fails", [(0.099, False), (0.101, True), (-0.101, True)])
