@@ -57,7 +57,9 @@ xcompare_mirror decide sense_vcm vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p 
 * decide rests low while vdd is too low for the pair, so hold is asserted by default
 xdecide_low decide vss cap_cmim w=5u l=5u
 xhold_high vdd hold cap_cmim w=5u l=5u
-xhold_p hold decide vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+* decide rises only to the tail node, so the first inverter is starved to 0.5 uA
+xhold_limit hold_supply hold_bias vdd vdd sg13_hv_pmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
+xhold_p hold decide hold_supply vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
 xhold_n hold decide vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 xholdn_p holdn hold vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
 xholdn_n holdn hold vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
