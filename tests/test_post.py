@@ -212,11 +212,10 @@ def test_psrr_swapped_files_give_negative(tmp_path, capsys):
 
 
 def write_startup(folder, vout_rest):
-    t = np.arange(0, 100e-6, 50e-9)
-    vcm = np.full_like(t, 1.65)
-    vout = np.where(t > 20e-6, vout_rest, 0.0)
-    np.savetxt(folder / "startup_out.txt",
-               np.column_stack([t, vcm, t, vout, t, np.full_like(t, 4.2e-3)]))
+    startup_record(folder / "startup_out.txt")
+    data = np.loadtxt(folder / "startup_out.txt")
+    data[data[:, 0] > 20e-6, 3] = vout_rest
+    np.savetxt(folder / "startup_out.txt", data)
 
 
 @pytest.mark.parametrize("vout_rest, fails", [(0.09, False), (-0.09, False), (0.11, True),
@@ -264,13 +263,18 @@ def write_stability(folder, inductance=2e-6, pin_peak=False):
                        np.column_stack([c for v in vectors for c in (frequency, v.real, v.imag)]))
             probes = ("bp", "bn", "cm", "ap") if (name, code) == post.BUFFER_SETTING else ("cm",)
             for probe in probes:
-                loop_gain = 1e3 / (1 + s / 2e3) / (1 + s / 2e8)
-                # forward side of the series probe, and a current that makes Ti equal Tv
-                forward = -1 / (1 + loop_gain)
-                current = -loop_gain / (1 + loop_gain)
-                stem = f"loop_{name}_{code}_{stage}_{probe}"
-                write_ac(folder / f"{stem}_v.txt", frequency, forward)
-                write_ac(folder / f"{stem}_i.txt", frequency, current)
+                write_loop(folder, f"loop_{name}_{code}_{stage}_{probe}", frequency)
+    write_loop(folder, "loop_servo", frequency)
+
+
+def write_loop(folder, stem, frequency):
+    s = 2j * np.pi * frequency
+    loop_gain = 1e3 / (1 + s / 2e3) / (1 + s / 2e8)
+    # forward side of the series probe, and a current that makes Ti equal Tv
+    forward = -1 / (1 + loop_gain)
+    current = -loop_gain / (1 + loop_gain)
+    write_ac(folder / f"{stem}_v.txt", frequency, forward)
+    write_ac(folder / f"{stem}_i.txt", frequency, current)
 
 
 def load_peaking_db(inductance):
