@@ -28,7 +28,10 @@ BUDGETS = {
     "cmfb": [("cmfb_pm_fast_deg", "min", 45), ("cmfb_pm_slow_deg", "min", 45),
              ("cm_err_fast_mv", "max", 20), ("cm_err_slow_mv", "max", 20)],
     "lvlshift": [("tplh_ns", "max", 50), ("tphl_ns", "max", 50)],
-    "bias": [("vcm_rej_db", "min", 30), ("vg_rej_db", "min", 30)],
+    "bias": [("vcm_rej_db", "min", 30), ("vg_rej_db", "min", 30), ("hold_threshold", "min", 0.4),
+             ("hold_threshold", "max", 0.5)],
+    "servo": [("trim_max_ua", "min", 1), ("trim_min_ua", "max", -1),
+              ("noise_z_100k_pa", "max", 0.5)],
 }
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
