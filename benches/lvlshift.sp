@@ -13,11 +13,10 @@ ra asource a 500
 ran ansource an 500
 
 * hold asserted from 18 us to 20 us while the fast input stays high
-vhold hold 0 pwl(0 0 18u 0 18.001u {vdd} 20u {vdd} 20.001u 0)
 vholdn holdn 0 pwl(0 {vdd} 18u {vdd} 18.001u 0 20u 0 20.001u {vdd})
 
 vmeter_core vdd_core core_shift 0
-xshift a an y yn hold holdn core_shift vgshift 0 lvlshift
+xshift a an y yn holdn core_shift vgshift 0 lvlshift
 cy y 0 1.5p
 cyn yn 0 1.5p
 

@@ -4,6 +4,9 @@
 .control
 alterparam code=63
 reset
+* The operating point at the default relative tolerance: at 1e-4 the whole filter's operating
+* point failed to converge at ff_cold. AC and noise results are linear about it.
+option reltol=1e-3
 noise v(outp,outn) vsp dec 50 10k 4meg
 setplot noise2
 let vn_uvrms = onoise_total*1e6

@@ -12,6 +12,9 @@ foreach slowrange 1 0
       set range = fast
     end
     reset
+    * The operating point at the default relative tolerance: at 1e-4 the whole filter's operating
+    * point failed to converge at ff_cold. AC and noise results are linear about it.
+    option reltol=1e-3
 
     * DCCA transfers X to Z, loops closed, driven from the input
     * each load branch at X is written as its current into X, its far node and X itself

@@ -1,15 +1,13 @@
-* The rest state is y high. The cell returns to it while both inputs are low, and is held there while
-* hold is high. The code shifters tie hold to vss and holdn to vg.
-.subckt lvlshift a an y yn hold holdn vdd_core vg vss
+* The rest state is y high. The cell returns to it while both inputs are low, and y is held high
+* while holdn is low. The code shifters tie holdn to vg.
+.subckt lvlshift a an y yn holdn vdd_core vg vss
 
 * input pull-downs, wide for 1.08 V gate drive at ss_cold
 xpulla latchn a vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
-xpullan latch an enable vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
-xenable enable holdn vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u ; cuts the fast input while held, so hold never fights it
+xpullan latch an vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
 
-* hold, and rest while both inputs are low
+* rest while both inputs are low
 * The nor runs on vdd_core, where the inputs swing fully, so it draws no static current.
-xhold latchn hold vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 xrest latchn rest vss vss sg13_hv_nmos w=6u l=0.45u as=3p ad=3p ps=13u pd=13u
 xrest_pa rest_mid a vdd_core vdd_core sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 xrest_pan rest an rest_mid rest_mid sg13_hv_pmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u ; own well: on the shared well the operating point of the filter failed to converge
@@ -28,8 +26,12 @@ xbootn latchn vss cap_cmim w=7u l=7u
 cplate vg vss 1f
 
 * output inverters for 1.5 pF
+* Hold forces y high in the output stage and leaves the latch alone. Held in the latch, the cell
+* was bistable under gmin stepping and the filter's operating point failed to converge.
 xdrivep y latchn vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
-xdriven y latchn vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
+xforce y holdn vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
+xdriven y latchn release vss sg13_hv_nmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u ; twice the width, in series with xrelease
+xrelease release holdn vss vss sg13_hv_nmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
 xdrivepn yn latch vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
 xdrivenn yn latch vss vss sg13_hv_nmos w=2u l=0.45u as=1p ad=1p ps=5u pd=5u
 

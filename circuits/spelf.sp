@@ -1,6 +1,6 @@
 * spelf: state-variable lowpass from two DCCA integrators
 * side of each square Cf, set from the loop delay over RC at the four corners
-.param cf_side=24.2u
+.param cf_side=23.4u
 
 .subckt spelf inp inn outp outn c5 c4 c3 c2 c1 c0 cn5 cn4 cn3 cn2 cn1 cn0 s sn
 + ibias vdd vdd_core vss
@@ -8,13 +8,13 @@
 xbias ibias vcm vg hold holdn bd1 bd2 bb1 bb2 bb3 bb4 bc1 bc2 bs vdd vss bias
 
 * code and range level shifters, only the range shifter takes the hold
-xls5 c5 cn5 b5 bn5 vss vg vdd_core vg vss lvlshift
-xls4 c4 cn4 b4 bn4 vss vg vdd_core vg vss lvlshift
-xls3 c3 cn3 b3 bn3 vss vg vdd_core vg vss lvlshift
-xls2 c2 cn2 b2 bn2 vss vg vdd_core vg vss lvlshift
-xls1 c1 cn1 b1 bn1 vss vg vdd_core vg vss lvlshift
-xls0 c0 cn0 b0 bn0 vss vg vdd_core vg vss lvlshift
-xlsr s sn slow slown hold holdn vdd_core vg vss lvlshift
+xls5 c5 cn5 b5 bn5 vg vdd_core vg vss lvlshift
+xls4 c4 cn4 b4 bn4 vg vdd_core vg vss lvlshift
+xls3 c3 cn3 b3 bn3 vg vdd_core vg vss lvlshift
+xls2 c2 cn2 b2 bn2 vg vdd_core vg vss lvlshift
+xls1 c1 cn1 b1 bn1 vg vdd_core vg vss lvlshift
+xls0 c0 cn0 b0 bn0 vg vdd_core vg vss lvlshift
+xlsr s sn slow slown holdn vdd_core vg vss lvlshift
 
 * Rin, R and R2 at 8 kOhm, Rq at R/sqrt 2; rppd at 258 Ohm/sq plus 35 Ohm of heads
 xrin_p inp rin_x1p vss rppd w=2u l=61.65u b=0

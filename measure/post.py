@@ -15,6 +15,23 @@ def run_folder():
     return folder
 
 
+# ngspice falls back to a transient from zero when every stepping method fails, and that leaves
+# slow nodes such as VCM unsettled, so figures from such a run are refused
+FAILED_OPERATING_POINT = ("source stepping failed", "Transient op started")
+
+
+def require_converged(folder):
+    path = os.path.join(folder, "run.log")
+    try:
+        with open(path) as handle:
+            log = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for sign in FAILED_OPERATING_POINT:
+        if sign in log:
+            raise MeasureError(f"an operating point did not converge ({sign!r} in run.log)")
+
+
 # a buffer takes vcm +-0.3 V, and 1 Vppd adds 0.25 V to each side
 BUFFER_RANGE_V = 0.3
 SIGNAL_PEAK_V = 0.25
@@ -266,7 +283,11 @@ def stability_figures(folder):
     emit("servo_ugf_hz", loop.unity_frequency(frequency, gain))
 
 
-FIGURES = {"response": response_figures, "psrr": psrr_figures, "thd": thd_figures,
+def noise_figures(folder):
+    """The noise deck prints its own figures; its post only refuses a failed operating point."""
+
+
+FIGURES = {"noise": noise_figures, "response": response_figures, "psrr": psrr_figures, "thd": thd_figures,
            "stability": stability_figures, "main": main_figures, "startup": startup_figures}
 
 
@@ -275,7 +296,9 @@ def main(argv):
         print(f"usage: python3 -m measure.post {{{','.join(FIGURES)}}}", file=sys.stderr)
         return 2
     try:
-        FIGURES[argv[1]](run_folder())
+        folder = run_folder()
+        require_converged(folder)
+        FIGURES[argv[1]](folder)
     except MeasureError as error:
         print(f"measure error: {error}", file=sys.stderr)
         return 1

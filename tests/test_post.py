@@ -310,3 +310,19 @@ def test_dcca_peaking_garbled_load_file(tmp_path):
     path.write_text("\n".join(line.rsplit(" ", 3)[0] for line in path.read_text().splitlines()))
     with pytest.raises(MeasureError):
         post.stability_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("log, fails", [("Note: Dynamic gmin stepping completed\n", False),
+                                        ("Warning: source stepping failed\n", True),
+                                        ("Note: Transient op started\n", True)])
+def test_failed_operating_point_refused(tmp_path, monkeypatch, log, fails):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Circuit: spelf\n" + log)
+    write_psrr(tmp_path, np.logspace(4, 7, 31))
+    assert post.main(["post", "psrr"]) == (1 if fails else 0)
+
+
+def test_missing_run_log_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_psrr(tmp_path, np.logspace(4, 7, 31))
+    assert post.main(["post", "psrr"]) == 1
