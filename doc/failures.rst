@@ -97,6 +97,43 @@ Extracted device count
    in the schematic, and every filter bench paid for each one. Fingers of up to 10 um give 494
    with DRC and LVS clean. Wider fingers broke the latch-up reach of the tie strips.
 
+Buffer compensation at ff_cold
+   Miller capacitors of 0.43 pF gave 0.97 ns of delay at tt but 55.9 deg of margin at ff_cold in
+   the buffer bench, since the unity-gain frequency gm1/Cc rises faster than the output pole in
+   the cold. They are 0.49 pF, which leaves the delay budget missed. Compensation into the fold
+   nodes gave a negative margin, since the fold nodes' own poles sit near the unity-gain
+   frequency.
+
+Servo polarity and common mode
+   With zp of the servo wired to z2p, the servo railed and the band-pass offset grew from 64 to
+   222 mV in an offset test at tt. The servo now drives z2n from zp. Its 1.2 uA sinks at each Z2
+   node then moved the output common mode by 27 mV, so degenerated PMOS sources return the
+   common-mode current.
+
+Servo noise
+   Flicker noise of the 0.1 uA copy devices gave 0.59 pA/sqrt(Hz) at Z2 at 10 kHz in the servo
+   bench. Copies four times larger and a 36 pF integrating capacitor gave 0.42 pA/sqrt(Hz).
+
+Hold comparator
+   During the VDD ramp of the bias bench the hold dropped briefly at VDD of 0.6 to 0.8 V. Small
+   MIM capacitors now keep the comparator output low and the hold high at power-up. The first
+   inverter after the comparator drew 4.1 uA at ff_cold, since its input rises only to the
+   comparator's tail node, so it is starved to 0.5 uA.
+
+Second start-up transient
+   A second tran in the startup deck broke the co-simulation (Icarus reported input counts of 10
+   and 0), so the second run continues the same transient. Its change to slow first came while
+   VCM was still settling after the dip and was moved to 262 us.
+
+Operating point with the range hold
+   With the hold acting on the range shifter's latch, the whole filter's operating point failed
+   at every stepping method with the extracted core (ngspice then fell back to a transient that
+   left VCM at 1.17 V instead of 1.65 V). Under gmin stepping the hold nets sit low, which turned
+   off the fast input's pull-down and left the latch bistable. The hold now forces the shifter's
+   output stage and leaves the latch alone. The operating point then still failed at ff_cold at
+   a relative tolerance of 1e-4, so the AC and noise benches take it at 1e-3, and every
+   measurement refuses a run whose log shows the transient fallback.
+
 Still open
 ----------
 
