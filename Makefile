@@ -3,7 +3,7 @@ CORNER ?= tt
 VVP := build/tb/spelf_ctrl.vvp
 GDS := build/gds/dcca.gds
 
-.PHONY: all main vvp layout test pytest signoff crossed clean
+.PHONY: all main vvp layout test pytest signoff crossed psrr-extracted clean
 
 all: main
 
@@ -40,6 +40,11 @@ test: pytest signoff
 # block benches at the crossed corners, outside CI; writes doc/crossed.rst
 crossed:
 	python3 crossed/run.py "Run of $$(date -u +%Y-%m-%d) on the circuits of commit $$(git rev-parse --short HEAD)."
+
+# psrr with the drawn core extracted, at every corner with mismatch, outside CI
+psrr-extracted: layout
+	(cat signoff/spelf.toml; printf '\n[[cell]]\nname = "dcca"\nlayout = "$(GDS)"\nparasitics = "c"\n') > build/extracted.toml
+	signoff sim build/extracted.toml psrr -j 2 --out build/psrr-extracted
 
 clean:
 	rm -rf build

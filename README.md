@@ -22,7 +22,8 @@ One side is drawn. The other side is its mirror, and the loop signs are made by 
             +--------R, Cf across it-------------------------------------------------------+
 
  code_in, slow, load, clk, rst_n --> spelf_ctrl --> 7 level shifters --> ladder switches, bank
- ibias --> bias (mirrors, VCM divider, VG filter) --> every block
+ ibias --> bias (mirrors, VCM divider, VG filter, range hold) --> every block
+ bp --> servo --> trim current into Z2
 ```
 
 With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal source is
@@ -31,14 +32,15 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 
 | block | file | function |
 |---|---|---|
-| dcca | circuits/dcca.sp | class-AB current follower per half, N and P ladders, cross-coupled outputs |
+| dcca | circuits/dcca.sp | class-AB current follower per half, N and P ladders, cross-coupled outputs; the drawn core |
 | buffer | circuits/buffer.sp | folded-cascode op-amp with class-AB output, unity gain |
 | cmfb | circuits/cmfb.sp | common-mode feedback of one integrator, drives the DCCA's Z sinks |
-| capbank | circuits/capbank.sp | 4.46 pF fixed, four 7.2 pF slow-range units switched at their ground ends |
-| bias | circuits/bias.sp | mirrors from ibias, VCM divider, VG filter |
-| lvlshift | circuits/lvlshift.sp | 1.2 V to VG level shifter, rests in the slow state at power-up |
+| capbank | circuits/capbank.sp | fixed cap_cmim with a trim unit, four 7.2 pF slow-range units switched at their ground ends |
+| bias | circuits/bias.sp | mirrors from ibias, VCM divider, VG filter, range hold while VCM is under 0.45 VDD |
+| lvlshift | circuits/lvlshift.sp | 1.2 V to VG level shifter, rests in the slow state while both inputs are low, held there by the range hold |
+| servo | circuits/servo.sp | slow differential integrator that holds the band-pass node's DC at zero by a trim current into Z2 |
 | integrator | circuits/integrator.sp | one DCCA, two capbanks, two buffers, one CMFB |
-| spelf | circuits/spelf.sp | the filter: resistors, Cf, two integrators, bias, level shifters |
+| spelf | circuits/spelf.sp | the filter: resistors, Cf, two integrators, servo, bias, level shifters |
 | spelf_ctrl | rtl/spelf_ctrl.sv | code register: load, clamp to 8, reset to code 8 of the slow range |
 
 ## Ports
@@ -122,24 +124,30 @@ later fall low.
 ## Building and testing
 
 The project needs these tools on the path: ngspice 45 with the IHP SG13G2 kit under
-$PDK_ROOT, Icarus Verilog 13, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`,
-the sign-off command that judges every figure against the specification's limits. Only a
-`signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed stands in signoff/pending.
+$PDK_ROOT, Icarus Verilog 13, KLayout, Magic and Netgen, Python 3 with numpy, scipy, pytest,
+matplotlib and the klayout module, and `signoff`, the sign-off command that judges every figure
+against the specification's limits. Only a `signoff run` whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for co-simulation and runs the main bench at typical |
+| `make` | builds the logic for co-simulation, draws the core and runs the main bench at typical |
+| `make layout` | draws the DCCA core into build/gds/dcca.gds |
 | `make sim-BENCH CORNER=ss_hot` | runs one bench at one corner |
-| `make test` | the test command of CI: pytest, then `signoff run signoff/spelf.toml`, which must end in SIGNOFF PASS or SIGNOFF OPEN |
+| `make test` | the test command of CI: pytest, then `signoff run` of signoff/spelf.toml and signoff/dcca.toml, each of which must end in SIGNOFF PASS or SIGNOFF OPEN |
+| `make crossed` | the block benches at the crossed corners, outside CI, written to doc/crossed.rst |
+| `make psrr-extracted` | the psrr bench with the drawn core extracted, outside CI |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
 Benches are plain ngspice decks in benches/. The AC benches share benches/fixture.inc, which
 drives the code from sources, and the transient benches share benches/logic.inc, where the
 control logic runs in Icarus through ngspice's d_cosim. Their figures come from the measurement
-code in measure/, which is tested by pytest on synthetic responses and sines.
+code in measure/, which is tested by pytest on synthetic responses and sines. A run whose
+operating point fell back to ngspice's transient start is refused by the measurement code.
 
-Each integrator holds zero-valued probe sources at its buffer and common-mode loop closures and
-at the DCCA terminals. They carry no signal in operation. The stability bench uses them to open
-each loop by Middlebrook's double injection and to read the DCCA's terminal currents.
+Each integrator holds zero-valued probe sources at its buffer and common-mode loop closures, at
+the DCCA's terminals and between each error amplifier and the follower it drives, and the filter
+holds them in series with each load of X and at the servo's output. They carry no signal in
+operation. The stability bench uses them to open each loop by Middlebrook's double injection and
+to form the Norton current that the loads deliver into each X node.
