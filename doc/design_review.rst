@@ -141,13 +141,18 @@ budgets by hand (C9 to C12).
      - The loop delay was 9.2 to 9.7 ns against 2.5 ns, and the DCCAs alone gave 155 nV/sqrt(Hz)
        per side at the output.
      - high
-     - Current where the delay is, narrow copy cascodes, degenerated Z sources, Cf recentred.
-     - dcca and buffer block benches (delay table, noise table); ratio, noise and stability rows
+     - Followers at 24 uA, the error amplifier at 160 uA, degenerated Z sources, Cf recentred
+       for the new loop delay. The DCCA's delay and noise and the buffers' delay still miss their
+       budgets, and the noise and stability rows are listed as open.
+     - dcca and buffer block benches (delay and noise tables in the README); ratio, noise and
+       stability rows
    * - C5
      - Ladder units of 0.4 um2 give a unit sigma near 1.5% at ss_cold and 3.5 to 4.9% of ratio
        error over 8 seeds.
      - high
-     - Larger units at the same length, sized from the kit's mismatch model.
+     - Units of 3 um2 (N 2.5 by 1.2 um, P 4.3 by 0.7 um). The dcca bench gave 0.15 to 0.84% of
+       gain ratio error over 8 seeds at ss_cold, against 3.5 to 4.9% of filter ratio error for
+       the first cut.
      - dcca bench with 8 seeds at ss_cold; gain_ratio row of the drawn core; ratio row
    * - C6
      - Cf set to null the error at tt left +1.3% at ss_hot and -3.7% at ss_cold.
@@ -158,8 +163,11 @@ budgets by hand (C9 to C12).
      - CI took about 70 minutes, set by the startup bench at ss_cold (28 CPU minutes) and its
        rerun for the planted fault, and by response runs of 5 to 8 CPU minutes.
      - high
-     - The cause of the slow ramp mended, faster operating points, the fault aimed at a short
-       bench.
+     - The ramp spent 564 s of its first 12 us in matrix factoring, since the sparse solver's
+       pivot threshold refused the tiny pivots of devices that are off; pivtol=1e-18 took it to
+       49 s. The response bench sets its code by its sources, without a reset that parses the
+       deck again, and the AC benches take operating points at the default tolerance. The CMFB
+       fault stays on the startup row, whose bench is the shortest that catches it.
      - CPU time of each bench in the README; time of .ci/run
    * - C8
      - The startup row judged only the output common mode, so a differential output stuck at a
@@ -177,14 +185,18 @@ budgets by hand (C9 to C12).
    * - C10
      - A 0.1 uA Z offset and a 0.6 ns DCCA cannot both be had at the copies.
      - high
-     - A slow servo trims Z2 to hold the band-pass node's DC at zero; only Z1 is budgeted.
+     - A slow servo trims Z2 to hold the band-pass node's DC at zero; only Z1 is budgeted. The
+       redesigned DCCA's Z offset (about 0.85 uA, 1 sigma) is still three times the budget, so
+       several mismatch runs are refused at code 8, and the servo's trim range of about 1.2 uA
+       does not cover every Z2 offset.
      - response bench offsets at code 8 with mismatch; servo margin in the stability bench
    * - C11
      - A hold released when VG reaches VDD/2 lets go when VCM is at VDD/4, and a short dip never
        trips it.
      - medium
-     - The hold compares VCM with 0.45 VDD, which also covers the recovery from a dip.
-     - startup bench, second run
+     - The hold compares VCM with 0.45 VDD, which also covers the recovery from a dip, and
+       forces the range shifter's output stage to slow.
+     - startup bench, second run; bias and lvlshift block benches
    * - C12
      - An error amplifier at 80 uA gives about 4.3 nV/sqrt(Hz) at X, and antiphase sources add at
        twice their power.
