@@ -137,23 +137,52 @@ Operating point with the range hold
 Still open
 ----------
 
-These failures were met in the sign-off run of 2026-12-20 and stand in signoff/pending with
-their figures. No fix has been tried yet.
+These rows miss in the sign-off run of 2026-12-20 on commit 4b81bd4 and stand in signoff/pending
+with their figures. Each lists the attempts made on it so far.
 
-Ratio error at ss_cold
-   3.5 to 4.9% in the fast range. The loop delay of about 10 ns scales with the transistors while
-   Cf and R follow the passives, so Cf set at tt leaves 1.3% at ss_hot and -3.7% at ss_cold.
-   Shorter DCCA and buffer delays shrink the spread.
+Ratio
+   4.47% at ff_cold sample 2 where measured, and 15 of 32 mismatch runs refused at slow code 8.
 
-Output offset at code 8
-   The ff_cold sample 6 run shows -102.8 mV of differential output offset, which the response
-   bench refuses. The DCCA's Z current mismatch is referred through alpha = 1/8.
+   1. First cut, Cf set to null the error at tt: 3.5 to 4.9% at ss_cold, from the loop delay's
+      spread over the corners and from 0.4 um2 ladder units.
+   2. Redesigned DCCA with 3 um2 ladder units, Cf still 1.3 pF: 5.3% at tt in the fast range,
+      fc falling with the code (response bench at tt, schematic, no mismatch).
+   3. Cf centred at 0.89 pF on the four corners with the extracted core and the first-cut
+      buffers: about +1.5% at ff_cold and -1.5% at ss_cold at code 63 without mismatch
+      (centring runs of codes 8, 16, 32 and 63). With the faster buffers Cf was moved to
+      0.83 pF by estimate, which gave 0.65 to 3.42% without mismatch in the sign-off run.
+
+   The refused runs come from the DCCA's Z offset, about 0.85 uA (1 sigma) per side against
+   0.3 uA. Z1's offset is referred to the output through 1/alpha, and the servo's trim range of
+   about 1.2 uA does not cover every Z2 offset.
+
+PSRR
+   34.7 dB at ff_cold sample 8, 7 of 32 runs under 40 dB. The first cut's sign-off run, read at
+   1 MHz, gave 44.9 dB. The redesigned DCCA's larger Z sources and error amplifiers carry more
+   supply current whose mismatch reaches the differential output. With the extracted core the
+   figure is 36.7 dB at tt (make psrr-extracted, 7 samples).
 
 Noise
-   259 to 325 uV. Flicker noise of the DCCA's copy and mirror devices and of its X error
-   amplifier dominates.
+   402.7 to 467.7 uV against 200.
+
+   1. First cut: 259 to 325 uV, from flicker noise of the copy and mirror devices and of the X
+      error amplifier.
+   2. Redesigned DCCA with short terminals, copies and mirrors: 22 to 24 pA/sqrt(Hz) at Z in the
+      dcca bench at tt.
+   3. Terminal bias cut to 8 uA: 14.8 pA/sqrt(Hz), but 1.5 to 2.6 ns of delay and 3.6 dB of
+      peaking, so it was reverted.
+   4. Boost references of 8 and 24 um2 and longer follower bias sources: 17.3 pA/sqrt(Hz) at Z.
+      A larger error-amplifier mirror load gave 11.5 nV/sqrt(Hz) at X against 14.4, but cut the
+      X loop margin to 43 to 46 deg and was reverted.
+
+   Flicker current goes as I/L^2 at a fixed overdrive while the delay goes as L^2, so at these
+   currents the DCCA's noise and speed budgets pull against each other.
 
 DCCA transfer peaking
-   3.0 to 6.1 dB near 100 to 150 MHz. The DCCA's input resistance rises with frequency and
-   resonates with its own X capacitance. A larger error-amplifier compensation capacitor lowered
-   it at the cost of delay (dcca bench at tt), and an RC snubber at X raised it.
+   3.87 to 4.63 dB against the loads' Norton current.
+
+   1. First cut: 1.54 to 3.09 dB against the loads' current (3.0 to 6.1 dB against the pin).
+   2. First cut with a larger error-amplifier compensation capacitor: lower peaking but more
+      delay (dcca bench at tt); an RC snubber at X raised it.
+   3. Redesign with 0.4 pF and about 1 kOhm of rppd in the compensation: 1.43 to 1.97 dB at tt
+      in the block bench, 3.9 dB in the whole filter.

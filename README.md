@@ -56,71 +56,59 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by the
-sign-off run of 2026-12-20 on commit d620375 (`signoff run signoff/spelf.toml`), unless a row
-names another run. Rows with mismatch take 8 fixed seeds at each corner, and the figure is the
-worst over corners and samples.
+Every figure below was made by the sign-off run of 2026-12-20 on commit 4b81bd4 (`.ci/run` on a
+fresh clone, `signoff run signoff/spelf.toml`), unless a row names another run. The filter
+benches simulate the schematic of every block, the DCCA included: with the drawn core extracted,
+each operating point of the whole filter took about 50 s, and one sign-off run would have taken
+over two hours. Rows with mismatch take 8 fixed seeds at each corner, and the figure is the worst
+over corners and samples.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| ratio | 2% | 4.94% | ss_cold, sample 5 | missed; ff_cold sample 6 gives no value (output offset) |
-| span_low | 100 kHz | 93.2 kHz | ff_cold | met |
-| span_high | 3 MHz | 3.23 MHz | ss_cold | met |
-| overlap | 10% | 14.1% | ss_cold | met |
-| peaking | 0.5 dB | 0.010 dB | ss_cold | met |
-| function_typical | 5% | 1.18% | tt | met |
+| ratio | 2% | 4.47% where measured | ff_cold, sample 2 | missed; 15 of 32 mismatch runs refused for an offset of 100 mV or more at slow code 8 |
+| span_low | 100 kHz | 92.4 kHz | ff_cold | met |
+| span_high | 3 MHz | 3.30 MHz | ss_hot | met |
+| overlap | 10% | 15.1% | ss_cold | met |
+| peaking | 0.5 dB | 0.007 dB | ss_cold | met |
+| function_typical | 5% | 1.32% | tt | met |
 | function | -1 to 0 dB | -0.60 dB | ff_cold | met |
-| startup | 50 mV | 5.3 mV | ss_cold | met |
-| supply | 5 mA | 3.40 mA | tt | met |
-| psrr | 40 dB | 45.0 dB | ff_cold, sample 2 | met |
-| psrr_stretch | 50 dB | 45.0 dB | ff_cold, sample 2 | stretch, missed in 13 of 32 runs |
-| thd | -50 dBc | -58.1 dBc | ss_hot | met |
-| thd_stretch | -60 dBc | -58.1 dBc | ss_hot | stretch, missed |
-| noise | 200 uV | 325 uV | ss_hot | missed |
-| buffer_stability | 60 deg | 66.8 deg | ff_cold | met |
-| cmfb_stability | 45 deg | 85.2 deg | ff_cold | met |
-| dcca_stability | 1 dB | 6.1 dB | ff_cold | missed |
+| startup | 50 mV | 18.9 mV | ff_cold | met |
+| supply | 5 mA | 4.44 mA | tt | met |
+| psrr | 40 dB | 34.7 dB | ff_cold, sample 8 | missed in 7 of 32 runs |
+| psrr_stretch | 50 dB | 34.7 dB | ff_cold, sample 8 | stretch, missed in 23 of 32 runs |
+| thd | -50 dBc | -56.4 dBc | ss_hot | met |
+| thd_stretch | -60 dBc | -56.4 dBc | ss_hot | stretch, missed at ss_hot |
+| noise | 200 uV | 468 uV | ff_cold | missed |
+| buffer_stability | 60 deg | 70.2 deg | ff_cold | met |
+| cmfb_stability | 45 deg | 85.3 deg | ff_cold | met |
+| dcca_stability | 1 dB | 4.63 dB | ff_cold | missed |
 | model_agreement, model_peaking | 3%, 0.5 dB | none | | the model is not built |
 | logic, logic_reset, setup_slack, hold_slack, route | 0, 0, 0 ns, 0 ns, 0 | none | | the logic bench and flow are not built |
 
-The psrr row asks for the extracted DCCA core. Until the core is drawn it is judged on the
-schematic. Every open item, with its best figure and reason, stands in signoff/pending.
+The psrr row asks for the extracted core. With it, `make psrr-extracted` on 2026-12-20 gave
+36.7 to 48.0 dB over 7 samples at tt before it was stopped after 8 of its 36 runs, so the row
+misses on both views. The same run printed, for each stability setting, the X error loop's margin
+(42.6 to 46.3 deg) and the servo loop's margin (88.8 to 89.0 deg). The start-up bench's second
+run, with vdd_core first, the fast range held, a VDD ramp, a dip and a change to slow, recovered
+in 1.3 to 2.9 us, and the hold released at 0.454 VDD at every corner. Every open item, with its
+best figure and reason, stands in signoff/pending.
 
 ![Response at tt](doc/response_tt.png)
 
-The plot is drawn by doc/plot_response.py from `signoff sim signoff/spelf.toml response
---corner tt --samples 0`, run on 2026-12-20 with the circuits of commit d620375.
+The plot is drawn by doc/plot_response.py from the tt run of the response bench in the same
+sign-off run.
 
-Block budgets of the plan, from `signoff sim signoff/spelf.toml BLOCK --corner tt` on
-2026-12-20 with the circuits of commit d620375 (schematic, typical corner only):
+The drawn core is judged in its own configuration, signoff/dcca.toml, whose one row is the
+extracted DCCA's gain ratio with its filter loads. DRC_AND_LVS_LINE
 
-| block | figure | budget | at tt |
-|---|---|---|---|
-| dcca | gain error at codes 8 to 63 | 0.6% | -0.04 to +0.11% |
-| dcca | r_x at low frequency, at 20 MHz | 50 Ohm | 18 Ohm, 744 Ohm |
-| dcca | X to Z delay, its change from code 8 to 63 | 0.6 ns, 0.1 ns | 1.69 to 1.97 ns, 0.27 ns |
-| dcca | common-mode current gain | 0.05 | 0.0009 (0.020 at 10 MHz) |
-| dcca | Z noise at code 63, X noise | 2.6 pA/sqrt(Hz), 5 nV/sqrt(Hz) | 8.4 pA/sqrt(Hz), 27.5 nV/sqrt(Hz) |
-| dcca | Z resistance | 5 MOhm | 20.4 MOhm |
-| dcca | out-to-dump difference at full signal | 0.9 mV | 0.07 mV |
-| dcca | supply current | 0.35 mA | 0.27 mA |
-| buffer | loop gain into the output and band-pass loads | 100 | 36200, 20900 |
-| buffer | delay into the output and band-pass loads | 0.8 ns, 0.5 ns | 1.31 ns, 1.35 ns |
-| buffer | phase margin, output and band-pass loads | 60 deg | 70.3 deg, 92.5 deg |
-| buffer | supply gain at 1 MHz | -40 dB | -47.8 dB |
-| buffer | supply current | 0.7 mA | 0.70 mA |
-| capbank | switch resistance | 20 Ohm | 7.1 Ohm |
-| capbank | off capacitance of the slow units | 0.3 pF | 0.27 pF |
-| lvlshift | rise and fall delay | 50 ns | 4.3 ns, 7.4 ns |
-| bias | VCM and VG rejection of VDD at 1 MHz | 30 dB | 40.1 dB, 38.7 dB |
+![Drawn DCCA core](doc/dcca_layout.png)
 
-The loop delay is about 10 ns against the plan's 2.5 ns, mostly from the DCCA's X node and the
-buffers, so Cf is 1.3 pF. The ladder units are 0.4 um2, short and narrow, against the plan's
-30 um2, because larger units could not keep both the 0.05 ns unit time constant and a resistance
-high enough for the noise budget. The level shifter rests in the slow state at power-up with
-no static current, but a shifter that was driven to the fast state holds it when both inputs
-later fall low.
+The view is drawn by doc/plot_layout.py from build/gds/dcca.gds. The core is 304 by 313 um,
+with the shared common-centroid ladder array on the centre line and the two halves mirrored
+about it. Its extraction holds 2.13 pF of wiring, 1.27 pF of it to vdd and vss
+(`python3 layout/wiring.py build/extracted/dcca.spice`, 2026-12-20).
 
+CPU_TABLE_LINE
 ## Building and testing
 
 The project needs these tools on the path: ngspice 45 with the IHP SG13G2 kit under
