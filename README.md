@@ -109,6 +109,42 @@ about it. Its extraction holds 2.13 pF of wiring, 1.27 pF of it to vdd and vss
 (`python3 layout/wiring.py build/extracted/dcca.spice`, 2026-12-20).
 
 CPU_TABLE_LINE
+## Loop delay and noise
+
+The delay by part comes from the block benches with the loads of the filter, on the schematic
+(`signoff sim signoff/spelf.toml dcca buffer --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-20,
+commit 0ab5f98). The DCCA's pin-to-Z delay is given at codes 8 and 63, and the loop at code 63.
+
+| part, ns | budget | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| X1 node | 0.4 | 0.48 | 0.73 | 0.49 | 0.36 |
+| DCCA 1, pin to Z, code 8 / 63 | 0.6 | 0.68 / 1.52 | 1.41 / 1.75 | 0.87 / 1.50 | -0.05 / 1.41 |
+| band-pass buffer | 0.5 | 1.11 | 1.49 | 1.18 | 0.89 |
+| X2 node | 0.1 | 0.14 | 0.22 | 0.15 | 0.11 |
+| DCCA 2, pin to Z, code 8 / 63 | 0.6 | 0.69 / 1.52 | 1.42 / 1.75 | 0.88 / 1.50 | -0.03 / 1.41 |
+| output buffer | 0.8 | 1.08 | 1.43 | 1.13 | 0.86 |
+| loop, code 63 | 3.0 | 5.85 | 7.37 | 5.95 | 5.04 |
+
+The DCCA's delay changes by 0.73 to 1.93 ns from code 8 to 63 against 0.05 ns. At code 8 the out
+terminal's inductive impedance gives a phase lead, which is why ff_cold shows a negative delay.
+The DCCA draws 0.78 mA at tt and its gain ratio without mismatch is 0.08 to 0.35% against 0.15%
+(worst at ss_hot).
+
+Noise of one DCCA at code 63 and 100 kHz, by device group, at tt from the same run. Z noise is
+taken with X open, and sources that drive both Z nodes in antiphase count at twice their power.
+
+| group | Z, pA/sqrt(Hz) | X, nV/sqrt(Hz) |
+|---|---|---|
+| error amplifier | 0.005 | 14.06 |
+| followers | 0.03 | 2.10 |
+| ladders | 2.15 | 0.001 |
+| ladder terminals | 14.88 | 0.004 |
+| copies | 7.67 | 0 |
+| mirrors | 8.32 | 0 |
+| Z sources | 1.90 | 0 |
+| bias lines | 0 | 2.07 |
+| total (budget 2.6 and 5) | 18.91 | 14.37 |
+
 ## Building and testing
 
 The project needs these tools on the path: ngspice 45 with the IHP SG13G2 kit under
