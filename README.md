@@ -99,7 +99,11 @@ The plot is drawn by doc/plot_response.py from the tt run of the response bench 
 sign-off run.
 
 The drawn core is judged in its own configuration, signoff/dcca.toml, whose one row is the
-extracted DCCA's gain ratio with its filter loads. DRC_AND_LVS_LINE
+extracted DCCA's gain ratio with its filter loads. Its run of 2026-12-20 (`signoff run
+signoff/dcca.toml`, 3.2 minutes on 8 cores) found the layout clean in the kit's KLayout DRC,
+matched it by LVS, and gave a gain ratio error of 0.14 to 0.83% over 32 mismatch runs (worst at
+ss_hot sample 1) against 2%. Its planted fault, one ladder gate drawn on its complement code line,
+was caught by LVS.
 
 ![Drawn DCCA core](doc/dcca_layout.png)
 
@@ -108,7 +112,24 @@ with the shared common-centroid ladder array on the centre line and the two halv
 about it. Its extraction holds 2.13 pF of wiring, 1.27 pF of it to vdd and vss
 (`python3 layout/wiring.py build/extracted/dcca.spice`, 2026-12-20).
 
-CPU_TABLE_LINE
+CPU time of each bench in the sign-off run of 2026-12-20 on commit 4b81bd4, from
+`python3 doc/bench_time.py build/signoff/spelf/spec`. Each run is one single-threaded ngspice
+process, and the runs shared 8 cores, so each figure is the run's wall time under that load.
+
+| bench | runs | CPU minutes | longest run, minutes |
+|---|---|---|---|
+| response | 36 | 317.1 | 13.8 |
+| stability | 4 | 57.7 | 16.7 |
+| psrr | 32 | 31.6 | 1.5 |
+| startup | 4 | 27.3 | 7.1 |
+| thd | 4 | 22.4 | 5.9 |
+| main | 4 | 15.3 | 4.1 |
+| noise | 4 | 2.2 | 0.7 |
+| all | 88 | 473.6 | |
+
+The planted CMFB fault reran the startup bench at the four corners in another 12.3 minutes of
+wall time, and signoff/dcca.toml took 3.2 minutes (17.8 CPU minutes in its 32 runs of the dcca
+bench). The whole `.ci/run` took 79.6 minutes up to the end of signoff/spelf.toml.
 ## Loop delay and noise
 
 The delay by part comes from the block benches with the loads of the filter, on the schematic
