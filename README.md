@@ -87,7 +87,7 @@ over corners and samples.
 
 The psrr row asks for the extracted core. With it, `make psrr-extracted` on 2026-12-20 gave
 36.7 to 48.0 dB over 7 samples at tt before it was stopped after 8 of its 36 runs, so the row
-misses on both views. The same run printed, for each stability setting, the X error loop's margin
+misses on both views. The sign-off run also printed, over its stability settings, the X error loop's margin
 (42.6 to 46.3 deg) and the servo loop's margin (88.8 to 89.0 deg). The start-up bench's second
 run, with vdd_core first, the fast range held, a VDD ramp, a dip and a change to slow, recovered
 in 1.3 to 2.9 us, and the hold released at 0.454 VDD at every corner. Every open item, with its
