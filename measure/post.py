@@ -242,6 +242,14 @@ def norton_current(frequency, path):
     return total
 
 
+def probed_loop_gain(stem):
+    """Loop gain from the two injections written as STEM_v.txt and STEM_i.txt."""
+    frequency, forward = read_ac(stem + "_v.txt")
+    _, current = read_ac(stem + "_i.txt")
+    # the series probe holds the return side one volt above the forward side
+    return frequency, loop.double_injection_loop_gain(forward + 1, forward, current)
+
+
 def stability_figures(folder):
     buffer_margins, cm_margins, x_margins, dcca_peaking = [], [], [], []
     for name, code in STABILITY_SETTINGS:
@@ -259,11 +267,8 @@ def stability_figures(folder):
 
             probes = ("bp", "bn", "cm", "ap") if (name, code) == BUFFER_SETTING else ("cm",)
             for probe in probes:
-                stem = os.path.join(folder, f"loop_{name}_{code}_{stage}_{probe}")
-                frequency, forward = read_ac(stem + "_v.txt")
-                _, current = read_ac(stem + "_i.txt")
-                # the series probe holds the return side one volt above the forward side
-                gain = loop.double_injection_loop_gain(forward + 1, forward, current)
+                frequency, gain = probed_loop_gain(
+                    os.path.join(folder, f"loop_{name}_{code}_{stage}_{probe}"))
                 margin = loop.phase_margin_deg(frequency, gain)
                 {"cm": cm_margins, "ap": x_margins}.get(probe, buffer_margins).append(margin)
                 emit(f"pm_{name}_c{code}_{stage}_{probe}_deg", margin)
@@ -275,10 +280,7 @@ def stability_figures(folder):
     emit("dcca_peaking_db", max(dcca_peaking))
     emit("x_loop_pm_deg", min(x_margins))
 
-    stem = os.path.join(folder, "loop_servo")
-    frequency, forward = read_ac(stem + "_v.txt")
-    _, current = read_ac(stem + "_i.txt")
-    gain = loop.double_injection_loop_gain(forward + 1, forward, current)
+    frequency, gain = probed_loop_gain(os.path.join(folder, "loop_servo"))
     emit("servo_pm_deg", loop.phase_margin_deg(frequency, gain))
     emit("servo_ugf_hz", loop.unity_frequency(frequency, gain))
 
