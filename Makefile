@@ -16,10 +16,11 @@ $(VVP): rtl/spelf_ctrl.sv tb/spelf_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s spelf_ctrl_cosim $^
 
-# always redrawn, so that a patched script never leaves a stale layout behind
+# Always redrawn, so that a patched script never leaves a stale layout behind. The placement walks
+# sets of net names, so the hash seed is fixed to draw the same layout on every run.
 layout:
 	mkdir -p $(dir $(GDS))
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout python3 layout/dcca.py circuits/dcca.sp $(GDS)
+	PYTHONHASHSEED=0 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout python3 layout/dcca.py circuits/dcca.sp $(GDS)
 
 sim-%: $(VVP) layout
 	signoff sim signoff/spelf.toml $* --corner $(CORNER)

@@ -99,17 +99,18 @@ The plot is drawn by doc/plot_response.py from the tt run of the response bench 
 sign-off run.
 
 The drawn core is judged in its own configuration, signoff/dcca.toml, whose one row is the
-extracted DCCA's gain ratio with its filter loads. Its run of 2026-12-20 (`signoff run
-signoff/dcca.toml`, 3.2 minutes on 8 cores) found the layout clean in the kit's KLayout DRC,
-matched it by LVS, and gave a gain ratio error of 0.14 to 0.83% over 32 mismatch runs (worst at
-ss_hot sample 1) against 2%. Its planted fault, one ladder gate drawn on its complement code line,
+extracted DCCA's gain ratio with its filter loads. Its run of 2026-12-20 on the layout that
+`make layout` draws with a fixed hash seed (`signoff run signoff/dcca.toml`, 2.4 minutes on 8
+cores) found the layout clean in the kit's KLayout DRC, matched it by LVS, and gave a gain ratio
+error of 0.11 to 1.07% over 32 mismatch runs (worst at ss_cold sample 8) against 2%. Its planted fault, one ladder gate drawn on its complement code line,
 was caught by LVS.
 
 ![Drawn DCCA core](doc/dcca_layout.png)
 
-The view is drawn by doc/plot_layout.py from build/gds/dcca.gds. The core is 304 by 313 um,
+The view is drawn by doc/plot_layout.py from build/gds/dcca.gds. The core is 284.6 by 308.3 um,
 with the shared common-centroid ladder array on the centre line and the two halves mirrored
-about it. Its extraction holds 2.13 pF of wiring, 1.27 pF of it to vdd and vss
+about it. Its extraction holds 494 transistors against 252 in the schematic, since wide devices
+are drawn as fingers of up to 10 um, and 2.17 pF of wiring, 1.29 pF of it to vdd and vss
 (`python3 layout/wiring.py build/extracted/dcca.spice`, 2026-12-20).
 
 CPU time of each bench in the sign-off run of 2026-12-20 on commit 4b81bd4, from
@@ -128,8 +129,8 @@ process, and the runs shared 8 cores, so each figure is the run's wall time unde
 | all | 88 | 473.6 | |
 
 The planted CMFB fault reran the startup bench at the four corners in another 12.3 minutes of
-wall time, and signoff/dcca.toml took 3.2 minutes (17.8 CPU minutes in its 32 runs of the dcca
-bench). The whole `.ci/run` took 79.6 minutes up to the end of signoff/spelf.toml.
+wall time, and signoff/dcca.toml took 2.4 to 3.2 minutes (about 18 CPU minutes in its 32 runs of the
+dcca bench). The whole `.ci/run` took 79.6 minutes up to the end of signoff/spelf.toml.
 ## Loop delay and noise
 
 The delay by part comes from the block benches with the loads of the filter, on the schematic
