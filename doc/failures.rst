@@ -134,6 +134,12 @@ Operating point with the range hold
    a relative tolerance of 1e-4, so the AC and noise benches take it at 1e-3, and every
    measurement refuses a run whose log shows the transient fallback.
 
+Layout from run to run
+   Two clean clones drew cores of 304 by 313 um and 285 by 308 um from the same script. The
+   placement walks sets of net names, whose order follows Python's per-process hash seed.
+   make layout now fixes PYTHONHASHSEED, and two runs draw the same core. Every drawing met DRC
+   and LVS.
+
 Still open
 ----------
 
