@@ -3,7 +3,7 @@ Crossed corners
 
 Each block bench was run once, outside CI, at the crossings of process, passives,
 supply and temperature that the specification's ranges allow beyond the four locked
-corners. Run of 2026-12-20 on the circuits of commit e1f7414. The budgets are the block budgets of the architecture, and a
+corners. Run of 2026-12-20 on the circuits of commit 43a789e. The budgets are the block budgets of the architecture, and a
 failed run or a missing figure counts as a miss.
 
 .. list-table::
@@ -194,20 +194,20 @@ lvlshift
      - tphl_ns (max 50)
      - status
    * - ss_cold_wcs
-     - 6.16
-     - 11.87
+     - 6.25
+     - 10.19
      - met
    * - ff_hot_low
-     - 4.78
-     - 10.77
+     - 4.84
+     - 9.59
      - met
    * - ss_bcs_hot
-     - 6.91
-     - 13.79
+     - 7.01
+     - 12.13
      - met
    * - ff_wcs_cold
-     - 3.05
-     - 6.6
+     - 3.08
+     - 5.72
      - met
 
 bias
