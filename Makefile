@@ -7,7 +7,7 @@ GDS := build/gds/dcca.gds
 
 all: main
 
-main: $(VVP) layout
+main: $(VVP)
 	signoff sim signoff/spelf.toml main --corner $(CORNER)
 
 vvp: $(VVP)
@@ -22,7 +22,7 @@ layout:
 	mkdir -p $(dir $(GDS))
 	PYTHONHASHSEED=0 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout python3 layout/dcca.py circuits/dcca.sp $(GDS)
 
-sim-%: $(VVP) layout
+sim-%: $(VVP)
 	signoff sim signoff/spelf.toml $* --corner $(CORNER)
 
 pytest:

@@ -29,7 +29,7 @@ cplate vg vss 1f
 * Hold forces y high in the output stage and leaves the latch alone. Held in the latch, the cell
 * was bistable under gmin stepping and the filter's operating point failed to converge.
 xdrivep y latchn vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
-xforce y holdn vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
+xforce y holdn vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u ; as xdrivep, so a held y rises as fast as a driven one
 xdriven y latchn release vss sg13_hv_nmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u ; twice the width, in series with xrelease
 xrelease release holdn vss vss sg13_hv_nmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u
 xdrivepn yn latch vg vg sg13_hv_pmos w=4u l=0.45u as=2p ad=2p ps=9u pd=9u

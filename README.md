@@ -177,7 +177,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for co-simulation, draws the core and runs the main bench at typical |
+| `make` | builds the logic for co-simulation and runs the main bench at typical |
 | `make layout` | draws the DCCA core into build/gds/dcca.gds |
 | `make sim-BENCH CORNER=ss_hot` | runs one bench at one corner |
 | `make test` | the test command of CI: pytest, then `signoff run` of signoff/spelf.toml and signoff/dcca.toml, each of which must end in SIGNOFF PASS or SIGNOFF OPEN |
