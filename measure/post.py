@@ -1,5 +1,6 @@
 """Bench post scripts: read what a deck wrote in $SIGNOFF_DIR and print figures."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -116,11 +117,38 @@ def thd_figures(folder, tone_hz=100e3, settle=5, periods=4):
     emit("thd_dbc", spectrum.thd_dbc(samples, periods))
 
 
-MAIN_TONES = {"f1": 100e3, "f2": 12 * 63.2e3, "f3": 12 * 9.29e3}
+MAIN_TIMES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches",
+                          "main_times.inc")
 # code 12 at its nominal corner: -3 dB and -0.53 dB from the source, the passives moving fc by up to 25%
 CORNER_TONE_DB = (-7.5, -1.2)
-RANGE_CHANGE_S = 42.03e-6
 RECOVERY_BAND_V = 0.02
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+               "p": 1e-12, "f": 1e-15}
+PARAM_LINE = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf]?)\s*$",
+                        re.IGNORECASE)
+
+
+def deck_params(path):
+    """The .param lines of a bench's include file, one plain number with its SPICE suffix a line.
+
+    Comments and blank lines are skipped; any other line is refused, so that the deck and its
+    figures cannot read the file differently."""
+    params = {}
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    for number, line in enumerate(lines, 1):
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        match = PARAM_LINE.match(text)
+        if not match:
+            raise MeasureError(f"{path}:{number}: not a plain .param line: {text}")
+        name, value, suffix = match.groups()
+        params[name.lower()] = float(value) * SPICE_SCALE[suffix.lower()]
+    return params
 
 
 def tone_gain_db(time, vin, vout, start, periods, frequency):
@@ -136,11 +164,18 @@ def recovery_time(time, value, event, settled_from):
     return 0.0 if outside.size == 0 else float(time[outside[-1]] - event)
 
 
-def main_figures(folder):
+def whole(periods):
+    if periods != int(periods) or periods < 1:
+        raise MeasureError(f"a tone window of {periods} periods is not a whole number of periods")
+    return int(periods)
+
+
+def main_figures(folder, times_path=MAIN_TIMES):
+    times = deck_params(times_path)
     time, (vin, vout, vcm) = read_tran(os.path.join(folder, "main_out.txt"), vectors=3)
-    gain = tone_gain_db(time, vin, vout, 10e-6, 2, MAIN_TONES["f1"])
-    fast = tone_gain_db(time, vin, vout, 34e-6, 6, MAIN_TONES["f2"])
-    slow = tone_gain_db(time, vin, vout, 52e-6, 2, MAIN_TONES["f3"])
+    gain = tone_gain_db(time, vin, vout, times["w1_start"], whole(times["w1_periods"]), times["f1"])
+    fast = tone_gain_db(time, vin, vout, times["w2_start"], whole(times["w2_periods"]), times["f2"])
+    slow = tone_gain_db(time, vin, vout, times["w3_start"], whole(times["w3_periods"]), times["f3"])
     emit("gain_c12_fast_db", fast)
     emit("gain_c12_slow_db", slow)
     low, high = CORNER_TONE_DB
@@ -148,7 +183,8 @@ def main_figures(folder):
         if not low <= value <= high:
             raise MeasureError(f"{name} gives {value:.2f} dB at its nominal corner, "
                                f"outside {low} to {high} dB: the code or range did not arrive")
-    emit("recovery_us", recovery_time(time, vcm, RANGE_CHANGE_S, 65e-6) * 1e6)
+    range_change = times["t_load3"] + times["t_edge"]
+    emit("recovery_us", recovery_time(time, vcm, range_change, times["t_settled"]) * 1e6)
     emit("gain_db", gain)
 
 

@@ -69,15 +69,44 @@ def test_tone_phasor_amplitude_and_sign():
 
 
 def main_record(path, fast_db=-3.5, slow_db=-3.5, gain_db=-0.53, bump=0.1):
-    t = np.arange(0, 72e-6, 5e-9)
-    amplitude = np.where(t < 30e-6, 10 ** (gain_db / 20),
-                         np.where(t < 42e-6, 10 ** (fast_db / 20), 10 ** (slow_db / 20)))
-    f = np.where(t < 30e-6, 1e5, np.where(t < 42e-6, 12 * 63.2e3, 12 * 9.29e3))
-    start = np.where(t < 30e-6, 0, np.where(t < 42e-6, 30e-6, 42e-6))
-    vin = 0.3 * np.sin(2 * np.pi * f * (t - start))
+    """A main bench record on the bench's own times: three tones, and a common-mode bump that
+    decays with 1 us from the range change."""
+    times = post.deck_params(post.MAIN_TIMES)
+    t_load2, t_load3 = times["t_load2"], times["t_load3"]
+    t = np.arange(0, times["t_stop"], 5e-9)
+    amplitude = np.where(t < t_load2, 10 ** (gain_db / 20),
+                         np.where(t < t_load3, 10 ** (fast_db / 20), 10 ** (slow_db / 20)))
+    f = np.where(t < t_load2, times["f1"], np.where(t < t_load3, times["f2"], times["f3"]))
+    start = np.where(t < t_load2, 0, np.where(t < t_load3, t_load2, t_load3))
+    vin = times["amp"] * np.sin(2 * np.pi * f * (t - start))
     vout = -amplitude * vin
-    vcm = 1.65 + bump * np.exp(-np.clip(t - 42.02e-6, 0, None) / 1e-6) * (t > 42.02e-6)
+    change = t_load3 + times["t_edge"]
+    vcm = 1.65 + bump * np.exp(-np.clip(t - change, 0, None) / 1e-6) * (t > change)
     np.savetxt(path, np.column_stack([t, vin, t, vout, t, vcm]))
+
+
+def test_main_times_windows_lie_inside_their_tones():
+    times = post.deck_params(post.MAIN_TIMES)
+    assert times["f2"] == pytest.approx(12 * 63.2e3) and times["f3"] == pytest.approx(12 * 9.29e3)
+    assert times["w1_start"] + times["w1_periods"] / times["f1"] <= times["t_load2"] + 1e-12
+    assert times["t_load2"] < times["w2_start"]
+    assert times["w2_start"] + times["w2_periods"] / times["f2"] <= times["t_load3"]
+    assert times["t_load3"] < times["w3_start"]
+    assert times["w3_start"] + times["w3_periods"] / times["f3"] <= times["t_stop"]
+    assert times["t_load3"] < times["t_settled"] < times["t_stop"]
+
+
+def test_deck_params_refuses_an_unparsed_line(tmp_path):
+    path = tmp_path / "times.inc"
+    path.write_text("* times\n.param t_a=2u\n.param t_b={t_a+1u}\n")
+    with pytest.raises(MeasureError, match="not a plain .param line"):
+        post.deck_params(str(path))
+
+
+def test_deck_params_reads_suffixes(tmp_path):
+    path = tmp_path / "times.inc"
+    path.write_text(".param a=2u\n\n.param b=758.4k\n.param c=1.5meg\n.param d=30n\n")
+    assert post.deck_params(str(path)) == pytest.approx({"a": 2e-6, "b": 758.4e3, "c": 1.5e6, "d": 30e-9})
 
 
 def test_main_figures(tmp_path, capsys):
