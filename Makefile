@@ -2,12 +2,13 @@ CONFIGS := signoff/spelf.toml signoff/dcca.toml
 CORNER ?= tt
 VVP := build/tb/spelf_ctrl.vvp
 GDS := build/gds/dcca.gds
+MERGED := build/extracted/dcca_merged.spice
 
-.PHONY: all main vvp layout test pytest signoff crossed psrr-extracted clean
+.PHONY: all main vvp layout extracted test pytest signoff crossed clean
 
 all: main
 
-main: $(VVP)
+main: $(VVP) extracted
 	signoff sim signoff/spelf.toml main --corner $(CORNER)
 
 vvp: $(VVP)
@@ -22,14 +23,24 @@ layout:
 	mkdir -p $(dir $(GDS))
 	PYTHONHASHSEED=0 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout python3 layout/dcca.py circuits/dcca.sp $(GDS)
 
-sim-%: $(VVP)
+# Magic's extraction of the drawn core, with the fingers of each transistor merged into one device,
+# which the filter benches of signoff/spelf.toml simulate
+extracted: layout
+	signoff extract signoff/dcca.toml dcca
+	python3 layout/merge_fingers.py build/extracted/dcca.spice $(MERGED)
+
+sim-%: $(VVP) extracted
 	signoff sim signoff/spelf.toml $* --corner $(CORNER)
+
+# a block bench on the schematic: the dcca bench groups its noise by the schematic's device names
+block-%: $(VVP)
+	signoff sim signoff/spelf.toml $* --corner $(CORNER) --schematic
 
 pytest:
 	python3 -m pytest -q tests
 
 # each configuration in turn, since each run takes every core
-signoff: $(VVP) layout
+signoff: $(VVP) extracted
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		signoff run $$config | tee build/signoff-$$name.log; \
@@ -41,11 +52,6 @@ test: pytest signoff
 # block benches at the crossed corners, outside CI; writes doc/crossed.rst
 crossed:
 	python3 crossed/run.py "Run of $$(date -u +%Y-%m-%d) on the circuits of commit $$(git rev-parse --short HEAD)."
-
-# psrr with the drawn core extracted, at every corner with mismatch, outside CI
-psrr-extracted: layout
-	(cat signoff/spelf.toml; printf '\n[[cell]]\nname = "dcca"\nlayout = "$(GDS)"\nparasitics = "c"\n') > build/extracted.toml
-	signoff sim build/extracted.toml psrr -j 2 --out build/psrr-extracted
 
 clean:
 	rm -rf build

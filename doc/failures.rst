@@ -97,6 +97,18 @@ Extracted device count
    in the schematic, and every filter bench paid for each one. Fingers of up to 10 um give 494
    with DRC and LVS clean. Wider fingers broke the latch-up reach of the tie strips.
 
+Extracted core too slow for the filter benches
+   With Magic's extraction of the core in the whole filter, one operating point at tt took
+   40.8 s (2289 iterations) against 20 to 23 s on the schematic (about 1900 iterations), so one
+   sign-off run would have passed CI's two hours. Each finger was a device: 494 against 252.
+   No simulator setting helped: KLU, tolerances, gmin, a few nodesets, the iteration limit of
+   the gmin steps and a start from the previous code's solution each gave the same count or a
+   failed start (2026-12-20). layout/merge_fingers.py now merges parallel fingers of one model,
+   length, gate, bulk and pair of source and drain nets into one device, summing widths, areas
+   and perimeters and keeping every extracted capacitor. The merged core took 21.1 s (2144
+   iterations) for the same operating point, and signoff/spelf.toml now simulates it in every
+   filter bench.
+
 Buffer compensation at ff_cold
    Miller capacitors of 0.43 pF gave 0.97 ns of delay at tt but 55.9 deg of margin at ff_cold in
    the buffer bench, since the unity-gain frequency gm1/Cc rises faster than the output pole in
@@ -164,9 +176,30 @@ Ratio
 
 PSRR
    34.7 dB at ff_cold sample 8, 7 of 32 runs under 40 dB. The first cut's sign-off run, read at
-   1 MHz, gave 44.9 dB. The redesigned DCCA's larger Z sources and error amplifiers carry more
-   supply current whose mismatch reaches the differential output. With the extracted core the
-   figure is 36.7 dB at tt (make psrr-extracted, 7 samples).
+   1 MHz, gave 44.9 dB. With Magic's extraction of the core, unmerged, it was 36.7 dB at tt over
+   7 samples (psrr bench, 2026-12-20).
+
+   Where the ripple goes: an AC run of the whole filter at ff_cold without mismatch, with 1 V of
+   vdd ripple at 1 MHz and zero-valued sources in series with the devices of the first DCCA
+   (on a copy of the circuits, 2026-12-20), gave these ripple currents per volt: error
+   amplifier tail 10.6 uA, followers 3.9 uA (xmn) and 4.6 uA (xmp), since the followers' drain
+   node pin follows vdd, n terminal source 1.9 uA, copies 1.5 to 2.2 uA and Z sources 0.9 uA.
+   They cancel between the halves to 1.0 mV/V of differential output without mismatch, and the
+   output common mode moves by 13 mV/V. A few percent of mismatch between halves leaves 18 mV/V
+   (35 dB). The baseline for the attempts below, the psrr bench at ff_cold with 8 seeds on the
+   signed-off circuits, gave 34.7 to 56.8 dB, mean 44.4 dB, 2 of 8 under 40.
+
+   1. The n terminal's 20 uA sources cascoded from vbpc: 35.5 to 48.1 dB, mean 40.8 dB, 3 of 8
+      under 40 (psrr bench, ff_cold, 8 seeds).
+   2. As 1, with the n follower at 1 um instead of 0.5 um, halving its drain conductance: 35.4
+      to 51.2 dB, mean 41.2 dB, 3 of 8 under 40 (same bench).
+   3. The Z sources' gate and replica node bypassed to vdd with 0.34 pF each, since their gate
+      lagged vdd by 2.4% at 1 MHz: 33.0 to 53.4 dB, mean 43.0 dB, 3 of 8 under 40 (same bench).
+
+   None moved the spread, and none was kept. Each path above cancels only as well as the
+   halves match, so the row needs the DCCA's currents to stop depending on vdd as a whole, a
+   quiet local supply or references taken from one, rather than one more cascode. New devices
+   also change every later mismatch draw, so eight seeds compare spreads, not samples.
 
 Noise
    402.7 to 467.7 uV against 200.

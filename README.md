@@ -177,12 +177,13 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic for co-simulation and runs the main bench at typical |
+| `make` | builds the logic for co-simulation, draws and extracts the DCCA core, and runs the main bench at typical |
 | `make layout` | draws the DCCA core into build/gds/dcca.gds |
-| `make sim-BENCH CORNER=ss_hot` | runs one bench at one corner |
+| `make extracted` | draws the core, extracts it with `signoff extract` and merges its fingers into build/extracted/dcca_merged.spice |
+| `make sim-BENCH CORNER=ss_hot` | runs one bench at one corner, with the extracted core |
+| `make block-BENCH CORNER=ss_hot` | runs one block bench at one corner on the schematic, whose device names the dcca bench's noise groups read |
 | `make test` | the test command of CI: pytest, then `signoff run` of signoff/spelf.toml and signoff/dcca.toml, each of which must end in SIGNOFF PASS or SIGNOFF OPEN |
 | `make crossed` | the block benches at the crossed corners, outside CI, written to doc/crossed.rst |
-| `make psrr-extracted` | the psrr bench with the drawn core extracted, outside CI |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
