@@ -167,9 +167,9 @@ budgets by hand (C9 to C12).
        pivot threshold refused the tiny pivots of devices that are off; pivtol=1e-18 took it to
        49 s. The response bench sets its code by its sources, without a reset that parses the
        deck again, and the AC benches take operating points at the default tolerance. The CMFB
-       fault moved to the function row, whose main bench runs in about half the startup bench's
-       CPU time; with the fault, code 12 gave -41 to -61 dB at tt, ss_hot and ss_cold and the
-       operating point failed at ff_cold (main bench on a patched copy, 2026-12-20).
+       fault stays on the startup row. The main bench is shorter and refuses its figure under the
+       fault (code 12 at -40 to -61 dB), but a refused figure is an error of the row, not a
+       failure, and the sign-off run of 2026-12-21 did not count it as caught.
      - CPU time of each bench in the README; time of .ci/run
    * - C8
      - The startup row judged only the output common mode, so a differential output stuck at a
