@@ -155,11 +155,15 @@ Layout from run to run
 Still open
 ----------
 
-These rows miss in the sign-off run of 2026-12-20 on commit 4b81bd4 and stand in signoff/pending
-with their figures. Each lists the attempts made on it so far.
+These rows miss in the sign-off run of 2026-12-21 on commit fc5ef1e, whose filter benches
+simulate the extracted core, and stand in signoff/pending with their figures. Each lists the
+attempts made on it so far. The schematic run of 2026-12-20 on commit 4b81bd4 is given beside
+each where it differs.
 
 Ratio
-   4.47% at ff_cold sample 2 where measured, and 15 of 32 mismatch runs refused at slow code 8.
+   4.02% at ff_cold sample 6 where measured, and 18 of 32 mismatch runs refused at slow code 8
+   for output offsets of 101 to 344 mV. Without mismatch: 0.91% at tt, 0.72% at ss_hot, 2.63%
+   at ss_cold and 2.57% at ff_cold. On the schematic: 4.47% where measured, 15 of 32 refused.
 
    1. First cut, Cf set to null the error at tt: 3.5 to 4.9% at ss_cold, from the loop delay's
       spread over the corners and from 0.4 um2 ladder units.
@@ -175,8 +179,8 @@ Ratio
    about 1.2 uA does not cover every Z2 offset.
 
 PSRR
-   34.7 dB at ff_cold sample 8, 7 of 32 runs under 40 dB. The first cut's sign-off run, read at
-   1 MHz, gave 44.9 dB. With Magic's extraction of the core, unmerged, it was 36.7 dB at tt over
+   36.2 dB at ss_cold sample 1, 10 of 32 runs under 40 dB. On the schematic: 34.7 dB at ff_cold
+   sample 8, 7 of 32 under 40. The first cut's sign-off run, read at 1 MHz, gave 44.9 dB. With Magic's extraction of the core, unmerged, it was 36.7 dB at tt over
    7 samples (psrr bench, 2026-12-20).
 
    Where the ripple goes: an AC run of the whole filter at ff_cold without mismatch, with 1 V of
@@ -202,7 +206,7 @@ PSRR
    also change every later mismatch draw, so eight seeds compare spreads, not samples.
 
 Noise
-   402.7 to 467.7 uV against 200.
+   407.7 to 471.2 uV against 200 (on the schematic 402.7 to 467.7 uV).
 
    1. First cut: 259 to 325 uV, from flicker noise of the copy and mirror devices and of the X
       error amplifier.
@@ -218,7 +222,9 @@ Noise
    currents the DCCA's noise and speed budgets pull against each other.
 
 DCCA transfer peaking
-   3.87 to 4.63 dB against the loads' Norton current.
+   4.27 to 6.04 dB against the loads' Norton current, with the X error loop's margin at 38.3 to
+   55.2 deg (on the schematic 3.87 to 4.63 dB and 42.6 to 46.3 deg). The extracted core raised it
+   most at ff_cold; which of its parasitics does so was not traced.
 
    1. First cut: 1.54 to 3.09 dB against the loads' current (3.0 to 6.1 dB against the pin).
    2. First cut with a larger error-amplifier compensation capacitor: lower peaking but more

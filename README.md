@@ -56,47 +56,53 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 
 ## Results
 
-Every figure below was made by the sign-off run of 2026-12-20 on commit 4b81bd4 (`.ci/run` on a
-fresh clone, `signoff run signoff/spelf.toml`), unless a row names another run. The filter
-benches simulate the schematic of every block, the DCCA included: with the drawn core extracted,
-each operating point of the whole filter took about 50 s, and one sign-off run would have taken
-over two hours. Rows with mismatch take 8 fixed seeds at each corner, and the figure is the worst
-over corners and samples.
+Every figure below was made by the sign-off run of 2026-12-21 on commit fc5ef1e (`.ci/run` on a
+fresh clone, `signoff run signoff/spelf.toml`), unless a row names another run. Every filter bench
+simulates the drawn DCCA core, extracted: Magic's extraction with its capacitance, the fingers of
+each transistor merged into one device by layout/merge_fingers.py. The other blocks are
+schematics. Rows with mismatch take 8 fixed seeds at each corner, and the figure is the worst over
+corners and samples. The schematic column is the sign-off run of 2026-12-20 on commit 4b81bd4.
 
-| row | limit | figure | worst at | status |
-|---|---|---|---|---|
-| ratio | 2% | 4.47% where measured | ff_cold, sample 2 | missed; 15 of 32 mismatch runs refused for an offset of 100 mV or more at slow code 8 |
-| span_low | 100 kHz | 92.4 kHz | ff_cold | met |
-| span_high | 3 MHz | 3.30 MHz | ss_hot | met |
-| overlap | 10% | 15.1% | ss_cold | met |
-| peaking | 0.5 dB | 0.007 dB | ss_cold | met |
-| function_typical | 5% | 1.32% | tt | met |
-| function | -1 to 0 dB | -0.60 dB | ff_cold | met |
-| startup | 50 mV | 18.9 mV | ff_cold | met |
-| supply | 5 mA | 4.44 mA | tt | met |
-| psrr | 40 dB | 34.7 dB | ff_cold, sample 8 | missed in 7 of 32 runs |
-| psrr_stretch | 50 dB | 34.7 dB | ff_cold, sample 8 | stretch, missed in 23 of 32 runs |
-| thd | -50 dBc | -56.4 dBc | ss_hot | met |
-| thd_stretch | -60 dBc | -56.4 dBc | ss_hot | stretch, missed at ss_hot |
-| noise | 200 uV | 468 uV | ff_cold | missed |
-| buffer_stability | 60 deg | 70.2 deg | ff_cold | met |
-| cmfb_stability | 45 deg | 85.3 deg | ff_cold | met |
-| dcca_stability | 1 dB | 4.63 dB | ff_cold | missed |
-| model_agreement, model_peaking | 3%, 0.5 dB | none | | the model is not built |
-| logic, logic_reset, setup_slack, hold_slack, route | 0, 0, 0 ns, 0 ns, 0 | none | | the logic bench and flow are not built |
+| row | limit | extracted core | worst at | schematic | status |
+|---|---|---|---|---|---|
+| ratio | 2% | 4.02% where measured | ff_cold, sample 6 | 4.47% where measured | missed; 18 of 32 mismatch runs refused for an output offset of 101 to 344 mV at slow code 8 |
+| span_low | 100 kHz | 97.6 kHz | ff_cold | 92.4 kHz | met |
+| span_high | 3 MHz | 3.30 MHz | ss_hot | 3.30 MHz | met |
+| overlap | 10% | 15.3% | ss_cold | 15.1% | met |
+| peaking | 0.5 dB | 0.006 dB | ss_hot | 0.007 dB | met |
+| function_typical | 5% | 4.26% | tt | 1.32% | met |
+| function | -1 to 0 dB | -0.60 dB | ff_cold | -0.60 dB | met |
+| startup | 50 mV | 19.0 mV | ff_cold | 18.9 mV | met |
+| supply | 5 mA | 4.46 mA | tt | 4.44 mA | met |
+| psrr | 40 dB | 36.2 dB | ss_cold, sample 1 | 34.7 dB | missed in 10 of 32 runs |
+| psrr_stretch | 50 dB | 36.2 dB | ss_cold, sample 1 | 34.7 dB | stretch, missed in 29 of 32 runs |
+| thd | -50 dBc | -56.5 dBc | ss_hot | -56.4 dBc | met |
+| thd_stretch | -60 dBc | -56.5 dBc | ss_hot | -56.4 dBc | stretch, missed at ss_hot |
+| noise | 200 uV | 471 uV | ff_cold | 468 uV | missed |
+| buffer_stability | 60 deg | 70.7 deg | ff_cold | 70.2 deg | met |
+| cmfb_stability | 45 deg | 85.2 deg | ff_cold | 85.3 deg | met |
+| dcca_stability | 1 dB | 6.04 dB | ff_cold | 4.63 dB | missed |
+| model_agreement, model_peaking | 3%, 0.5 dB | none | | | the model is not built |
+| logic, logic_reset, setup_slack, hold_slack, route | 0, 0, 0 ns, 0 ns, 0 | none | | | the logic bench and flow are not built |
 
-The psrr row asks for the extracted core. With it, `make psrr-extracted` on 2026-12-20 gave
-36.7 to 48.0 dB over 7 samples at tt before it was stopped after 8 of its 36 runs, so the row
-misses on both views. The sign-off run also printed, over its stability settings, the X error loop's margin
-(42.6 to 46.3 deg) and the servo loop's margin (88.8 to 89.0 deg). The start-up bench's second
-run, with vdd_core first, the fast range held, a VDD ramp, a dip and a change to slow, recovered
-in 1.3 to 2.9 us, and the hold released at 0.454 VDD at every corner. Every open item, with its
-best figure and reason, stands in signoff/pending.
+The extracted core moves the corner frequency at tt up by 4.3% against 1.3% on the schematic, and
+function_typical is still met; Cf was last set by estimate on the schematic (doc/failures.rst,
+Ratio). The same run printed, over its
+stability settings, the X error loop's margin (38.3 to 55.2 deg) and the servo loop's margin (88.9
+to 89.1 deg). The start-up bench's second run, with vdd_core first, the fast range held, a VDD
+ramp, a dip and a change to slow, recovered in 1.3 to 2.9 us, and the hold released at 0.453 to
+0.455 VDD at every corner. Every open item, with its best figure and reason, stands in
+signoff/pending.
+
+The planted CMFB fault was not counted as caught in that run: it was then set on the function row,
+whose main bench refuses its figure under the fault, and a refused figure is an error of the row,
+not a failure. It is back on the startup row, which caught it in the run of 2026-12-20; see the
+closing lines of this section for the run of the fault on the final commit.
 
 ![Response at tt](doc/response_tt.png)
 
-The plot is drawn by doc/plot_response.py from the tt run of the response bench in the same
-sign-off run.
+The plot is drawn by doc/plot_response.py from the tt run of the response bench in the sign-off
+run of 2026-12-21 on commit fc5ef1e, with the extracted core.
 
 The drawn core is judged in its own configuration, signoff/dcca.toml, whose one row is the
 extracted DCCA's gain ratio with its filter loads. Its run of 2026-12-20 on the layout that
@@ -111,31 +117,42 @@ The view is drawn by doc/plot_layout.py from build/gds/dcca.gds. The core is 284
 with the shared common-centroid ladder array on the centre line and the two halves mirrored
 about it. Its extraction holds 494 transistors against 252 in the schematic, since wide devices
 are drawn as fingers of up to 10 um, and 2.17 pF of wiring, 1.29 pF of it to vdd and vss
-(`python3 layout/wiring.py build/extracted/dcca.spice`, 2026-12-20).
+(`python3 layout/wiring.py build/extracted/dcca.spice`, on the extraction of the run of
+2026-12-21). With each finger a device, one operating point of the whole filter took 40.8 s at tt
+against about 21 s on the schematic. `make extracted` merges the parallel fingers of each
+transistor, and the twins that the schematic draws side by side, into 223 devices with all 1679
+extracted capacitors; the same operating point then took 21.1 s. In each sign-off run signoff
+matches that netlist against the schematic by netgen (a unique match on 2026-12-21).
 
-CPU time of each bench in the sign-off run of 2026-12-20 on commit 4b81bd4, from
-`python3 doc/bench_time.py build/signoff/spelf/spec`. Each run is one single-threaded ngspice
-process, and the runs shared 8 cores, so each figure is the run's wall time under that load.
+CPU time of each bench in the sign-off run of 2026-12-21 on commit fc5ef1e, with the extracted
+core, from `python3 doc/bench_time.py build/signoff/spelf/spec`. Each run is one single-threaded
+ngspice process, and the runs shared 8 cores, so each figure is the run's wall time under that
+load.
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| response | 36 | 317.1 | 13.8 |
-| stability | 4 | 57.7 | 16.7 |
-| psrr | 32 | 31.6 | 1.5 |
-| startup | 4 | 27.3 | 7.1 |
-| thd | 4 | 22.4 | 5.9 |
-| main | 4 | 15.3 | 4.1 |
-| noise | 4 | 2.2 | 0.7 |
-| all | 88 | 473.6 | |
+| main | 4 | 18.3 | 4.7 |
+| noise | 4 | 2.4 | 0.7 |
+| psrr | 32 | 42.9 | 2.0 |
+| response | 36 | 440.7 | 19.9 |
+| stability | 4 | 65.2 | 18.4 |
+| startup | 4 | 56.2 | 30.9 |
+| thd | 4 | 24.9 | 6.3 |
+| all | 88 | 650.6 | |
 
-The planted CMFB fault reran the startup bench at the four corners in another 12.3 minutes of
-wall time, and signoff/dcca.toml took 2.4 to 3.2 minutes (about 18 CPU minutes in its 32 runs of the
-dcca bench). The whole `.ci/run` took 79.6 minutes up to the end of signoff/spelf.toml.
+In that run signoff started the runs in the order of the specification's rows, so the stability
+bench's four runs of about 16 minutes started last. The spec stage took 91.3 minutes (5480 s) and the planted
+fault 4.6 minutes; the whole `.ci/run` took 96.7 minutes up to its stop after signoff/spelf.toml
+(see above for the fault). On the schematic, the run of 2026-12-20 took 473.6 CPU minutes and its
+`.ci/run` 79.6 minutes.
+
 ## Loop delay and noise
 
 The delay by part comes from the block benches with the loads of the filter, on the schematic
 (`signoff sim signoff/spelf.toml dcca buffer --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-20,
-commit 0ab5f98). The DCCA's pin-to-Z delay is given at codes 8 and 63, and the loop at code 63.
+commit 0ab5f98, before signoff/spelf.toml held the drawn core; the same run now needs
+`--schematic`, as `make block-dcca` gives it). The DCCA's pin-to-Z delay is given at codes 8 and
+63, and the loop at code 63.
 
 | part, ns | budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
