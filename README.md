@@ -96,8 +96,13 @@ signoff/pending.
 
 The planted CMFB fault was not counted as caught in that run: it was then set on the function row,
 whose main bench refuses its figure under the fault, and a refused figure is an error of the row,
-not a failure. It is back on the startup row, which caught it in the run of 2026-12-20; see the
-closing lines of this section for the run of the fault on the final commit.
+not a failure, so that run ended SIGNOFF FAIL on its faults check alone. On commit 15ea092 the fault
+is back on the startup row. `signoff run signoff/spelf.toml --only faults` on a fresh clone of
+15ea092 (2026-12-21) ran the faulted startup bench at the four corners, which gave cm_error_mv of
+1025 to 1380 mV against 50, where the run of fc5ef1e on the same circuits gave 14.4 to 19.0 mV.
+That check then began to rerun the whole specification without the fault and was stopped, so
+signoff's own verdict on the fault for 15ea092 was not reached; in the schematic run of
+2026-12-20 the startup row caught the same fault.
 
 ![Response at tt](doc/response_tt.png)
 
@@ -105,11 +110,11 @@ The plot is drawn by doc/plot_response.py from the tt run of the response bench 
 run of 2026-12-21 on commit fc5ef1e, with the extracted core.
 
 The drawn core is judged in its own configuration, signoff/dcca.toml, whose one row is the
-extracted DCCA's gain ratio with its filter loads. Its run of 2026-12-20 on the layout that
-`make layout` draws with a fixed hash seed (`signoff run signoff/dcca.toml`, 2.4 minutes on 8
-cores) found the layout clean in the kit's KLayout DRC, matched it by LVS, and gave a gain ratio
-error of 0.11 to 1.07% over 32 mismatch runs (worst at ss_cold sample 8) against 2%. Its planted fault, one ladder gate drawn on its complement code line,
-was caught by LVS.
+extracted DCCA's gain ratio with its filter loads. Its run of 2026-12-21 on a fresh clone of commit
+15ea092 (`signoff run signoff/dcca.toml`, 3.3 minutes on 8 cores, SIGNOFF PASS) found the layout
+clean in the kit's KLayout DRC, matched it by LVS, and gave a gain ratio error of 0.11 to 1.07%
+over 32 mismatch runs (worst at ss_cold sample 8) against 2%. Its planted fault, one ladder gate
+drawn on its complement code line, was caught by LVS.
 
 ![Drawn DCCA core](doc/dcca_layout.png)
 
