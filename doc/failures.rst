@@ -101,12 +101,16 @@ Extracted core too slow for the filter benches
    With Magic's extraction of the core in the whole filter, one operating point at tt took
    40.8 s (2289 iterations) against 20 to 23 s on the schematic (about 1900 iterations), so one
    sign-off run would have passed CI's two hours. Each finger was a device: 494 against 252.
-   No simulator setting helped: KLU, tolerances, gmin, a few nodesets, the iteration limit of
-   the gmin steps and a start from the previous code's solution each gave the same count or a
-   failed start (2026-12-20). layout/merge_fingers.py now merges parallel fingers of one model,
-   length, gate, bulk and pair of source and drain nets into one device, summing widths, areas
-   and perimeters and keeping every extracted capacitor. The merged core took 21.1 s (2144
-   iterations) for the same operating point, and signoff/spelf.toml now simulates it in every
+   No simulator setting gave a dependable cut (operating point of the whole filter at tt,
+   2026-12-20): KLU met singular matrices and fell back to a transient start; looser tolerances
+   and a larger gmin left about 1920 iterations; nodesets on the main nodes raised it to 3175; a
+   second operating point after a code change, with noopiter set off in the control section,
+   took 2247; and the iteration limit of each gmin step moved the count from 1336 to 3640 over
+   limits of 8 to 200 with no trend at the one corner tried, so it was not taken.
+   layout/merge_fingers.py now merges parallel fingers of one model, length, gate, bulk and pair
+   of source and drain nets into one device, summing widths, areas and perimeters and keeping
+   every extracted capacitor. The merged core took 21.1 s (2144 iterations) for the same
+   operating point (2026-12-21), and signoff/spelf.toml now simulates it in every
    filter bench.
 
 Buffer compensation at ff_cold
