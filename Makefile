@@ -4,7 +4,7 @@ VVP := build/tb/spelf_ctrl.vvp
 GDS := build/gds/dcca.gds
 MERGED := build/extracted/dcca_merged.spice
 
-.PHONY: all main vvp layout extracted test pytest signoff crossed clean
+.PHONY: all main vvp layout extracted logic test pytest signoff crossed clean
 
 all: main
 
@@ -35,6 +35,10 @@ sim-%: $(VVP) extracted
 # a block bench on the schematic: the dcca bench groups its noise by the schematic's device names
 block-%: $(VVP)
 	signoff sim signoff/spelf.toml $* --corner $(CORNER) --schematic
+
+# the control logic's self-checking bench alone
+logic:
+	python3 tb/logic.py
 
 pytest:
 	python3 -m pytest -q tests
