@@ -4,7 +4,7 @@ VVP := build/tb/spelf_ctrl.vvp
 GDS := build/gds/dcca.gds
 MERGED := build/extracted/dcca_merged.spice
 
-.PHONY: all main vvp layout extracted logic test pytest signoff crossed clean
+.PHONY: all main vvp layout extracted logic flow test pytest signoff crossed clean
 
 all: main
 
@@ -39,6 +39,10 @@ block-%: $(VVP)
 # the control logic's self-checking bench alone
 logic:
 	python3 tb/logic.py
+
+# spelf_ctrl through the stock OpenROAD flow, timed at its slow and fast corners
+flow:
+	flow/run.sh
 
 pytest:
 	python3 -m pytest -q tests
