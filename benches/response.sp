@@ -5,6 +5,8 @@
 * The operating point at the default relative tolerance: at 1e-4 the whole filter's operating
 * point failed to converge at ff_cold. AC and noise results are linear about it.
 option reltol=1e-3
+* each code costs one operating point, which the code 8 offsets reuse
+option keepopinfo
 save outp outn xdut.bpp xdut.bpn
 foreach slowrange 1 0
   foreach step 8 9 15 16 31 32 48 63
@@ -33,18 +35,19 @@ foreach slowrange 1 0
     alter vrange dc = $&high
     alter vrangen dc = $&low
 
-    if $step = 8
-      op
-      let offset_bp = v(xdut.bpp) - v(xdut.bpn)
-      let offset_out = v(outp) - v(outn)
-      echo $&offset_bp $&offset_out > offset_{$range}_8.txt
-      destroy all
-    end
     let fstart = fnom/6
     let fstop = fnom*1.7
     ac dec 100 $&fstart $&fstop
     let vout = v(outp) - v(outn)
     wrdata response_{$range}_{$step}.txt vout
+
+    * code 8 offsets from the operating point that the ac analysis kept
+    if $step = 8
+      setplot previous
+      let offset_bp = v(xdut.bpp) - v(xdut.bpn)
+      let offset_out = v(outp) - v(outn)
+      echo $&offset_bp $&offset_out > offset_{$range}_8.txt
+    end
     destroy all
   end
 end

@@ -156,6 +156,23 @@ Layout from run to run
    make layout now fixes PYTHONHASHSEED, and two runs draw the same core. Every drawing met DRC
    and LVS.
 
+Operating points from a previous solution
+   Runs of the whole filter's operating point at tt on the extracted core (2026-12-21, commit
+   2ff90d3) showed why no code can start from the code before it. ngspice begins every operating
+   point, and the one inside each ac analysis, from its junction guesses, so a second operating
+   point of an unchanged circuit took 2162 iterations again, and 500 or 3000 direct Newton
+   iterations never converged without gmin stepping. Nodesets on all 651 circuit nodes from a
+   solved code 32 let direct Newton converge in 12 iterations (2.1 s against 24 s) at that same
+   code, but at codes 8 and 63 of the slow range it failed and fell back to gmin stepping
+   (2206 and 2176 iterations). Nodesets on fewer nodes (72 top-level, 172 down to the
+   integrators, or all 349 outside the DCCAs) took 2260 to 3478 iterations. Source stepping
+   failed, and rshunt of 1e10 to 1e12 Ohm left 1679 to 2244 iterations. A single integrator alone
+   needed 1517 iterations and the bias block 272, so the cost sits in the DCCA's nested loops.
+   Each code therefore pays one operating point of about 2000 iterations, 17 s of it in device
+   evaluation. The response bench now reads the code 8 offsets from the operating point that its
+   ac analysis keeps (keepopinfo) rather than solving a second one, 16 operating points a run
+   instead of 18.
+
 Still open
 ----------
 
