@@ -14,5 +14,6 @@ echo "vn_uvrms = $&vn_uvrms"
 setplot noise1
 let density = onoise_spectrum[0]*1e9
 echo "vn_10k_nv = $&density"
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

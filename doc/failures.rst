@@ -173,6 +173,28 @@ Operating points from a previous solution
    ac analysis keeps (keepopinfo) rather than solving a second one, 16 operating points a run
    instead of 18.
 
+Oscillation during the second VDD ramp at ss_cold
+   The startup bench's ss_cold run took 30.9 minutes against about 8 at the other corners in
+   the sign-off run of fc5ef1e. Its output file holds 19272 time points between 170 and 180 us
+   against 200 at tt. A rerun of the same deck at ss_cold to 181 us with more nodes saved
+   (2026-12-21, commit c1a832c) showed the filter oscillating at 34 to 50 MHz while VDD ramps
+   through 1.75 to 1.95 V, below the operating range: 0.18 V peak to peak at the outputs and
+   the band-pass node, and up to 0.3 V at the second DCCA's error amplifier outputs, common
+   mode and differential alike. It stops by 180 us, and the start-up figures at 3.0 V are met.
+   Which loop loses its margin at that supply is not found yet, so the cause is open and
+   listed in signoff/pending.
+
+DCCA model by delay per code
+   A model of the DCCA with one gain and one delay per code did not follow the block runs of the
+   extracted core at tt, since the phase at low codes is a lead rather than a lag. The model now
+   sums complex bit weights measured at every frequency, plus a constant term, and its residual
+   against the block runs is 0.17% at tt.
+
+Hold repair of the control logic
+   With a hold uncertainty of 0.2 ns and a hold margin of 0.25 ns the flow inserted 51 delay
+   cells and filled 57% of the core. A hold uncertainty of 0.05 ns and a margin of 0.15 ns left
+   21 delay cells at 43%, with 0.148 ns of hold slack at the fast corner.
+
 Still open
 ----------
 

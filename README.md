@@ -82,8 +82,19 @@ corners and samples. The schematic column is the sign-off run of 2026-12-20 on c
 | buffer_stability | 60 deg | 70.7 deg | ff_cold | 70.2 deg | met |
 | cmfb_stability | 45 deg | 85.2 deg | ff_cold | 85.3 deg | met |
 | dcca_stability | 1 dB | 6.04 dB | ff_cold | 4.63 dB | missed |
-| model_agreement, model_peaking | 3%, 0.5 dB | none | | | the model is not built |
-| logic, logic_reset, setup_slack, hold_slack, route | 0, 0, 0 ns, 0 ns, 0 | none | | | the logic bench and flow are not built |
+| model_agreement | 3% | 0.88% | ff_cold | | met, model against the extracted view (model runs below) |
+| model_peaking | 0.5 dB | 0.0011 dB | ss_cold | | met, model view (model runs below) |
+| logic, logic_reset | 0, 0 | 0, 0 | | | met, Icarus (logic run below) |
+| setup_slack, hold_slack, route | 0 ns, 0 ns, 0 | 13.36 ns, 0.148 ns, 0 | slow, fast | | met, routed spelf_ctrl (flow run below) |
+
+The model rows come from `signoff sim signoff/spelf.toml model --corner tt` and `--corner
+ss_hot,ss_cold,ff_cold` on commit c1a832c (2026-12-21), which simulate the extracted core. The
+model takes its parameters from block runs at each corner and was compared with the transistor
+filter at the 16 codes of the response bench in the same runs (0.56 to 0.88% of fc, worst at slow
+code 8). The logic rows come from `signoff sim signoff/spelf.toml logic` and the flow rows from
+`signoff sim signoff/spelf.toml flow` on commit c1a832c (2026-12-21). The flow routes spelf_ctrl
+in OpenROAD-flow-scripts at 50 MHz and times it with its own script at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) libraries with a 5% derate. The datasheet is doc/datasheet.rst.
 
 The extracted core moves the corner frequency at tt up by 4.3% against 1.3% on the schematic, and
 function_typical is still met; Cf was last set by estimate on the schematic (doc/failures.rst,
@@ -192,7 +203,8 @@ taken with X open, and sources that drive both Z nodes in antiphase count at twi
 ## Building and testing
 
 The project needs these tools on the path: ngspice 45 with the IHP SG13G2 kit under
-$PDK_ROOT, Icarus Verilog 13, KLayout, Magic and Netgen, Python 3 with numpy, scipy, pytest,
+$PDK_ROOT, Icarus Verilog 13, KLayout, Magic and Netgen, Yosys and OpenROAD with
+OpenROAD-flow-scripts under $FLOW_HOME, Python 3 with numpy, scipy, pytest,
 matplotlib and the klayout module, and `signoff`, the sign-off command that judges every figure
 against the specification's limits. Only a `signoff run` whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
@@ -205,6 +217,8 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 | `make sim-BENCH CORNER=ss_hot` | runs one bench at one corner, with the extracted core |
 | `make block-BENCH CORNER=ss_hot` | runs one block bench at one corner on the schematic, whose device names the dcca bench's noise groups read |
 | `make test` | the test command of CI: pytest, then `signoff run` of signoff/spelf.toml and signoff/dcca.toml, each of which must end in SIGNOFF PASS or SIGNOFF OPEN |
+| `make logic` | the control logic's self-checking bench and reset test in Icarus |
+| `make flow` | spelf_ctrl through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make crossed` | the block benches at the crossed corners, outside CI, written to doc/crossed.rst |
 
 `.ci/run` installs the Python packages and runs `make test`.
@@ -214,6 +228,14 @@ drives the code from sources, and the transient benches share benches/logic.inc,
 control logic runs in Icarus through ngspice's d_cosim. Their figures come from the measurement
 code in measure/, which is tested by pytest on synthetic responses and sines. A run whose
 operating point fell back to ngspice's transient start is refused by the measurement code.
+
+The model in model/ is Python with numpy. Its command bench, model, runs the blocks at one corner
+through the netlists that signoff supplies (the extracted core among them), reads the resistor
+and capacitor sizes from circuits/spelf.sp, predicts fc and peaking at every code of both
+ranges, and simulates the transistor filter at the response bench's 16 codes to compare. The
+logic bench, tb/logic.py, compiles tb/spelf_ctrl_tb.sv with rtl/spelf_ctrl.sv in Icarus, and
+flow/run.sh takes spelf_ctrl through OpenROAD-flow-scripts and times the routed block with
+flow/sta.tcl, one library corner at a time.
 
 Each integrator holds zero-valued probe sources at its buffer and common-mode loop closures, at
 the DCCA's terminals and between each error amplifier and the follower it drives, and the filter
