@@ -4,7 +4,7 @@ VVP := build/tb/spelf_ctrl.vvp
 GDS := build/gds/dcca.gds
 MERGED := build/extracted/dcca_merged.spice
 
-.PHONY: all main vvp layout extracted logic flow test pytest signoff crossed clean
+.PHONY: all main vvp layout extracted logic flow records test pytest signoff crossed clean
 
 all: main
 
@@ -56,6 +56,12 @@ signoff: $(VVP) extracted
 	done
 
 test: pytest signoff
+
+# the model at every code of both ranges, its noise and its THD from block curves, outside CI;
+# writes doc/model_records.rst and doc/thd_model.png
+records: extracted
+	signoff sim model/records.toml records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records
+	python3 doc/records.py build/records/spec/records
 
 # block benches at the crossed corners, outside CI; writes doc/crossed.rst
 crossed:
