@@ -279,6 +279,9 @@ model agreement row compares the two.
      - uVrms
      - 408 / 445 / 471
 
+Every code from 8 to 63 of both ranges at the four corners, and the output noise at every
+code, are given by the model in doc/model_records.rst.
+
 The control logic is judged once, with no process corner, by its Icarus testbench and by the
 stock OpenROAD flow (`signoff sim signoff/spelf.toml logic` and `flow`, commit c1a832c,
 2026-12-21).
@@ -330,8 +333,15 @@ signoff/spelf.toml noise --corner tt` on 2026-12-21 (commit 02f63f2, extracted v
 gave 445 uVrms from 10 kHz to 4 MHz (doc/plot_noise.py). Flicker noise of the DCCAs sets the
 slope below 1 MHz.
 
-THD against output amplitude from the model is not drawn yet. The make target that would compute
-it from the DCCA and buffer transfer curves is listed as open in signoff/pending.
+.. image:: thd_model.png
+
+THD against output amplitude at 100 kHz, fast range, code 32, from the model (``make records``,
+doc/model_records.rst). The model takes the DCCA's and the buffers' DC transfer curves from block
+runs at each corner and solves the half filter by harmonic balance. It gives -95 dBc at 1 Vppd
+at ss_hot, where the transistor filter's transient gives -56.5 dBc, so the distortion of the
+filter comes from effects that DC curves do not hold. The curve is therefore not a prediction of
+THD, and the transistor rows above are the figures to use. This is listed as open in
+signoff/pending.
 
 .. image:: dcca_layout.png
 

@@ -189,10 +189,7 @@ def noise_run(setting, drawn):
               "vref ref 0 dc 0 ac 1",
               "rref ref 0 1k",
               "hz nz 0 poly(2) vzp vzn 0 0.5 -0.5"]
-    for bit in range(6):
-        level = (NOISE_CODE >> bit) & 1
-        lines += [f"vb{bit} b{bit} 0 {setting.vdd * level:.6g}",
-                  f"vbn{bit} bn{bit} 0 {setting.vdd * (1 - level):.6g}"]
+    lines += simulate.code_sources(NOISE_CODE, setting.vdd)
     lines.append("xdut xp xn zp zn ap an ap an cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg "
                  "vdd 0 bias dcca")
     for side in ("p", "n"):

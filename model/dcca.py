@@ -28,22 +28,23 @@ def fit_delay(frequency, transfer):
     return float(-np.sum(phase * omega) / np.sum(omega * omega))
 
 
-def fit_series(frequency, impedance):
-    """R + sL through an impedance, R from the real part and L from the imaginary part."""
+def fit_linear(frequency, immittance):
+    """Real part and the slope of the imaginary part against omega: R + sL, or G + sC."""
     inside = band(frequency)
     omega = 2 * np.pi * frequency[inside]
-    resistance = float(np.mean(impedance[inside].real))
-    inductance = float(np.sum(impedance[inside].imag * omega) / np.sum(omega * omega))
-    return resistance, inductance
+    real = float(np.mean(immittance[inside].real))
+    slope = float(np.sum(immittance[inside].imag * omega) / np.sum(omega * omega))
+    return real, slope
+
+
+def fit_series(frequency, impedance):
+    """R + sL through an impedance."""
+    return fit_linear(frequency, impedance)
 
 
 def fit_shunt(frequency, admittance):
     """G + sC through an admittance."""
-    inside = band(frequency)
-    omega = 2 * np.pi * frequency[inside]
-    conductance = float(np.mean(admittance[inside].real))
-    capacitance = float(np.sum(admittance[inside].imag * omega) / np.sum(omega * omega))
-    return conductance, capacitance
+    return fit_linear(frequency, admittance)
 
 
 class Dcca:

@@ -102,10 +102,7 @@ def dcca_deck(setting, drawn, title, code, z_lines):
         lines += blocks.x1_load(drawn, side, f"load_{side}")
         lines.append(f"vx{side} load_{side} x{side} dc 0")
         lines += z_lines[side]
-    for bit in range(6):
-        level = (code >> bit) & 1
-        lines += [f"vb{bit} b{bit} 0 {setting.vdd * level:.6g}",
-                  f"vbn{bit} bn{bit} 0 {setting.vdd * (1 - level):.6g}"]
+    lines += simulate.code_sources(code, setting.vdd)
     lines.append("xdut xp xn zp zn ap an ap an cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg "
                  "vdd 0 bias dcca")
     return lines

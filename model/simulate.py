@@ -92,6 +92,16 @@ def code_lines(code, high, sources=("vb{bit}", "vbn{bit}")):
     return lines
 
 
+def code_sources(code, high):
+    """DC bit sources vb0..vb5 and vbn0..vbn5 that hold a code, true and complement."""
+    lines = []
+    for bit in range(6):
+        level = (code >> bit) & 1
+        lines += [f"vb{bit} b{bit} 0 {high * level:.6g}",
+                  f"vbn{bit} bn{bit} 0 {high * (1 - level):.6g}"]
+    return lines
+
+
 def fixture_lines(setting):
     """benches/fixture.inc with its $ROOT resolved, since a deck run here is not rewritten."""
     path = os.path.join(setting.root, "benches", "fixture.inc")

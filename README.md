@@ -219,6 +219,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 | `make test` | the test command of CI: pytest, then `signoff run` of signoff/spelf.toml and signoff/dcca.toml, each of which must end in SIGNOFF PASS or SIGNOFF OPEN |
 | `make logic` | the control logic's self-checking bench and reset test in Icarus |
 | `make flow` | spelf_ctrl through the stock OpenROAD flow, timed at the slow and fast corners |
+| `make records` | the model at every code of both ranges, its noise and its THD from block curves at the four corners, outside CI, written to doc/model_records.rst |
 | `make crossed` | the block benches at the crossed corners, outside CI, written to doc/crossed.rst |
 
 `.ci/run` installs the Python packages and runs `make test`.
