@@ -169,7 +169,12 @@ budgets by hand (C9 to C12).
        deck again, and the AC benches take operating points at the default tolerance. The CMFB
        fault stays on the startup row. The main bench is shorter and refuses its figure under the
        fault (code 12 at -40 to -61 dB), but a refused figure is an error of the row, not a
-       failure, and the sign-off run of 2026-12-21 did not count it as caught.
+       failure, and the sign-off run of 2026-12-21 did not count it as caught. Each whole-filter
+       operating point still needs about 2000 gmin-stepping iterations, and no code can start
+       from the one before it (doc/failures.rst), so the response bench reads its code 8 offsets
+       from the operating point of its ac analysis, 16 operating points a run. The startup run
+       at ss_cold is long because the filter oscillates during its second VDD ramp, which is
+       open. CI stays over 60 minutes.
      - CPU time of each bench in the README; time of .ci/run
    * - C8
      - The startup row judged only the output common mode, so a differential output stuck at a

@@ -57,7 +57,9 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 ## Results
 
 Every figure below was made by the sign-off run of 2026-12-21 on commit fc5ef1e (`.ci/run` on a
-fresh clone, `signoff run signoff/spelf.toml`), unless a row names another run. Every filter bench
+fresh clone, `signoff run signoff/spelf.toml`), unless a row names another run. `.ci/run` on a
+fresh clone of commit 863b867 (2026-12-21), whose circuits are the same, gave every figure of
+this table again to the last printed digit, the model, logic and flow rows included. Every filter bench
 simulates the drawn DCCA core, extracted: Magic's extraction with its capacitance, the fingers of
 each transistor merged into one device by layout/merge_fingers.py. The other blocks are
 schematics. Rows with mismatch take 8 fixed seeds at each corner, and the figure is the worst over
@@ -105,15 +107,10 @@ ramp, a dip and a change to slow, recovered in 1.3 to 2.9 us, and the hold relea
 0.455 VDD at every corner. Every open item, with its best figure and reason, stands in
 signoff/pending.
 
-The planted CMFB fault was not counted as caught in that run: it was then set on the function row,
-whose main bench refuses its figure under the fault, and a refused figure is an error of the row,
-not a failure, so that run ended SIGNOFF FAIL on its faults check alone. On commit 15ea092 the fault
-is back on the startup row. `signoff run signoff/spelf.toml --only faults` on a fresh clone of
-15ea092 (2026-12-21) ran the faulted startup bench at the four corners, which gave cm_error_mv of
-1025 to 1380 mV against 50, where the run of fc5ef1e on the same circuits gave 14.4 to 19.0 mV.
-That check then began to rerun the whole specification without the fault and was stopped, so
-signoff's own verdict on the fault for 15ea092 was not reached; in the schematic run of
-2026-12-20 the startup row caught the same fault.
+All four planted faults were caught in the run of 863b867. With the CMFB's inputs swapped, the
+startup row gave 1025 to 1380 mV against 50. With Rq drawn at R, the model's peaking row gave
+1.109 to 1.125 dB against 0.5. With code 7 let through the clamp, the logic bench gave 9
+failures. In signoff/dcca.toml, one ladder gate drawn on its complement code line failed LVS.
 
 ![Response at tt](doc/response_tt.png)
 
@@ -125,7 +122,8 @@ extracted DCCA's gain ratio with its filter loads. Its run of 2026-12-21 on a fr
 15ea092 (`signoff run signoff/dcca.toml`, 3.3 minutes on 8 cores, SIGNOFF PASS) found the layout
 clean in the kit's KLayout DRC, matched it by LVS, and gave a gain ratio error of 0.11 to 1.07%
 over 32 mismatch runs (worst at ss_cold sample 8) against 2%. Its planted fault, one ladder gate
-drawn on its complement code line, was caught by LVS.
+drawn on its complement code line, was caught by LVS. The same configuration in `.ci/run` of
+863b867 ended in SIGNOFF PASS with the same figures.
 
 ![Drawn DCCA core](doc/dcca_layout.png)
 
@@ -140,27 +138,34 @@ transistor, and the twins that the schematic draws side by side, into 223 device
 extracted capacitors; the same operating point then took 21.1 s. In each sign-off run signoff
 matches that netlist against the schematic by netgen (a unique match on 2026-12-21).
 
-CPU time of each bench in the sign-off run of 2026-12-21 on commit fc5ef1e, with the extracted
-core, from `python3 doc/bench_time.py build/signoff/spelf/spec`. Each run is one single-threaded
-ngspice process, and the runs shared 8 cores, so each figure is the run's wall time under that
-load.
+CPU time of each bench in `.ci/run` on a fresh clone of commit 863b867 (2026-12-21), with the
+extracted core, from `python3 doc/bench_time.py build/signoff/spelf/spec`. Each run is one
+single-threaded process, and the runs shared 8 cores, so each figure is the run's wall time under
+that load.
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| main | 4 | 18.3 | 4.7 |
-| noise | 4 | 2.4 | 0.7 |
-| psrr | 32 | 42.9 | 2.0 |
-| response | 36 | 440.7 | 19.9 |
-| stability | 4 | 65.2 | 18.4 |
-| startup | 4 | 56.2 | 30.9 |
-| thd | 4 | 24.9 | 6.3 |
-| all | 88 | 650.6 | |
+| flow | 1 | 1.3 | 1.3 |
+| logic | 1 | 0.0 | 0.0 |
+| main | 4 | 13.0 | 3.3 |
+| model | 4 | 23.1 | 6.3 |
+| noise | 4 | 2.1 | 0.6 |
+| psrr | 32 | 38.5 | 1.7 |
+| response | 36 | 323.8 | 14.8 |
+| stability | 4 | 48.1 | 13.4 |
+| startup | 4 | 48.5 | 24.9 |
+| thd | 4 | 19.7 | 5.0 |
+| all | 94 | 518.2 | |
 
-In that run signoff started the runs in the order of the specification's rows, so the stability
-bench's four runs of about 16 minutes started last. The spec stage took 91.3 minutes (5480 s) and the planted
-fault 4.6 minutes; the whole `.ci/run` took 96.7 minutes up to its stop after signoff/spelf.toml
-(see above for the fault). On the schematic, the run of 2026-12-20 took 473.6 CPU minutes and its
-`.ci/run` 79.6 minutes.
+signoff starts the runs in the order of the specification's rows, so the stability and model
+runs start last. The whole `.ci/run` took 93.8 minutes on 8 cores: 69.1 minutes for the spec
+stage of signoff/spelf.toml, 20.8 minutes for its three planted faults, which ran side by side
+(the faulted startup run at ss_cold set it), and about 3 minutes for signoff/dcca.toml. That is
+over the 60 minutes asked for. Each whole-filter operating point needs about 2000 gmin-stepping
+iterations and no code can start from the one before it (doc/failures.rst), and the ratio row
+asks for 32 mismatch runs of 16 codes each. The startup run at ss_cold is long because the
+filter oscillates during its second VDD ramp, which is open in signoff/pending. The run of
+fc5ef1e took 650.6 CPU minutes, with 18 operating points in each response run.
 
 ## Loop delay and noise
 
