@@ -11,6 +11,15 @@ NOISE_CODE = 63
 NOISE_SWEEP = "dec 20 1e4 4e6"
 
 
+# bias of a DCCA alone, and the DCCA with each error amplifier wired straight to its follower
+DCCA_BIAS = ["vgref vg 0 {vdd}",
+             "ibias bias 0 10u",
+             "icmc vdd cmc 10u",
+             "xcmc cmc cmc 0 0 sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u"]
+DCCA_INSTANCE = ("xdut xp xn zp zn ap an ap an cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg "
+                 "vdd 0 bias dcca")
+
+
 def supplies():
     return ["vdd vdd 0 {vdd}", "vcm vcm 0 {vdd/2}"]
 
@@ -74,11 +83,7 @@ def x1_load(drawn, side, node):
 def dcca_run(setting, drawn, codes=DCCA_CODES, z_codes=Z_CODES):
     """The DCCA with the X1 load: pin current to Z current and pin voltage at each code, Z
     admittance at two codes. Z is held at VCM through ammeters, as the capbank holds it in AC."""
-    lines = simulate.deck_head(setting, "dcca for the model") + supplies()
-    lines += ["vgref vg 0 {vdd}",
-              "ibias bias 0 10u",
-              "icmc vdd cmc 10u",
-              "xcmc cmc cmc 0 0 sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u"]
+    lines = simulate.deck_head(setting, "dcca for the model") + supplies() + DCCA_BIAS
     for side, sign in (("p", 1), ("n", -1)):
         lines += x1_load(drawn, side, f"load_{side}")
         lines += [f"i{side} 0 load_{side} dc 0 ac {sign}",
@@ -86,8 +91,7 @@ def dcca_run(setting, drawn, codes=DCCA_CODES, z_codes=Z_CODES):
                   f"vz{side} vcm z{side} dc 0 ac 0 {0 if sign > 0 else 180}"]
     for bit in range(6):
         lines += [f"vb{bit} b{bit} 0 0", f"vbn{bit} bn{bit} 0 0"]
-    lines.append("xdut xp xn zp zn ap an ap an cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg "
-                 "vdd 0 bias dcca")
+    lines.append(DCCA_INSTANCE)
 
     vdd = setting.vdd
     lines += [".control", "save xp xn zp zn i(vxp) i(vxn) i(vzp) i(vzn)"]
@@ -176,12 +180,8 @@ def noise_run(setting, drawn):
 
     With X open the pin carries no current, so X noise reaches Z only through the filter's
     loads, which the model adds."""
-    lines = simulate.deck_head(setting, "block noise for the model") + supplies()
-    lines += ["vgref vg 0 {vdd}",
-              "ibias bias 0 10u",
-              "icmc vdd cmc 10u",
-              "xcmc cmc cmc 0 0 sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u",
-              "rxp xp vcm 1g",
+    lines = simulate.deck_head(setting, "block noise for the model") + supplies() + DCCA_BIAS
+    lines += ["rxp xp vcm 1g",
               "rxn xn vcm 1g",
               "vzp vcm zp dc 0",
               "vzn vcm zn dc 0",
@@ -190,8 +190,7 @@ def noise_run(setting, drawn):
               "rref ref 0 1k",
               "hz nz 0 poly(2) vzp vzn 0 0.5 -0.5"]
     lines += simulate.code_sources(NOISE_CODE, setting.vdd)
-    lines.append("xdut xp xn zp zn ap an ap an cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg "
-                 "vdd 0 bias dcca")
+    lines.append(DCCA_INSTANCE)
     for side in ("p", "n"):
         lines += [f"vin_{side} in_{side} vcm dc 0",
                   f"xbuffer_{side} in_{side} out_{side} out_{side} vdd 0 bias_{side} buffer",

@@ -1,9 +1,8 @@
 import re
 
+from measure.post import SPICE_SCALE
 from measure.wrdata import MeasureError
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15, "": 1.0}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)[a-z]*$", re.IGNORECASE)
 BRACED = re.compile(r"^\{\s*(\w+)\s*\}$")
 
@@ -20,7 +19,7 @@ def number(text, params=None):
     match = NUMBER.match(text)
     if not match:
         raise MeasureError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    return float(match.group(1)) * SPICE_SCALE[match.group(2).lower()]
 
 
 def logical_lines(text):

@@ -92,19 +92,14 @@ def noise_sweep(parts, densities, kelvin):
 
 def dcca_deck(setting, drawn, title, code, z_lines):
     """The DCCA at one code with its X1 load and a differential DC current into that load."""
-    lines = simulate.deck_head(setting, title) + blocks.supplies()
-    lines += ["vgref vg 0 {vdd}",
-              "ibias bias 0 10u",
-              "icmc vdd cmc 10u",
-              "xcmc cmc cmc 0 0 sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u",
-              "idiff load_n load_p dc 0"]
+    lines = simulate.deck_head(setting, title) + blocks.supplies() + blocks.DCCA_BIAS
+    lines.append("idiff load_n load_p dc 0")
     for side in ("p", "n"):
         lines += blocks.x1_load(drawn, side, f"load_{side}")
         lines.append(f"vx{side} load_{side} x{side} dc 0")
         lines += z_lines[side]
     lines += simulate.code_sources(code, setting.vdd)
-    lines.append("xdut xp xn zp zn ap an ap an cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg "
-                 "vdd 0 bias dcca")
+    lines.append(blocks.DCCA_INSTANCE)
     return lines
 
 
