@@ -4,7 +4,7 @@ import sys
 
 from measure import response
 from measure.wrdata import MeasureError, emit, read_ac
-from model import blocks, filter, noise, passives, simulate
+from model import blocks, filter, noise, passives, simulate, walk
 
 ALL_CODES = range(8, 64)
 NOISE_GROUPS = {"resistors": ("source", "rin", "rq", "r", "r2"), "dcca_x": ("dcca1_x", "dcca2_x"),
@@ -92,7 +92,7 @@ def main():
         noise_figures(parts, densities, setting.temp + 273.15)
         peaking = worst_peaking(parts)
 
-        outputs = simulate.filter_response(setting, response.STEP_HZ)
+        outputs = walk.filter_response(setting)
         emit("cpu_s", child_cpu_s())
         emit("fc_error_pct", agreement(setting.folder, parts, outputs))
         emit("peaking_max_db", peaking)

@@ -111,29 +111,3 @@ def fixture_lines(setting):
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     return text.replace("$ROOT", setting.root).splitlines()
-
-
-def filter_response(setting, step_hz, codes=CODES):
-    """AC of the whole transistor filter at each code of both ranges, one operating point each."""
-    lines = deck_head(setting, "spelf filter response for the model") + fixture_lines(setting)
-    lines += [".control",
-              # at 1e-4 the whole filter's operating point fails to converge at ff_cold
-              "option reltol=1e-3",
-              "save outp outn"]
-    outputs = []
-    for name in RANGES:
-        slow = 1 if name == "slow" else 0
-        for code in codes:
-            nominal = code * step_hz[name]
-            output = f"filter_{name}_{code}.txt"
-            outputs.append(output)
-            lines += code_lines(code, setting.vdd_core, ("vc{bit}", "vcn{bit}"))
-            lines += [f"alter vrange dc = {setting.vdd_core * slow:.6g}",
-                      f"alter vrangen dc = {setting.vdd_core * (1 - slow):.6g}",
-                      f"ac dec 100 {nominal / 6:.6g} {nominal * 1.7:.6g}",
-                      "let vout = v(outp) - v(outn)",
-                      f"wrdata {output} vout",
-                      "destroy all"]
-    lines.append(".endc")
-    run(setting, "filter", lines, outputs)
-    return outputs
