@@ -169,9 +169,25 @@ Operating points from a previous solution
    failed, and rshunt of 1e10 to 1e12 Ohm left 1679 to 2244 iterations. A single integrator alone
    needed 1517 iterations and the bias block 272, so the cost sits in the DCCA's nested loops.
    Each code therefore pays one operating point of about 2000 iterations, 17 s of it in device
-   evaluation. The response bench now reads the code 8 offsets from the operating point that its
-   ac analysis keeps (keepopinfo) rather than solving a second one, 16 operating points a run
-   instead of 18.
+   evaluation. The response bench then read the code 8 offsets from the operating point that its
+   ac analysis kept (keepopinfo) rather than solving a second one, 16 operating points a run
+   instead of 18. Codes 8 and 63 failed because the level shifters were left in the old code's
+   state; with them moved as well, every code converges directly (Walk of the codes).
+
+Walk of the codes
+   The response, stability and psrr benches now start each operating point from the last
+   one's solution (model/walk.py), with the code lines and the level shifters moved to the new
+   code first. Two slips cost the first runs their gain (2026-12-21, extracted core, tt sample
+   1). The sign-off options carry noopiter, which skips direct Newton, so gmin stepping began
+   from the nodesets and took 4040 iterations where a cold start takes about 2100; each deck of
+   the walk now sets noopiter=0. Then slow code 16 fell back to gmin stepping (3917 iterations)
+   from both code 15 and code 8. Bits 3 and 4 both change there, and the shifter of bit 4 was
+   copied from that of bit 3 after bit 3 had already been moved to its new state. Donor states
+   are now read from the solved step alone, and every step at tt converged in 12 to 14
+   iterations. Against the former deck, which solved each code from its junction guesses, the
+   response bench at tt on the extracted core gave every corner frequency within 0.005% and the
+   same code 8 offsets (runs of 2026-12-21 on commits d13497f and e218096), in 2.5 minutes
+   against 7 on the same loaded machine.
 
 Oscillation during the second VDD ramp at ss_cold
    The startup bench's ss_cold run took 30.9 minutes against about 8 at the other corners in
