@@ -107,6 +107,17 @@ def psrr_figures(folder):
                                                spectrum.value_at(frequency, supply, 1e5)))
     emit("psrr_db", spectrum.rejection_db(signal_gain, supply_gain))
 
+    # worst over the band that the switching logic beside the filter fills with ripple
+    band = (frequency >= 1e4 * 0.999) & (frequency <= 1e7 * 1.001)
+    if frequency[0] > 1e4 * 1.01 or frequency[-1] < 1e7 * 0.99:
+        raise MeasureError("the sweeps do not cover 10 kHz to 10 MHz")
+    if np.any(supply[band] == 0) or np.any(signal[band] == 0):
+        raise MeasureError("a zero gain cannot be compared")
+    rejection = 20 * np.log10(np.abs(signal[band]) / np.abs(supply[band]))
+    worst = int(np.argmin(rejection))
+    emit("psrr_worst_db", rejection[worst])
+    emit("psrr_worst_khz", frequency[band][worst] / 1e3)
+
 
 def thd_figures(folder, tone_hz=100e3, settle=5, periods=4):
     time, value = read_tran(os.path.join(folder, "thd_out.txt"))

@@ -224,6 +224,33 @@ def test_psrr_taken_at_1mhz_not_first_point(tmp_path, capsys):
     assert values["psrr_100k_db"] - values["psrr_db"] == pytest.approx(17.2, abs=0.3)
 
 
+def test_psrr_worst_over_the_band(tmp_path, capsys):
+    frequency = np.logspace(4, 7, 31)
+    signal, supply = write_psrr(tmp_path, frequency)
+    post.psrr_figures(str(tmp_path))
+    values = figures(capsys)
+    # the butterworth falls and the supply gain rises, so the worst sits at 10 MHz
+    assert values["psrr_worst_khz"] == pytest.approx(1e4)
+    assert values["psrr_worst_db"] == pytest.approx(-8.50, abs=0.02)
+
+    # a supply peak at 20 kHz, 30 dB above its neighbours, is the worst and leaves 1 MHz alone
+    supply = supply.copy()
+    supply[3] *= 10 ** 1.5 * 1e3
+    write_ac(tmp_path / "psrr_supply.txt", frequency, supply)
+    post.psrr_figures(str(tmp_path))
+    peaked = figures(capsys)
+    assert peaked["psrr_worst_khz"] == pytest.approx(19.95, rel=1e-3)
+    assert peaked["psrr_worst_db"] == pytest.approx(
+        20 * np.log10(abs(signal[3]) / abs(supply[3])), abs=1e-3)
+    assert peaked["psrr_db"] == values["psrr_db"]
+
+
+def test_psrr_sweep_short_of_10mhz(tmp_path):
+    write_psrr(tmp_path, np.logspace(4, 6.5, 26))
+    with pytest.raises(MeasureError):
+        post.psrr_figures(str(tmp_path))
+
+
 def test_psrr_without_a_point_near_1mhz(tmp_path):
     write_psrr(tmp_path, np.array([1e5, 2e5, 5e5, 1.5e6, 3e6]))
     with pytest.raises(MeasureError):
