@@ -12,12 +12,13 @@ xcmc cmc cmc 0 0 sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
 
 * X loads, X1 by default: Rin, R and Rq in parallel to low-impedance nodes, Cf to the output
 * buffer and wiring at the pin. The resistors are noiseless here because X noise is printed as
-* a voltage. The sources are the loads' Norton currents.
-.param cf=0.35p cwire=80f rx1=2.38k rx2=8k
+* a voltage. The sources are the loads' Norton currents. Cf is the kit's cap_cmim at the side
+* that circuits/spelf.sp draws.
+.param cf_side=23.4u cwire=80f rx1=2.38k rx2=8k
 rlxp xpl vcm {rx1} noisy=0
 rlxn xnl vcm {rx1} noisy=0
-cfxp xpl 0 {cf}
-cfxn xnl 0 {cf}
+xcfxp xpl vcm cap_cmim w={cf_side} l={cf_side}
+xcfxn xnl vcm cap_cmim w={cf_side} l={cf_side}
 cwxp xpl 0 {cwire}
 cwxn xnl 0 {cwire}
 * rx2 only carries the X2 load value into the control section
@@ -34,6 +35,10 @@ vzn znl zn 0
 vzpr zpl vcm 0 ac 0
 vznr znl vcm 0
 hzd nzd 0 poly(2) vzp vzn 0 0.70711 -0.70711
+
+* R of the filter, 8 kOhm of rppd, read at the corner with 0.1 V across it
+vrtest rtest 0 dc 0.1
+xrtest rtest 0 vss rppd w=2u l=61.65u b=0
 
 * error loop probes, as in the integrator
 vprobe_ap ap fb_ap dc 0
@@ -64,7 +69,11 @@ xdut xp xn zp zn ap an fb_ap fb_an cmc b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0
 op
 let vdd_now = v(vdd)
 set vv = $&vdd_now
-let cfnow = @cfxp[capacitance]
+let cfnow = @c.xcfxp.c1[capacitance]
+let cf_pf = cfnow*1e12
+let r_kohm = -0.1/i(vrtest)/1e3
+echo "cf_pf = $&cf_pf"
+echo "r_kohm = $&r_kohm"
 let rx1now = @rlxp[resistance]
 let rx2now = @rx2[resistance]
 set cfv = $&cfnow
@@ -80,8 +89,8 @@ foreach ld 1 2
   if $ld = 2
     alter rlxp = $rx2v
     alter rlxn = $rx2v
-    alter cfxp = 1e-18
-    alter cfxn = 1e-18
+    alter @c.xcfxp.c1[capacitance] = 1e-18
+    alter @c.xcfxn.c1[capacitance] = 1e-18
     set codes = ( 8 15 32 63 )
   end
   set dmax = -1
@@ -165,8 +174,8 @@ foreach ld 2 1
   if $ld = 1
     alter rlxp = $rx1v
     alter rlxn = $rx1v
-    alter cfxp = $cfv
-    alter cfxn = $cfv
+    alter @c.xcfxp.c1[capacitance] = $cfv
+    alter @c.xcfxn.c1[capacitance] = $cfv
   end
   alter ixp acmag = 0
   alter ixn acmag = 0
@@ -249,90 +258,68 @@ alter vbn2 dc = 0
 alter vbn1 dc = 0
 alter vbn0 dc = 0
 
-* noise at 100 kHz, code 63, X1 load: X voltage with the load, then the Z current with X open,
-* since X noise reaches Z through the load and is budgeted apart; then each by device group
-foreach run 1 2
-  if $run = 2
+* VDD to Z current at 1 MHz, code 63, common-mode and differential
+alter ixp acmag = 0
+alter ixn acmag = 0
+alter vdd acmag = 1
+ac lin 1 1e6 1e6
+let vdd_z_cm = mag(i(vzp) + i(vzn))/2*1e6
+let vdd_z_dm = mag(i(vzp) - i(vzn))*1e6
+echo "vdd_z_cm_ua_v = $&vdd_z_cm"
+echo "vdd_z_dm_ua_v = $&vdd_z_dm"
+alter vdd acmag = 0
+alter ixp acmag = 1
+alter ixn acmag = -1
+destroy all
+
+* Noise at code 63, every device's share integrated from 10 kHz to 4 MHz: the Z current with X
+* open, since X noise reaches Z through the load and is counted apart, then the differential X
+* voltage with each load. The records go to measure.block, which groups them by device.
+set filetype = ascii
+foreach run 1 2 3
+  if $run = 1
+    set record = z
     alter rlxp = 1e9
     alter rlxn = 1e9
-    noise v(nzd) ixp dec 10 1e5 1e6 1
-    set out = z
-    set unit = pa
-    set scale = 1e12
-  else
-    noise v(xp) ixp dec 10 1e5 1e6 1
-    set out = x
-    set unit = nv
-    set scale = 1e9
+    noise v(nzd) ixp dec 10 1e4 4e6 1
   end
-  setplot previous
-  let total = onoise_spectrum[0]*$scale
-  echo "noise_{$out}_{$unit} = $&total"
-  let amp = 0
-  let follow = 0
-  let ladder = 0
-  let term = 0
-  let copy = 0
-  let mirror = 0
-  let zsrc = 0
-  let biasl = 0
-  foreach h xhp xhn
-    foreach d xa1 xa2 xat
-      let amp = amp + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
-    end
-    foreach d xa3 xa4
-      let amp = amp + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
-    end
-    let amp = amp + onoise_n.xdut.{$h}.xrz.nr1[0]^2
-    foreach d xtp xdp xmp
-      let follow = follow + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
-    end
-    foreach d xdn xtn xmn
-      let follow = follow + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
-    end
-    foreach d xr4 xr3 xr2 xr1 xr0 xf5 xf4 xf3 xf2 xf1 xf0 xo5 xo4 xo3 xo2 xo1 xo0 xd5 xd4 xd3 xd2 xd1 xd0 xt1 xt2
-      let ladder = ladder + onoise_n.xdut.{$h}.xln.{$d}.nsg13_hv_nmos[0]^2
-      let ladder = ladder + onoise_n.xdut.{$h}.xlp.{$d}.nsg13_hv_pmos[0]^2
-    end
-    foreach d xsn xsn2 xcn xgn xsnd xsnd2 xcnd xgnd xgpl xfp xgpdl xfpd
-      let term = term + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
-    end
-    foreach d xgnl xfn xgndl xfnd xsp xsp2 xcp xgp xspd xspd2 xcpd xgpd
-      let term = term + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
-    end
-    foreach d xz1 xk1 xz2 xk2
-      let copy = copy + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
-    end
-    foreach d xzp1 xkp1 xzp2 xkp2
-      let copy = copy + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
-    end
-    foreach d xpd xpdk xpo xpok
-      let mirror = mirror + onoise_n.xdut.{$h}.{$d}.nsg13_hv_pmos[0]^2
-    end
-    foreach d xnd xndk xno xnok
-      let mirror = mirror + onoise_n.xdut.{$h}.{$d}.nsg13_hv_nmos[0]^2
-    end
+  if $run = 2
+    set record = x1
+    alter rlxp = $rx1v
+    alter rlxn = $rx1v
+    noise v(xp, xn) ixp dec 10 1e4 4e6 1
   end
-  foreach d xzr xzpa xzpak xzna xznak
-    let zsrc = zsrc + onoise_n.xdut.{$d}.nsg13_hv_pmos[0]^2
+  if $run = 3
+    set record = x2
+    alter rlxp = $rx2v
+    alter rlxn = $rx2v
+    alter @c.xcfxp.c1[capacitance] = 1e-18
+    alter @c.xcfxn.c1[capacitance] = 1e-18
+    noise v(xp, xn) ixp dec 10 1e4 4e6 1
+    alter @c.xcfxp.c1[capacitance] = $cfv
+    alter @c.xcfxn.c1[capacitance] = $cfv
+    alter rlxp = $rx1v
+    alter rlxn = $rx1v
   end
-  foreach d xzrs xzpb xzpbk xznb xznbk
-    let zsrc = zsrc + onoise_n.xdut.{$d}.nsg13_hv_nmos[0]^2
-  end
-  foreach d xzrr xzpr xznr
-    let zsrc = zsrc + onoise_n.xdut.{$d}.nr1[0]^2
-  end
-  foreach d xbd xbns xbhs xph xbpc xbncs xcns xcpr xcpg
-    let biasl = biasl + onoise_n.xdut.{$d}.nsg13_hv_pmos[0]^2
-  end
-  foreach d xbn xbh xphs xbpcs xbnc xcnr xcng xcps
-    let biasl = biasl + onoise_n.xdut.{$d}.nsg13_hv_nmos[0]^2
-  end
-  foreach g amp follow ladder term copy mirror zsrc biasl
-    let part = sqrt({$g})*$scale
-    echo "noise_{$out}_{$g}_{$unit} = $&part"
+  write noise_{$record}.raw
+  if $run = 1
+    setplot previous
+    let density = onoise_spectrum[10]*1e12
+    echo "noise_z_pa = $&density"
   end
   destroy all
 end
+
+* X noise density of one side at 100 kHz with the X1 load
+noise v(xp) ixp dec 10 1e5 2e5
+setplot previous
+let density = onoise_spectrum[0]*1e9
+echo "noise_x_nv = $&density"
+destroy all
+
+* DC current into Z and the boost loops, from the probes that measure.block finds in this netlist
+shell PYTHONPATH=$ROOT python3 -m measure.block prepare run.sp
+source block_probes.cir
+shell PYTHONPATH=$ROOT python3 -m measure.block figures run.sp
 .endc
 .end
