@@ -6,8 +6,8 @@ vripple vdd_dut vdd dc 0 ac 0
 vsense vdd_dut vdd_sense dc 0
 vcm vcm 0 {vdd/2}
 
-* cf as drawn in the filter, recentred with the loop delay
-.param cf=0.35p
+* Cf as circuits/spelf.sp draws it, the kit's cap_cmim with its bottom plate on the buffer side
+.param cf_side=23.4u
 
 * input around vcm, shared by both closed-loop copies
 vsig sig vcm dc 0 ac 1
@@ -19,7 +19,8 @@ vsig sig vcm dc 0 ac 1
 xclosed_out sig out_cl_out out_cl_out vdd_dut 0 bias_cl_out buffer
 ibias_cl_out bias_cl_out 0 10u
 rload_cl_out out_cl_out vcm 8k
-cfeed_cl_out out_cl_out vcm {cf}
+xcfeed_cl_out vcm out_cl_out cap_cmim w={cf_side} l={cf_side}
+cbottom_cl_out out_cl_out 0 9f
 rsense_cl_out out_cl_out vcm 100k
 csense_cl_out out_cl_out vcm 0.3p
 cload_cl_out out_cl_out 0 2p
@@ -44,7 +45,8 @@ ibias_ol_out bias_ol_out 0 10u
 lbreak_ol_out out_ol_out inn_ol_out 1e6
 cbreak_ol_out inn_ol_out test 1
 rload_ol_out out_ol_out vcm 8k
-cfeed_ol_out out_ol_out vcm {cf}
+xcfeed_ol_out vcm out_ol_out cap_cmim w={cf_side} l={cf_side}
+cbottom_ol_out out_ol_out 0 9f
 rsense_ol_out out_ol_out vcm 100k
 csense_ol_out out_ol_out vcm 0.3p
 cload_ol_out out_ol_out 0 2p
