@@ -274,3 +274,28 @@ DCCA transfer peaking
       delay (dcca bench at tt); an RC snubber at X raised it.
    3. Redesign with 0.4 pF and about 1 kOhm of rppd in the compensation: 1.43 to 1.97 dB at tt
       in the block bench, 3.9 dB in the whole filter.
+
+X1 load of the block benches
+   The dcca and buffer block benches loaded X1 and the output buffer with an ideal 0.35 pF for
+   Cf, where circuits/spelf.sp draws 23.4 um squares of cap_cmim (0.825 pF at tt). With the drawn
+   Cf the dcca bench gave an X error loop margin of 43.0 deg with the X1 load and 3.9 to 4.0 dB
+   of transfer peaking at X1 (tt, schematic, 2026-12-21, commit ccd01ef), where the same bench
+   with 0.35 pF gave 55.2 deg and 1.9 to 2.1 dB on commit d13497f. Both benches now load the kit's cap_cmim at the drawn side. Over the four
+   corners the X1 margin is 39.2 to 47.3 deg against 60, which stays open with the DCCA.
+
+Loop delay against RC
+   tau/(RC) spreads from -13.4% (ss_cold) to +7.1% (ff_cold) of its mean against +-6%, from the
+   dcca, buffer and capbank benches at the four corners (schematic, 2026-12-21, commit ccd01ef;
+   doc/delay_spread.rst). The loop takes 5.04 ns at ff_cold and 5.95 ns at ss_cold while RC runs
+   from 32.4 to 47.4 ns, because the DCCA and buffer delays are set by gm, which is fast in the
+   cold, and RC by the passives. Centring Cf alone leaves the spread as it is; the fix is the
+   degenerated DCCA paths of the third revision, after which the table is made again.
+
+DCCA block figures against the third revision
+   At code 63 the dcca bench gave 46.0 to 51.0 uA of DC current into each Z node against 25, a
+   Z offset of 1.80 uA (1 sigma over 8 seeds at tt) against 0.3, 0.24 to 0.59 uA/V of
+   differential VDD-to-Z current at 1 MHz over the same seeds against 0.12, and 382 to 519 uV of
+   DCCA noise at the output against 128 uV, the root sum of its group budgets (schematic,
+   2026-12-21, commit ccd01ef). The copies carry the terminal bias and the follower idle current, and the Z
+   sources run at 10 uA. The third revision's DCCA, with boosted terminals that carry no bias
+   and degenerated copies, is the fix.

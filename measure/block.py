@@ -1,10 +1,4 @@
-"""Figures of the dcca block bench that depend on the DCCA's device names.
-
-The deck calls this module twice through ngspice's shell command, from its run folder. The first
-call reads the netlist that the run got and writes an ngspice script that measures the DC current
-into each Z node and every boost loop that the DCCA holds probes for. The second reads what that
-script and the deck's noise runs wrote, and prints the figures.
-"""
+"""Figures of the dcca block bench that depend on the DCCA's device names."""
 import fnmatch
 import os
 import re
@@ -495,7 +489,9 @@ def noise_figures(folder):
     emit("noise_bench_uv", np.sqrt(bench) * 1e6)
 
 
-# the two calls from the deck
+# The deck calls prepare and then figures from its run folder. prepare reads the netlist that
+# the run got and writes the script that the deck sources; figures reads what it and the deck's
+# noise runs wrote.
 
 NO_BOOST_NOTE = "note: the DCCA holds no boost-loop probe (vboost_L with iboost_L), so no boost figure is printed"
 
