@@ -118,6 +118,13 @@ def psrr_figures(folder):
     emit("psrr_worst_db", rejection[worst])
     emit("psrr_worst_khz", frequency[band][worst] / 1e3)
 
+    # the same against the passband gain at 10 kHz, since above fc the signal falls as well
+    passband = abs(spectrum.value_at(frequency, signal, 1e4))
+    referred = 20 * np.log10(passband / np.abs(supply[band]))
+    worst = int(np.argmin(referred))
+    emit("psrr_worst_passband_db", referred[worst])
+    emit("psrr_worst_passband_khz", frequency[band][worst] / 1e3)
+
 
 def thd_figures(folder, tone_hz=100e3, settle=5, periods=4):
     time, value = read_tran(os.path.join(folder, "thd_out.txt"))

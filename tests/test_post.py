@@ -232,6 +232,9 @@ def test_psrr_worst_over_the_band(tmp_path, capsys):
     # the butterworth falls and the supply gain rises, so the worst sits at 10 MHz
     assert values["psrr_worst_khz"] == pytest.approx(1e4)
     assert values["psrr_worst_db"] == pytest.approx(-8.50, abs=0.02)
+    # against the passband gain of 0.94 the supply's rise to 0.1 at 10 MHz leaves 19.5 dB
+    assert values["psrr_worst_passband_khz"] == pytest.approx(1e4)
+    assert values["psrr_worst_passband_db"] == pytest.approx(19.46, abs=0.02)
 
     # a supply peak at 20 kHz, 30 dB above its neighbours, is the worst and leaves 1 MHz alone
     supply = supply.copy()
