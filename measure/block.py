@@ -3,7 +3,7 @@ import fnmatch
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -13,9 +13,8 @@ from measure.wrdata import MeasureError, emit, read_ac
 DUT = "xdut"
 Z_PORTS = ("zp", "zn")
 
-# kit devices and the name that ngspice gives the device inside each
+# current that a positive ids sends from the drain into its node
 MOS_SIGN = {"sg13_hv_nmos": -1, "sg13_hv_pmos": 1}
-PASSIVES = ("rppd", "rhigh", "rsil", "cap_cmim")
 
 # noise groups, as patterns of instance paths below the DCCA
 NOISE_GROUPS = {
@@ -61,7 +60,6 @@ class Leaf:
     model: str
     nets: list
     kind: str = "x"
-    values: dict = field(default_factory=dict)
 
 
 def logical_lines(path, title=True, seen=None):
@@ -114,11 +112,6 @@ def positional(tokens):
     return fields
 
 
-def parameters(tokens):
-    text = " ".join(tokens)
-    return dict(re.findall(r"(\w+)\s*=\s*(\S+)", text))
-
-
 def subcircuits(lines):
     table, current = {}, None
     for line in lines:
@@ -165,7 +158,7 @@ def flatten(lines, root=DUT):
                 for child in inner:
                     expand(child, path, lambda node, m=mapping, p=path: m.get(node, global_net(node, p)))
             else:
-                leaves.append(Leaf(path, model, connected, "x", parameters(tokens[1:])))
+                leaves.append(Leaf(path, model, connected, "x"))
         elif name[0] in "vi":
             leaves.append(Leaf(path, name[0], [nets(node) for node in tokens[1:3]], name[0]))
 
@@ -466,6 +459,7 @@ def device_noise(values):
 
 def group_noise(records, groups=NOISE_GROUPS):
     """Output noise power of each group from the three records, with the architecture's weights."""
+    # hzd gives the differential Z current over sqrt 2, so Z1 weighs 2 R^2 in power and Z2 4 R^2
     weights = {"z": 6 * R_OHM ** 2, "x1": X1_WEIGHT ** 2, "x2": X2_WEIGHT ** 2}
     power = {group: 0.0 for group in groups}
     bench = 0.0
