@@ -280,8 +280,11 @@ X1 load of the block benches
    Cf, where circuits/spelf.sp draws 23.4 um squares of cap_cmim (0.825 pF at tt). With the drawn
    Cf the dcca bench gave an X error loop margin of 43.0 deg with the X1 load and 3.9 to 4.0 dB
    of transfer peaking at X1 (tt, schematic, 2026-12-21, commit ccd01ef), where the same bench
-   with 0.35 pF gave 55.2 deg and 1.9 to 2.1 dB on commit d13497f. Both benches now load the kit's cap_cmim at the drawn side. Over the four
-   corners the X1 margin is 39.2 to 47.3 deg against 60, which stays open with the DCCA.
+   with 0.35 pF gave 55.2 deg and 1.9 to 2.1 dB on commit d13497f. Both benches now load the
+   kit's cap_cmim at the drawn side. Over the four corners the X1 margin is 39.2 to 47.3 deg
+   against 60, which stays open with the DCCA. The output buffer's margin in the buffer bench
+   falls to 59.2 deg at ff_cold against 60 (61.7 deg in the same deck with the ideal 0.35 pF),
+   and its delay does not change.
 
 Loop delay against RC
    tau/(RC) spreads from -13.4% (ss_cold) to +7.1% (ff_cold) of its mean against +-6%, from the
