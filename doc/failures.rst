@@ -299,6 +299,6 @@ DCCA block figures against the third revision
    Z offset of 1.80 uA (1 sigma over 8 seeds at tt) against 0.3, 0.24 to 0.59 uA/V of
    differential VDD-to-Z current at 1 MHz over the same seeds against 0.12, and 382 to 519 uV of
    DCCA noise at the output against 128 uV, the root sum of its group budgets (schematic,
-   2026-12-21, commit ccd01ef). The copies carry the terminal bias and the follower idle current, and the Z
-   sources run at 10 uA. The third revision's DCCA, with boosted terminals that carry no bias
-   and degenerated copies, is the fix.
+   2026-12-21, commit ccd01ef). The copies carry the terminal bias and the follower idle
+   current, and the Z sources run at 10 uA. The third revision's DCCA, with boosted terminals
+   that carry no bias and degenerated copies, is the fix.
