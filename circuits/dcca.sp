@@ -1,82 +1,85 @@
 * units on the gate rail vg; the switch is half of each 2R leg
 .subckt ladder_n in out dump b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vg vss
 * series units
-xr4 in vg n4 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u $ 2.2 kOhm; 3 um2 keeps one unit near 0.5% (1 sigma) at ss_cold, 1.2 um keeps its time constant near 0.04 ns
-xr3 n4 vg n3 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xr2 n3 vg n2 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xr1 n2 vg n1 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xr0 n1 vg n0 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xr4 in vg n4 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u $ 4.0 kOhm, 1.8 times the 2.5/1.2 unit at the same 3 um2, which divides the terminals' noise at Z by as much; 1.6 um keeps the time constant near 0.07 ns at ss_cold
+xr3 n4 vg n3 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xr2 n3 vg n2 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xr1 n2 vg n1 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xr0 n1 vg n0 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
 
 * legs, fixed half then switch pair
-xf5 in vg l5 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xo5 l5 b5 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xd5 l5 bn5 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xf4 n4 vg l4 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xo4 l4 b4 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xd4 l4 bn4 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xf3 n3 vg l3 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xo3 l3 b3 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xd3 l3 bn3 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xf2 n2 vg l2 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xo2 l2 b2 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xd2 l2 bn2 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xf1 n1 vg l1 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xo1 l1 b1 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xd1 l1 bn1 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xf0 n0 vg l0 vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xo0 l0 b0 out vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xd0 l0 bn0 dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xf5 in vg l5 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xo5 l5 b5 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xd5 l5 bn5 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xf4 n4 vg l4 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xo4 l4 b4 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xd4 l4 bn4 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xf3 n3 vg l3 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xo3 l3 b3 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xd3 l3 bn3 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xf2 n2 vg l2 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xo2 l2 b2 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xd2 l2 bn2 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xf1 n1 vg l1 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xo1 l1 b1 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xd1 l1 bn1 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xf0 n0 vg l0 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xo0 l0 b0 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xd0 l0 bn0 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
 
 * termination
-xt1 n0 vg lt vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
-xt2 lt vg dump vss sg13_hv_nmos w=2.5u l=1.2u as=1.25p ad=1.25p ps=6u pd=6u
+xt1 n0 vg lt vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xt2 lt vg dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
 .ends ladder_n
 
 * units on vss; the out switches take the complement bits
 .subckt ladder_p in out dump b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vss vdd
 * series units
-xr4 in vss n4 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u $ 3.1 kOhm; 0.7 um is the shortest length whose length term stays under 0.45%
-xr3 n4 vss n3 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xr2 n3 vss n2 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xr1 n2 vss n1 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xr0 n1 vss n0 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xr4 in vss n4 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u $ 5.6 kOhm, 1.8 times the 4.3/0.7 unit at the same 3 um2; 0.94 um keeps the length term under 0.45%
+xr3 n4 vss n3 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xr2 n3 vss n2 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xr1 n2 vss n1 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xr0 n1 vss n0 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
 
 * legs, fixed half then switch pair
-xf5 in vss l5 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xo5 l5 bn5 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xd5 l5 b5 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xf4 n4 vss l4 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xo4 l4 bn4 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xd4 l4 b4 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xf3 n3 vss l3 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xo3 l3 bn3 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xd3 l3 b3 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xf2 n2 vss l2 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xo2 l2 bn2 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xd2 l2 b2 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xf1 n1 vss l1 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xo1 l1 bn1 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xd1 l1 b1 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xf0 n0 vss l0 vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xo0 l0 bn0 out vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xd0 l0 b0 dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xf5 in vss l5 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xo5 l5 bn5 out vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xd5 l5 b5 dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xf4 n4 vss l4 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xo4 l4 bn4 out vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xd4 l4 b4 dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xf3 n3 vss l3 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xo3 l3 bn3 out vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xd3 l3 b3 dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xf2 n2 vss l2 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xo2 l2 bn2 out vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xd2 l2 b2 dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xf1 n1 vss l1 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xo1 l1 bn1 out vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xd1 l1 b1 dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xf0 n0 vss l0 vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xo0 l0 bn0 out vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xd0 l0 b0 dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
 
 * termination
-xt1 n0 vss lt vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
-xt2 lt vss dump vdd sg13_hv_pmos w=4.3u l=0.7u as=2.15p ad=2.15p ps=9.6u pd=9.6u
+xt1 n0 vss lt vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
+xt2 lt vss dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
 .ends ladder_p
 
 * Each half holds x at vcm and conveys its current to zown and, inverted, to zother, so zp
 * draws alpha*(Ix+ - Ix-)/2 and common-mode X current does not reach Z. amp is the error
 * amplifier's output and drive the follower drive that it feeds; the level above joins them.
 .subckt dcca_half x zown zother amp drive b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss
-+ bias vbn vbh vph vbpc vbnc vcn vcp
++ bias vbn vbh vph vbpc vbnc vcn vcp vtc
 * error amplifier
 xa1 amp x tail tail sg13_hv_pmos w=120u l=0.5u ng=8 as=37.5p ad=30p ps=80u pd=64u $ wide and short: near weak inversion at 80 uA for gm, with 60 um2 of gate for flicker noise
 xa2 a2 vcm tail tail sg13_hv_pmos w=120u l=0.5u ng=8 as=37.5p ad=30p ps=80u pd=64u
-xa3 a2 a2 vss vss sg13_hv_nmos w=7u l=1.5u as=3.5p ad=3.5p ps=15u pd=15u $ about 0.5 V overdrive, so its noise stays small against the pair
-xa4 amp a2 vss vss sg13_hv_nmos w=7u l=1.5u as=3.5p ad=3.5p ps=15u pd=15u
-xat tail bias vdd vdd sg13_hv_pmos w=160u l=1u ng=8 as=50p ad=40p ps=105u pd=84u $ 160 uA, sixteen times xbd
+xa3 a2 a2 sa3 vss sg13_hv_nmos w=7u l=1.5u as=3.5p ad=3.5p ps=15u pd=15u
+xra3 sa3 vss vss rppd w=2u l=38.5u b=0 $ 5 kOhm, 0.4 V at 80 uA, so the load's noise stays small against the pair
+xa4 amp a2 sa4 vss sg13_hv_nmos w=7u l=1.5u as=3.5p ad=3.5p ps=15u pd=15u
+xra4 sa4 vss vss rppd w=2u l=38.5u b=0
+xat tailc bias vdd vdd sg13_hv_pmos w=160u l=1u ng=8 as=50p ad=40p ps=105u pd=84u $ 160 uA, sixteen times xbd
+xatc tail vtc tailc vdd sg13_hv_pmos w=80u l=0.5u ng=4 as=30p ad=20p ps=42u pd=30u $ cascode, so the tail current does not follow vdd
 xrz amp cz vss rppd w=1u l=3.74u b=0 $ about 1 kOhm in series with xcc damps the X node with the X1 load
 xcc cz vss cap_cmim w=16.3u l=16.3u $ 0.4 pF sets the X loop near 130 MHz and the X1 node delay near 0.45 ns
 
@@ -168,6 +171,8 @@ xbpcs vbpc vbh vss vss sg13_hv_nmos w=0.47u l=2u as=0.235p ad=0.235p ps=1.94u pd
 xbpc vbpc vbpc vdd vdd sg13_hv_pmos w=0.42u l=2u as=0.21p ad=0.21p ps=1.84u pd=1.84u $ about 1.75 V under vdd
 xbncs vbnc vph vdd vdd sg13_hv_pmos w=1.08u l=1u as=0.54p ad=0.54p ps=3.16u pd=3.16u
 xbnc vbnc vbnc vss vss sg13_hv_nmos w=0.7u l=6u as=0.35p ad=0.35p ps=2.4u pd=2.4u $ about 1.55 V, so the nmos mirror keeps its margin at ss_cold
+xtcs vtc vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u
+xtc vtc vtc vdd vdd sg13_hv_pmos w=1u l=3u as=0.5p ad=0.5p ps=3u pd=3u $ about 1.1 V under vdd, so the tail keeps its margin under the cascode
 
 * bias line bypass
 xcbias bias vdd cap_cmim w=10u l=10u $ 0.15 pF; every bias line is bypassed, so the terminals do not talk through the lines
@@ -178,6 +183,7 @@ xcbvbpc vbpc vdd cap_cmim w=10u l=10u
 xcbvbnc vbnc vss cap_cmim w=10u l=10u
 xcbvcn vcn vss cap_cmim w=10u l=10u
 xcbvcp vcp vdd cap_cmim w=10u l=10u
+xcbvtc vtc vdd cap_cmim w=10u l=10u
 
 * copy cascode gates
 xcns vcn vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u $ 2 uA
@@ -188,21 +194,23 @@ xcpr vcp vcp rp vdd sg13_hv_pmos w=0.45u l=0.5u as=0.225p ad=0.225p ps=1.9u pd=1
 xcpg rp rp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ same as xgp at its current
 
 * halves
-xhp xp zp zn ap fp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp dcca_half
-xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp dcca_half
+xhp xp zp zn ap fp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc dcca_half
+xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc dcca_half
 
 * z sources, the sinks follow cmc
-xzr zrs zr zr vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u $ 5 uA replica of xzpa, half its width over twice its resistor
-xzrr vdd zrs vss rppd w=0.5u l=96.8u b=0 $ 50 kOhm
-xzrs zr vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 5 uA
-xzpr vdd zpa vss rppd w=0.5u l=48.4u b=0 $ 25 kOhm, which leaves xzpa 0.1 V above saturation at ss_cold
-xzpa zpk zr zpa vdd sg13_hv_pmos w=10.8u l=1u as=5.4p ad=5.4p ps=22.6u pd=22.6u $ 10 uA, balances the cmfb sink at the centre of its range
+xzr zrs zr zr vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ replica of xzpa
+xzrr vdd zrs vss rppd w=0.5u l=193.6u b=0 $ 100 kOhm
+xzrs zr vbn vss vss sg13_hv_nmos w=2.4u l=2u as=1.2p ad=1.2p ps=5.8u pd=5.8u $ 3 uA
+xzpr vdd zpa vss rppd w=0.5u l=193.6u b=0 $ 100 kOhm at 3 uA, so the source's noise is near that of its resistor
+xzpa zpk zr zpa vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 3 uA, only the range that the cmfb needs
 xzpak zp vbpc zpk vdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=17u pd=17u $ cascode for the Z resistance
-xzpb zpb cmc vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u $ copies the cmfb diode exactly
+xzpb zpb cmc zpbs vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u $ the cmfb diode's size
+xzpbr zpbs vss vss rppd w=0.5u l=71u b=0 $ 37 kOhm takes the sink to 3 uA where the cmfb diode carries 10 uA
 xzpbk zp vbnc zpb vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ cascode for the Z resistance
-xznr vdd zna vss rppd w=0.5u l=48.4u b=0
-xzna znk zr zna vdd sg13_hv_pmos w=10.8u l=1u as=5.4p ad=5.4p ps=22.6u pd=22.6u
+xznr vdd zna vss rppd w=0.5u l=193.6u b=0
+xzna znk zr zna vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 xznak zn vbpc znk vdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=17u pd=17u
-xznb znb cmc vss vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
+xznb znb cmc znbs vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
+xznbr znbs vss vss rppd w=0.5u l=71u b=0
 xznbk zn vbnc znb vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u
 .ends dcca
