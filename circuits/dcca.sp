@@ -80,8 +80,8 @@ xa4 amp a2 sa4 vss sg13_hv_nmos w=7u l=1.5u as=3.5p ad=3.5p ps=15u pd=15u
 xra4 sa4 vss vss rppd w=2u l=38.5u b=0
 xat tailc bias vdd vdd sg13_hv_pmos w=160u l=1u ng=8 as=50p ad=40p ps=105u pd=84u $ 160 uA, sixteen times xbd
 xatc tail vtc tailc vdd sg13_hv_pmos w=80u l=0.5u ng=4 as=30p ad=20p ps=42u pd=30u $ cascode, so the tail current does not follow vdd
-xrz amp cz vss rppd w=1u l=3.74u b=0 $ about 1 kOhm in series with xcc damps the X node with the X1 load
-xcc cz vss cap_cmim w=16.3u l=16.3u $ 0.4 pF sets the X loop near 130 MHz and the X1 node delay near 0.45 ns
+xrz amp cz vss rppd w=1u l=7.5u b=0 $ about 2 kOhm in series with xcc damps the X node with the X1 load
+xcc cz vss cap_cmim w=20u l=20u $ 0.6 pF holds the X loop over 60 deg with the X1 load at every corner, at 0.7 ns of X1 node delay at tt
 
 * class-ab follower
 xtp gn bias vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=18u pd=9u $ 8 uA
