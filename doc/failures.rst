@@ -274,3 +274,56 @@ DCCA transfer peaking
       delay (dcca bench at tt); an RC snubber at X raised it.
    3. Redesign with 0.4 pF and about 1 kOhm of rppd in the compensation: 1.43 to 1.97 dB at tt
       in the block bench, 3.9 dB in the whole filter.
+
+Third revision of the DCCA
+--------------------------
+
+The figures below come from scratch copies of the dcca bench on the schematic, dated
+2026-12-21. Noise is integrated from 10 kHz to 4 MHz at fast code 63 and referred to the
+filter's output for both DCCAs, with the weights of architecture.md. On the circuit of commit
+d13497f that integration gives 332 uV for the ladder terminals, 251 for copies, mirrors and
+terminal devices, 71 for the terminal bias sources, 82 for the ladders and 46 for the Z sources
+at tt, as the budget table lists.
+
+Boosted terminals without bias current
+   Each out and dump terminal was made a pair of rppd-degenerated twins, whose gate a boost
+   amplifier drove from the out node against a ground-referred reference line, with the copies
+   as degenerated twins on the same gate and a floor device passing a fixed current from each P
+   terminal to its N terminal. The boost loops were opened by their vboost and iboost probes at
+   codes 8 and 63 (tt).
+
+   1. Pair amplifiers at 20 uA with rppd-degenerated mirror loads, terminals on 15 kOhm: loop
+      margins of 7 to 40 deg, unity gain at 66 to 100 MHz, closed-loop lag of 0.6 to 2.0 ns and
+      a loop gain of only 36 to 74 at 100 kHz. The gain error was 6.7% at code 8 and -1.4% at
+      code 63 (12% of gain ratio), with 12 to 24 dB of peaking.
+   2. As 1, with a longer input pair, or 5 kOhm of terminal degeneration, or a lead capacitor
+      from the out node to the amplifier's output: 4.8, 5.2 and 8.2% of gain ratio between
+      codes 8 and 63, margins no better.
+   3. Folded-cascode amplifiers at 20 uA with a series RC at their outputs: gain ratio 0.79%
+      between codes 8 and 63, but unity gain at 4 to 27 MHz, lag 3.6 to 17 ns, and 4 to 19 deg
+      in the P loops, whose degenerated mirror put a pole near 55 MHz (about 48 kOhm against
+      60 fF).
+   4. As 3 with a single-ended fold and no mirror: gain ratio 1.44%, N loops at 2 to 4 MHz,
+      P loops at 13 to 27 deg with the P fold source in triode (0.19 V against 0.31 V).
+
+   The ladder's error is the out-to-dump voltage over the ladder's own resistance, so the gain
+   ratio needs each terminal under about 2 Ohm at 10 kHz. With degenerated terminals that is a
+   loop gain of several thousand. At high frequency the loop gain is proportional to the
+   ladder's resistance at the out node, which moves by about eight times from code 8 (about
+   three units) to code 63 (under one unit), and to the terminal's transconductance, which
+   follows the class-AB current. One compensation could not hold 60 deg at code 8 and keep the
+   lag under 0.3 ns at code 63, and no variant met either. The flipped-follower terminals were
+   kept, with the changes below.
+
+X error loop margin
+   45.1 deg with the X1 load at ff_cold (53.5 at ss_cold, 50.3 at tt) with 0.4 pF and about
+   1 kOhm of compensation. 0.6 pF alone gave 57.7 deg at ff_cold, 2 kOhm alone 52.6 deg, and
+   0.5 pF with 2 kOhm 58.8 deg. 0.6 pF with 2 kOhm gave 65.8 to 78.1 deg over the four corners
+   and was kept. It raises the X1 node delay at tt from 0.51 to 0.71 ns.
+
+Degenerated boost loads
+   The flipped followers' 2 uA boost loads, 0.5 um2 devices, were replaced by 2 um2 devices on
+   150 kOhm of rppd, gated from a degenerated replica. The ladder terminals' share fell from
+   183 to 152 uV at tt, but the replica lines added 62 uV, and 0.8 pF more on each line did not
+   move it, since the line noise is flicker noise of the replica's resistor and device. The
+   total fell by 10 uV only, and the loads were not kept.
