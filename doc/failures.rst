@@ -319,7 +319,7 @@ X error loop margin
    45.1 deg with the X1 load at ff_cold (53.5 at ss_cold, 50.3 at tt) with 0.4 pF and about
    1 kOhm of compensation. 0.6 pF alone gave 57.7 deg at ff_cold, 2 kOhm alone 52.6 deg, and
    0.5 pF with 2 kOhm 58.8 deg. 0.6 pF with 2 kOhm gave 65.8 to 78.1 deg over the four corners
-   and was kept. It raises the X1 node delay at tt from 0.51 to 0.71 ns.
+   and was kept. It raises the X1 node delay at tt from 0.51 to 0.69 ns.
 
 Degenerated boost loads
    The flipped followers' 2 uA boost loads, 0.5 um2 devices, were replaced by 2 um2 devices on
@@ -327,3 +327,11 @@ Degenerated boost loads
    183 to 152 uV at tt, but the replica lines added 62 uV, and 0.8 pF more on each line did not
    move it, since the line noise is flicker noise of the replica's resistor and device. The
    total fell by 10 uV only, and the loads were not kept.
+
+Boost loop probes inside the core
+   Zero-valued vboost and iboost sources at the four boost amplifiers' outputs of each half
+   failed LVS of the drawn core (`signoff run signoff/dcca.toml --only lvs`, 2026-12-21), since
+   the schematic then holds ideal elements, which can't be drawn. The committed core holds no
+   probes. A scratch copy with them opened the flipped followers' boost loops at codes 8, 32 and
+   63 at tt: 87.3 to 89.2 deg, with unity gain at 5.3 to 9.3 MHz, and the same within 0.2 deg
+   with 30 uA of DC current into either X pin.
