@@ -1,35 +1,35 @@
 * units on the gate rail vg; the switch is half of each 2R leg
 .subckt ladder_n in out dump b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vg vss
 * series units
-xr4 in vg n4 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u $ 4.0 kOhm, 1.8 times the 2.5/1.2 unit at the same 3 um2, which divides the terminals' noise at Z by as much; 1.6 um keeps the time constant near 0.07 ns at ss_cold
-xr3 n4 vg n3 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xr2 n3 vg n2 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xr1 n2 vg n1 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xr0 n1 vg n0 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xr4 in vg n4 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u $ 3.1 kOhm, 1.4 times the 2.5/1.2 unit at the same 3 um2, which divides the terminals' noise at Z by as much; a longer unit drops enough to take xmp out of saturation at ss_cold
+xr3 n4 vg n3 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xr2 n3 vg n2 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xr1 n2 vg n1 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xr0 n1 vg n0 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
 
 * legs, fixed half then switch pair
-xf5 in vg l5 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xo5 l5 b5 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xd5 l5 bn5 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xf4 n4 vg l4 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xo4 l4 b4 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xd4 l4 bn4 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xf3 n3 vg l3 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xo3 l3 b3 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xd3 l3 bn3 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xf2 n2 vg l2 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xo2 l2 b2 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xd2 l2 bn2 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xf1 n1 vg l1 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xo1 l1 b1 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xd1 l1 bn1 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xf0 n0 vg l0 vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xo0 l0 b0 out vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xd0 l0 bn0 dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xf5 in vg l5 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xo5 l5 b5 out vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xd5 l5 bn5 dump vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xf4 n4 vg l4 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xo4 l4 b4 out vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xd4 l4 bn4 dump vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xf3 n3 vg l3 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xo3 l3 b3 out vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xd3 l3 bn3 dump vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xf2 n2 vg l2 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xo2 l2 b2 out vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xd2 l2 bn2 dump vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xf1 n1 vg l1 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xo1 l1 b1 out vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xd1 l1 bn1 dump vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xf0 n0 vg l0 vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xo0 l0 b0 out vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xd0 l0 bn0 dump vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
 
 * termination
-xt1 n0 vg lt vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
-xt2 lt vg dump vss sg13_hv_nmos w=1.85u l=1.6u as=0.93p ad=0.93p ps=4.7u pd=4.7u
+xt1 n0 vg lt vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
+xt2 lt vg dump vss sg13_hv_nmos w=2.1u l=1.42u as=1.05p ad=1.05p ps=5.2u pd=5.2u
 .ends ladder_n
 
 * units on vss; the out switches take the complement bits
@@ -70,7 +70,7 @@ xt2 lt vss dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
 * draws alpha*(Ix+ - Ix-)/2 and common-mode X current does not reach Z. amp is the error
 * amplifier's output and drive the follower drive that it feeds; the level above joins them.
 .subckt dcca_half x zown zother amp drive b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss
-+ bias vbn vbh vph vbpc vbnc vcn vcp vtc
++ bias vbn vbh vph vbpc vbnc vcn vcp vtc vpl vnl vfb vfbp
 * error amplifier
 xa1 amp x tail tail sg13_hv_pmos w=120u l=0.5u ng=8 as=37.5p ad=30p ps=80u pd=64u $ wide and short: near weak inversion at 80 uA for gm, with 60 um2 of gate for flicker noise
 xa2 a2 vcm tail tail sg13_hv_pmos w=120u l=0.5u ng=8 as=37.5p ad=30p ps=80u pd=64u
@@ -80,14 +80,14 @@ xa4 amp a2 sa4 vss sg13_hv_nmos w=7u l=1.5u as=3.5p ad=3.5p ps=15u pd=15u
 xra4 sa4 vss vss rppd w=2u l=38.5u b=0
 xat tailc bias vdd vdd sg13_hv_pmos w=160u l=1u ng=8 as=50p ad=40p ps=105u pd=84u $ 160 uA, sixteen times xbd
 xatc tail vtc tailc vdd sg13_hv_pmos w=80u l=0.5u ng=4 as=30p ad=20p ps=42u pd=30u $ cascode, so the tail current does not follow vdd
-xrz amp cz vss rppd w=1u l=7.5u b=0 $ about 2 kOhm in series with xcc damps the X node with the X1 load
-xcc cz vss cap_cmim w=20u l=20u $ 0.6 pF holds the X loop over 60 deg with the X1 load at every corner, at 0.7 ns of X1 node delay at tt
+xrz amp cz vss rppd w=1u l=7.5u b=0 $ about 1 kOhm in series with xcc damps the X node with the X1 load
+xcc cz vss cap_cmim w=20u l=20u $ 0.4 pF sets the X loop near 130 MHz and the X1 node delay near 0.45 ns
 
 * class-ab follower
-xtp gn bias vdd vdd sg13_hv_pmos w=16u l=2u ng=2 as=8p ad=4p ps=18u pd=9u $ 8 uA
-xdn gn gn drive vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ a third of xmn, so the followers idle at 24 uA
+xtp gn bias vdd vdd sg13_hv_pmos w=12u l=2u ng=2 as=6p ad=3p ps=14u pd=7u $ 6 uA
+xdn gn gn drive vss sg13_hv_nmos w=4u l=0.5u as=2p ad=2p ps=9u pd=9u $ a third of xmn, so the followers idle at 18 uA
 xdp gp gp drive drive sg13_hv_pmos w=14u l=0.5u as=7p ad=7p ps=29u pd=29u $ a third of xmp, own well as xmp
-xtn gp vbn vss vss sg13_hv_nmos w=6.4u l=2u as=3.2p ad=3.2p ps=13.8u pd=13.8u $ 8 uA
+xtn gp vbn vss vss sg13_hv_nmos w=4.8u l=2u as=2.4p ad=2.4p ps=10.6u pd=10.6u $ 6 uA
 xmn pin gn x vss sg13_hv_nmos w=12u l=0.5u as=6p ad=6p ps=25u pd=25u $ short, near weak inversion at 24 uA for gm
 xmp nin gp x x sg13_hv_pmos w=42u l=0.5u as=21p ad=21p ps=85u pd=85u $ own well, so gp stays above the saturation voltage of xtn
 
@@ -103,18 +103,22 @@ xsn on tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ about 0.4 V o
 xsn2 on tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
 xcn tn gn1 on vss sg13_hv_nmos w=12u l=0.5u ng=2 as=6p ad=3p ps=14u pd=7u $ 20 uA; wide, for the gm that damps the terminal against the ladder capacitance and for a low saturation voltage
 xgn gn1 on vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 2 uA sets the terminal near 0.75 V; 8 um2 for flicker noise, which reaches Z as out-to-dump voltage
-xgnl gn1 vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u $ 2 uA
+xgnl gn1 vpl sgnl vdd sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ 2 uA
+xrgnl vdd sgnl vss rppd w=0.5u l=288u b=0 $ 150 kOhm, so the load's noise is near that of its resistor and not a small device's flicker noise
 xcgn1 gn1 vss cap_cmim w=15u l=15u $ 0.34 pF holds the boost loop well under the terminal loop
-xfn tn vph vdd vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u $ 20 uA, at 0.5 V overdrive to keep its drain small
+xfn tn vfb sfn vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u $ 20 uA
+xrfn vdd sfn vss rppd w=1u l=115u b=0 $ 30 kOhm, 0.6 V, so its noise is near that of the resistor
 
 * n ladder dump terminal
 xsnd dn tnd vss vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ small and fast: the dump node must stay stiff at high frequency, and it carries no copy
 xsnd2 dn tnd vss vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u
 xcnd tnd gn2 dn vss sg13_hv_nmos w=12u l=0.5u ng=2 as=6p ad=3p ps=14u pd=7u $ as xcn
 xgnd gn2 dn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
-xgndl gn2 vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u
+xgndl gn2 vpl sgndl vdd sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
+xrgndl vdd sgndl vss rppd w=0.5u l=288u b=0
 xcgn2 gn2 vss cap_cmim w=15u l=15u $ as xcgn1
-xfnd tnd vph vdd vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u
+xfnd tnd vfb sfnd vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u
+xrfnd vdd sfnd vss rppd w=1u l=115u b=0
 
 * n ladder copies, own z and inverting mirror
 xz1 c1 tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ one of the two terminal devices, so a differential input gives alpha at each Z
@@ -131,18 +135,22 @@ xsp op tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ about 0.5 V
 xsp2 op tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
 xcp tp gp1 op vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=12p ad=8p ps=27u pd=18u $ 20 uA
 xgp gp1 op vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ 2 uA sets the terminal near vdd-0.8 V; 24 um2 for flicker noise
-xgpl gp1 vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u $ 2 uA, long for flicker noise
+xgpl gp1 vnl sgpl vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u $ 2 uA
+xrgpl sgpl vss vss rppd w=0.5u l=288u b=0 $ 150 kOhm, as xrgnl
 xcgp1 gp1 vss cap_cmim w=15u l=15u $ 0.34 pF, bottom plate on vss
-xfp tp vbh vss vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u $ 20 uA, long for flicker noise, since its current goes to Z
+xfp tp vfbp sfp vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u $ 20 uA
+xrfp sfp vss vss rppd w=1u l=115u b=0 $ 30 kOhm, as xrfn
 
 * p ladder dump terminal
 xspd dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u $ small and fast, as xsnd
 xspd2 dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u
 xcpd tpd gp2 dp vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=12p ad=8p ps=27u pd=18u
 xgpd gp2 dp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u
-xgpdl gp2 vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u
+xgpdl gp2 vnl sgpdl vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
+xrgpdl sgpdl vss vss rppd w=0.5u l=288u b=0
 xcgp2 gp2 vss cap_cmim w=15u l=15u
-xfpd tpd vbh vss vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u
+xfpd tpd vfbp sfpd vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u
+xrfpd sfpd vss vss rppd w=1u l=115u b=0
 
 * p ladder copies, own z and inverting mirror
 xzp1 e1 tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ one of the two terminal devices, as xz1
@@ -172,6 +180,18 @@ xbpc vbpc vbpc vdd vdd sg13_hv_pmos w=0.42u l=2u as=0.21p ad=0.21p ps=1.84u pd=1
 xbncs vbnc vph vdd vdd sg13_hv_pmos w=1.08u l=1u as=0.54p ad=0.54p ps=3.16u pd=3.16u
 xbnc vbnc vbnc vss vss sg13_hv_nmos w=0.7u l=6u as=0.35p ad=0.35p ps=2.4u pd=2.4u $ about 1.55 V, so the nmos mirror keeps its margin at ss_cold
 xtcs vtc vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u
+xpls vpl vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u
+xpl vpl vpl spl vdd sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ replica of the degenerated boost loads
+xrpl vdd spl vss rppd w=0.5u l=288u b=0
+xnls vnl bias vdd vdd sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
+xnl vnl vnl snl vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u $ replica of the degenerated boost loads
+xrnl snl vss vss rppd w=0.5u l=288u b=0
+xfbs vfb vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+xfb vfb vfb sfb vdd sg13_hv_pmos w=1.35u l=1u as=0.68p ad=0.68p ps=3.7u pd=3.7u $ a quarter of xfn at a quarter of its current
+xrfb vdd sfb vss rppd w=0.5u l=230u b=0
+xfbps vfbp bias vdd vdd sg13_hv_pmos w=5u l=1u as=2.5p ad=2.5p ps=11u pd=11u
+xfbp vfbp vfbp sfbp vss sg13_hv_nmos w=0.87u l=3u as=0.44p ad=0.44p ps=2.74u pd=2.74u $ a quarter of xfp at a quarter of its current
+xrfbp sfbp vss vss rppd w=0.5u l=230u b=0
 xtc vtc vtc vdd vdd sg13_hv_pmos w=1u l=3u as=0.5p ad=0.5p ps=3u pd=3u $ about 1.1 V under vdd, so the tail keeps its margin under the cascode
 
 * bias line bypass
@@ -184,6 +204,10 @@ xcbvbnc vbnc vss cap_cmim w=10u l=10u
 xcbvcn vcn vss cap_cmim w=10u l=10u
 xcbvcp vcp vdd cap_cmim w=10u l=10u
 xcbvtc vtc vdd cap_cmim w=10u l=10u
+xcbvpl vpl vdd cap_cmim w=10u l=10u
+xcbvfb vfb vdd cap_cmim w=10u l=10u
+xcbvfbp vfbp vss cap_cmim w=10u l=10u
+xcbvnl vnl vss cap_cmim w=10u l=10u
 
 * copy cascode gates
 xcns vcn vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u $ 2 uA
@@ -194,8 +218,8 @@ xcpr vcp vcp rp vdd sg13_hv_pmos w=0.45u l=0.5u as=0.225p ad=0.225p ps=1.9u pd=1
 xcpg rp rp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ same as xgp at its current
 
 * halves
-xhp xp zp zn ap fp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc dcca_half
-xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc dcca_half
+xhp xp zp zn ap fp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc vpl vnl vfb vfbp dcca_half
+xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc vpl vnl vfb vfbp dcca_half
 
 * z sources, the sinks follow cmc
 xzr zrs zr zr vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ replica of xzpa
