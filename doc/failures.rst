@@ -321,12 +321,25 @@ X error loop margin
    0.5 pF with 2 kOhm 58.8 deg. 0.6 pF with 2 kOhm gave 65.8 to 78.1 deg over the four corners
    and was kept. It raises the X1 node delay at tt from 0.51 to 0.69 ns.
 
-Degenerated boost loads
+Degenerated boost loads and terminal bias sources
    The flipped followers' 2 uA boost loads, 0.5 um2 devices, were replaced by 2 um2 devices on
    150 kOhm of rppd, gated from a degenerated replica. The ladder terminals' share fell from
-   183 to 152 uV at tt, but the replica lines added 62 uV, and 0.8 pF more on each line did not
-   move it, since the line noise is flicker noise of the replica's resistor and device. The
-   total fell by 10 uV only, and the loads were not kept.
+   183 to 164 uV at tt, the load resistors included, and the total by 10 uV only. The 20 uA
+   terminal bias sources then got 30 kOhm of rppd (0.6 V) from a replica of their own, which
+   took their share from 70 to 36 uV, and the Z current offset over 8 seeds from 1.22 to
+   0.42 uA (1 sigma) at tt, since each source's current went into the copies with its own
+   threshold mismatch. Both were kept. The replica lines add nothing at Z, since they drive
+   both halves alike.
+
+Follower headroom with longer N ladder units
+   With the N units at 1.8 times today's resistance, the N ladder's input sat 0.63 V over its
+   out node at ss_cold (0.35 V with today's units), and the P follower xmp, whose drain is that
+   input, was 61 mV under its saturation voltage at rest (dcca bench, ss_cold, code 0). At 1.4
+   times it kept 57 mV. With 1.4 times and the followers' idle current cut from 24 to 18 uA it
+   keeps 229 mV, and 30 uA of DC current into either X pin at code 63 leaves it over 100 mV.
+   The P units stay at 1.8 times, whose drop is under 0.1 V. The shorter N units give the
+   ladder terminals 197 uV against 164 at 1.8 times, and the lower idle current raises the
+   DCCA's delay change from code 8 to 63 (0.99 ns against 0.65 at tt).
 
 Boost loop probes inside the core
    Zero-valued vboost and iboost sources at the four boost amplifiers' outputs of each half
