@@ -70,7 +70,7 @@ xt2 lt vss dump vdd sg13_hv_pmos w=3.2u l=0.94u as=1.6p ad=1.6p ps=7.4u pd=7.4u
 * draws alpha*(Ix+ - Ix-)/2 and common-mode X current does not reach Z. amp is the error
 * amplifier's output and drive the follower drive that it feeds; the level above joins them.
 .subckt dcca_half x zown zother amp drive b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss
-+ bias vbn vbh vph vbpc vbnc vcn vcp vtc vpl vnl vfb vfbp
++ bias vbn vbh vph vbpc vbnc vcn vcp vtc vfb vfbp
 * error amplifier
 xa1 amp x tail tail sg13_hv_pmos w=120u l=0.5u ng=8 as=37.5p ad=30p ps=80u pd=64u $ wide and short: near weak inversion at 80 uA for gm, with 60 um2 of gate for flicker noise
 xa2 a2 vcm tail tail sg13_hv_pmos w=120u l=0.5u ng=8 as=37.5p ad=30p ps=80u pd=64u
@@ -103,8 +103,7 @@ xsn on tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ about 0.4 V o
 xsn2 on tn vss vss sg13_hv_nmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
 xcn tn gn1 on vss sg13_hv_nmos w=12u l=0.5u ng=2 as=6p ad=3p ps=14u pd=7u $ 20 uA; wide, for the gm that damps the terminal against the ladder capacitance and for a low saturation voltage
 xgn gn1 on vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 2 uA sets the terminal near 0.75 V; 8 um2 for flicker noise, which reaches Z as out-to-dump voltage
-xgnl gn1 vpl sgnl vdd sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ 2 uA
-xrgnl vdd sgnl vss rppd w=0.5u l=288u b=0 $ 150 kOhm, so the load's noise is near that of its resistor and not a small device's flicker noise
+xgnl gn1 vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u $ 2 uA
 xcgn1 gn1 vss cap_cmim w=15u l=15u $ 0.34 pF holds the boost loop well under the terminal loop
 xfn tn vfb sfn vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u $ 20 uA
 xrfn vdd sfn vss rppd w=1u l=115u b=0 $ 30 kOhm, 0.6 V, so its noise is near that of the resistor
@@ -114,8 +113,7 @@ xsnd dn tnd vss vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u $ small
 xsnd2 dn tnd vss vss sg13_hv_nmos w=1u l=0.5u as=0.5p ad=0.5p ps=3u pd=3u
 xcnd tnd gn2 dn vss sg13_hv_nmos w=12u l=0.5u ng=2 as=6p ad=3p ps=14u pd=7u $ as xcn
 xgnd gn2 dn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
-xgndl gn2 vpl sgndl vdd sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
-xrgndl vdd sgndl vss rppd w=0.5u l=288u b=0
+xgndl gn2 vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u
 xcgn2 gn2 vss cap_cmim w=15u l=15u $ as xcgn1
 xfnd tnd vfb sfnd vdd sg13_hv_pmos w=5.4u l=1u as=2.7p ad=2.7p ps=11.8u pd=11.8u
 xrfnd vdd sfnd vss rppd w=1u l=115u b=0
@@ -135,8 +133,7 @@ xsp op tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u $ about 0.5 V
 xsp2 op tp vdd vdd sg13_hv_pmos w=6u l=1u as=3p ad=3p ps=13u pd=13u
 xcp tp gp1 op vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=12p ad=8p ps=27u pd=18u $ 20 uA
 xgp gp1 op vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ 2 uA sets the terminal near vdd-0.8 V; 24 um2 for flicker noise
-xgpl gp1 vnl sgpl vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u $ 2 uA
-xrgpl sgpl vss vss rppd w=0.5u l=288u b=0 $ 150 kOhm, as xrgnl
+xgpl gp1 vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u $ 2 uA, long for flicker noise
 xcgp1 gp1 vss cap_cmim w=15u l=15u $ 0.34 pF, bottom plate on vss
 xfp tp vfbp sfp vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u $ 20 uA
 xrfp sfp vss vss rppd w=1u l=115u b=0 $ 30 kOhm, as xrfn
@@ -146,8 +143,7 @@ xspd dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u $ small
 xspd2 dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u as=1.5p ad=1.5p ps=7u pd=7u
 xcpd tpd gp2 dp vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=12p ad=8p ps=27u pd=18u
 xgpd gp2 dp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u
-xgpdl gp2 vnl sgpdl vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u
-xrgpdl sgpdl vss vss rppd w=0.5u l=288u b=0
+xgpdl gp2 vbh vss vss sg13_hv_nmos w=0.46u l=4u as=0.23p ad=0.23p ps=1.92u pd=1.92u
 xcgp2 gp2 vss cap_cmim w=15u l=15u
 xfpd tpd vfbp sfpd vss sg13_hv_nmos w=3.48u l=3u as=1.74p ad=1.74p ps=7.96u pd=7.96u
 xrfpd sfpd vss vss rppd w=1u l=115u b=0
@@ -180,12 +176,6 @@ xbpc vbpc vbpc vdd vdd sg13_hv_pmos w=0.42u l=2u as=0.21p ad=0.21p ps=1.84u pd=1
 xbncs vbnc vph vdd vdd sg13_hv_pmos w=1.08u l=1u as=0.54p ad=0.54p ps=3.16u pd=3.16u
 xbnc vbnc vbnc vss vss sg13_hv_nmos w=0.7u l=6u as=0.35p ad=0.35p ps=2.4u pd=2.4u $ about 1.55 V, so the nmos mirror keeps its margin at ss_cold
 xtcs vtc vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u
-xpls vpl vbn vss vss sg13_hv_nmos w=1.6u l=2u as=0.8p ad=0.8p ps=4.2u pd=4.2u
-xpl vpl vpl spl vdd sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u $ replica of the degenerated boost loads
-xrpl vdd spl vss rppd w=0.5u l=288u b=0
-xnls vnl bias vdd vdd sg13_hv_pmos w=2u l=1u as=1p ad=1p ps=5u pd=5u
-xnl vnl vnl snl vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u $ replica of the degenerated boost loads
-xrnl snl vss vss rppd w=0.5u l=288u b=0
 xfbs vfb vbn vss vss sg13_hv_nmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 xfb vfb vfb sfb vdd sg13_hv_pmos w=1.35u l=1u as=0.68p ad=0.68p ps=3.7u pd=3.7u $ a quarter of xfn at a quarter of its current
 xrfb vdd sfb vss rppd w=0.5u l=230u b=0
@@ -204,10 +194,8 @@ xcbvbnc vbnc vss cap_cmim w=10u l=10u
 xcbvcn vcn vss cap_cmim w=10u l=10u
 xcbvcp vcp vdd cap_cmim w=10u l=10u
 xcbvtc vtc vdd cap_cmim w=10u l=10u
-xcbvpl vpl vdd cap_cmim w=10u l=10u
 xcbvfb vfb vdd cap_cmim w=10u l=10u
 xcbvfbp vfbp vss cap_cmim w=10u l=10u
-xcbvnl vnl vss cap_cmim w=10u l=10u
 
 * copy cascode gates
 xcns vcn vph vdd vdd sg13_hv_pmos w=0.54u l=1u as=0.27p ad=0.27p ps=2.08u pd=2.08u $ 2 uA
@@ -218,8 +206,8 @@ xcpr vcp vcp rp vdd sg13_hv_pmos w=0.45u l=0.5u as=0.225p ad=0.225p ps=1.9u pd=1
 xcpg rp rp vdd vdd sg13_hv_pmos w=12u l=2u as=6p ad=6p ps=25u pd=25u $ same as xgp at its current
 
 * halves
-xhp xp zp zn ap fp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc vpl vnl vfb vfbp dcca_half
-xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc vpl vnl vfb vfbp dcca_half
+xhp xp zp zn ap fp b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc vfb vfbp dcca_half
+xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias vbn vbh vph vbpc vbnc vcn vcp vtc vfb vfbp dcca_half
 
 * z sources, the sinks follow cmc
 xzr zrs zr zr vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ replica of xzpa

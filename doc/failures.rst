@@ -322,14 +322,17 @@ X error loop margin
    and was kept. It raises the X1 node delay at tt from 0.51 to 0.69 ns.
 
 Degenerated boost loads and terminal bias sources
-   The flipped followers' 2 uA boost loads, 0.5 um2 devices, were replaced by 2 um2 devices on
-   150 kOhm of rppd, gated from a degenerated replica. The ladder terminals' share fell from
-   183 to 164 uV at tt, the load resistors included, and the total by 10 uV only. The 20 uA
-   terminal bias sources then got 30 kOhm of rppd (0.6 V) from a replica of their own, which
-   took their share from 70 to 36 uV, and the Z current offset over 8 seeds from 1.22 to
-   0.42 uA (1 sigma) at tt, since each source's current went into the copies with its own
-   threshold mismatch. Both were kept. The replica lines add nothing at Z, since they drive
-   both halves alike.
+   The 20 uA terminal bias sources got 30 kOhm of rppd (0.6 V) from a replica of their own,
+   which took their share from 70 to 36 uV at tt and the Z current offset over 8 seeds from
+   1.22 to 0.42 uA (1 sigma), since each source's current went into the copies with its own
+   threshold mismatch. They were kept.
+
+   The flipped followers' 2 uA boost loads, 0.5 um2 devices, were also replaced by 2 um2
+   devices on 150 kOhm of rppd, gated from a degenerated replica. The ladder terminals' share
+   fell from 218 to 197 uV at tt, the load resistors included. Their resistors widened the drawn
+   core from 634 to 1067 um, and the psrr bench at tt with the extracted core gave 37.0 to
+   46.7 dB over 8 seeds (47.0 to 67.9 dB on the schematic), against 40.9 to 50.8 dB without
+   them. The loads were reverted. Which extracted path carries the supply was not traced.
 
 Follower headroom with longer N ladder units
    With the N units at 1.8 times today's resistance, the N ladder's input sat 0.63 V over its
@@ -337,9 +340,9 @@ Follower headroom with longer N ladder units
    input, was 61 mV under its saturation voltage at rest (dcca bench, ss_cold, code 0). At 1.4
    times it kept 57 mV. With 1.4 times and the followers' idle current cut from 24 to 18 uA it
    keeps 229 mV, and 30 uA of DC current into either X pin at code 63 leaves it over 100 mV.
-   The P units stay at 1.8 times, whose drop is under 0.1 V. The shorter N units give the
-   ladder terminals 197 uV against 164 at 1.8 times, and the lower idle current raises the
-   DCCA's delay change from code 8 to 63 (0.99 ns against 0.65 at tt).
+   The P units stay at 1.8 times, whose drop is under 0.1 V. The shorter N units raise the
+   ladder terminals' share by about a fifth, and the lower idle current raises the DCCA's
+   delay change from code 8 to 63 (0.99 ns against 0.65 at tt).
 
 Boost loop probes inside the core
    Zero-valued vboost and iboost sources at the four boost amplifiers' outputs of each half
