@@ -323,13 +323,16 @@ X error loop margin
 
 Degenerated boost loads and terminal bias sources
    The 20 uA terminal bias sources got 30 kOhm of rppd (0.6 V) from a replica of their own,
-   which took their share from 70 to 36 uV at tt and the Z current offset over 8 seeds from
-   1.22 to 0.42 uA (1 sigma), since each source's current went into the copies with its own
-   threshold mismatch. They were kept.
+   which took their share from 70 to 36 uV at tt. With them, and with the follower and ladder
+   changes of the next note, the Z current offset over 8 seeds at tt went from 1.22 to 0.67 uA
+   (1 sigma), since each source's current goes into the copies with its own threshold
+   mismatch. They were kept.
 
    The flipped followers' 2 uA boost loads, 0.5 um2 devices, were also replaced by 2 um2
    devices on 150 kOhm of rppd, gated from a degenerated replica. The ladder terminals' share
-   fell from 218 to 197 uV at tt, the load resistors included. Their resistors widened the drawn
+   fell from 218 to 197 uV at tt, the load resistors included, the Z offset to 0.41 to 0.45 uA
+   (1 sigma) over the four corners against 0.50 to 0.88, and the differential VDD-to-Z current
+   with mismatch to 0.14 uA/V at worst against 0.19. Their resistors widened the drawn
    core from 634 to 1067 um, and the psrr bench at tt with the extracted core gave 37.0 to
    46.7 dB over 8 seeds (47.0 to 67.9 dB on the schematic), against 40.9 to 50.8 dB without
    them. The loads were reverted. Which extracted path carries the supply was not traced.
@@ -349,5 +352,5 @@ Boost loop probes inside the core
    failed LVS of the drawn core (`signoff run signoff/dcca.toml --only lvs`, 2026-12-21), since
    the schematic then holds ideal elements, which can't be drawn. The committed core holds no
    probes. A scratch copy with them opened the flipped followers' boost loops at codes 8, 32 and
-   63 at tt: 87.3 to 89.2 deg, with unity gain at 5.3 to 9.3 MHz, and the same within 0.2 deg
-   with 30 uA of DC current into either X pin.
+   63: 87.4 to 89.2 deg at tt, with unity gain at 5.6 to 9.1 MHz, and the same within 0.5 deg
+   at ss_cold with 30 uA of DC current out of xp and into xn.
