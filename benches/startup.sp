@@ -1,10 +1,14 @@
 * spelf startup: vdd ramps, vdd_core and reset come late, then the input common mode steps at code 63
 * From 100 us a second run follows in the same transient, since the co-simulated logic cannot be
 * restarted: vdd drops while vdd_core and the logic hold fast code 63, ramps again over 100 us,
-* dips for 3 us, and the logic loads the slow range once vcm has settled again.
+* steps and dips inside 3.0 to 3.6 V, falls to 0 V for 3 us, and the logic loads the slow range
+* once vcm has settled again.
 .include $ROOT/benches/logic.inc
 
-vdd vdd 0 pwl(0 0 10u {vdd} 100u {vdd} 101u 0 115u 0 215u {vdd} 230u {vdd} 230.5u 0 233u 0 233.5u {vdd})
+* in the fast range: 3.0 to 3.4 V in 1 us, 3.0 to 3.6 V in 1 us, and 16 us at 3.0 V from 3.6 V
+vdd vdd 0 pwl(0 0 10u {vdd} 100u {vdd} 101u 0 115u 0 215u {vdd}
++ 245u {vdd} 246u 3.0 248u 3.0 249u 3.4 252u 3.4 253u 3.0 255u 3.0 256u 3.6 259u 3.6 260u 3.0 276u 3.0
++ 277u 3.6 281u 3.6 282u {vdd} 286u {vdd} 286.5u 0 289u 0 289.5u {vdd})
 vcore vdd_core 0 pwl(0 0 30u 0 35u {vdd_core})
 ibias vdd ibias 10u
 
@@ -14,11 +18,11 @@ bsrcn srcn 0 v = v(srcp)
 
 vrst rst_n 0 pwl(0 0 40u 0 40.005u {vdd_core})
 vload load 0 pwl(0 0 45.005u 0 45.01u {vdd_core} 45.055u {vdd_core} 45.06u 0
-+ 262.005u 0 262.01u {vdd_core} 262.055u {vdd_core} 262.06u 0)
++ 328.005u 0 328.01u {vdd_core} 328.055u {vdd_core} 328.06u 0)
 * one clock edge inside each load, high before and after
 vclk clk 0 pwl(0 0 30u 0 35u {vdd_core} 45.02u {vdd_core} 45.0202u 0 45.03u 0 45.0302u {vdd_core}
-+ 262.02u {vdd_core} 262.0202u 0 262.03u 0 262.0302u {vdd_core})
-vslow slow_in 0 pwl(0 0 261u 0 261.005u {vdd_core})
++ 328.02u {vdd_core} 328.0202u 0 328.03u 0 328.0302u {vdd_core})
+vslow slow_in 0 pwl(0 0 327u 0 327.005u {vdd_core})
 vci5 code_in5 0 {vdd_core}
 vci4 code_in4 0 {vdd_core}
 vci3 code_in3 0 {vdd_core}
@@ -28,7 +32,7 @@ vci0 code_in0 0 {vdd_core}
 
 .control
 save outp outn vdd#branch xdut.hold xdut.slow xdut.vcm vdd
-tran 10n 280u 0 50n
+tran 10n 346u 0 50n
 let vcm = (v(outp) + v(outn))/2
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)

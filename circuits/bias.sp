@@ -39,28 +39,48 @@ xvgcap2 vg vss cap_cmim w=71u l=71u
 xvgcap3 vg vss cap_cmim w=71u l=71u
 xvgcap4 vg vss cap_cmim w=71u l=71u
 
-* range hold, asserted while vcm is under 0.45 vdd
-* The divider is not filtered, so it follows vdd at once while vcm lags by its own time constant,
-* which holds the bank closed through a vdd ramp and through the recovery from a dip.
-xdivide_upper vdd tap vss rppd w=0.5u l=1279u b=0 ; 660 kOhm
-xdivide_lower tap vss vss rppd w=0.5u l=1047u b=0 ; 540 kOhm, 2.8 uA at 3.3 V
+* range hold
+* A latch, set while vdd is under about 2.6 V and cleared once vcm reaches 0.49 vdd. Vcm lags vdd
+* by its filter, so a comparison of the two alone would also assert on a fast step inside the range.
+* At dc vcm is vdd/2, so the latch has one solution, released, whenever vdd is above the threshold.
+xdivide_upper vdd tap vss rppd w=0.5u l=1186u b=0 ; 612 kOhm
+xdivide_middle tap low vss rppd w=0.5u l=558u b=0 ; 288 kOhm, tap at 0.49 vdd
+xdivide_lower low vss vss rppd w=0.5u l=581u b=0 ; 300 kOhm, low at vdd/4, 2.8 uA at 3.3 V
 xhold_sink hold_bias ref vss vss sg13_hv_nmos w=0.8u l=4u as=0.4p ad=0.4p ps=2.6u pd=2.6u ; 1 uA
 xhold_diode hold_bias hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
 xhold_tail hold_tail hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
+xbrown_tail brown_tail hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
 
-* pmos pair, so the comparator works from about 1.7 V of vdd
+* threshold, 1 uA into the divider's own resistor type, so it moves only with the sheet resistance
+xlevel_source level hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
+xlevel level vss vss rppd w=0.5u l=1260u b=0 ; 650 kOhm, 0.65 V against low, 2.6 V of vdd
+
+* release, vcm against tap, pmos pair
 xcompare_vcm sense_vcm vcm hold_tail hold_tail sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 xcompare_tap decide tap hold_tail hold_tail sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 xcompare_diode sense_vcm sense_vcm vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
 xcompare_mirror decide sense_vcm vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
 
-* decide rests low while vdd is too low for the pair, so hold is asserted by default
+* brown-out, low against level, pmos pair for its 0.65 V inputs
+xbrown_low sense_low low brown_tail brown_tail sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+xbrown_level powered level brown_tail brown_tail sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
+xbrown_diode sense_low sense_low vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
+xbrown_mirror powered sense_low vss vss sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
+
+* decide and powered rest low while vdd is too low for the pairs, so hold is asserted by default
 xdecide_low decide vss cap_cmim w=5u l=5u
+xpowered_low powered vss cap_cmim w=5u l=5u
 xhold_high vdd hold cap_cmim w=5u l=5u
-* decide rises only to the tail node, so the first inverter is starved to 0.5 uA
+
+* latch, hold = not (powered and (holdn or decide))
+* Decide and powered rise only to their tail nodes, so the pull-up is starved to 0.5 uA.
 xhold_limit hold_supply hold_bias vdd vdd sg13_hv_pmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
-xhold_p hold decide hold_supply vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
-xhold_n hold decide vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
+xset_p hold powered hold_supply vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+xkeep_p keep holdn hold_supply vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+xclear_p hold decide keep vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
+xset_n hold powered clear vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
+xkeep_n clear holdn vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
+xclear_n clear decide vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 xholdn_p holdn hold vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
 xholdn_n holdn hold vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 

@@ -190,24 +190,43 @@ def main_figures(folder, times_path=MAIN_TIMES):
 
 # the second run of the startup bench follows the first in the same transient
 FIRST_RUN_END_S = 100e-6
-DIP_END_S = 233.5e-6
-RANGE_LOAD_S = 262.03e-6
+INRANGE_S = (245e-6, 286e-6)
+INRANGE_SPAN_V = (3.05, 3.55)
+DIP_END_S = 289.5e-6
+RANGE_LOAD_S = 328.03e-6
 SETTLED_WINDOW_S = 5e-6
 
 
 def hold_figures(folder):
-    """Release of the range hold after the vdd dip, and the bank's switch gate while held."""
+    """Range hold through the in-range steps and dip, its release after the brown-out dip, and the
+    bank's switch gate while held."""
     time, (hold, slow, vcm, vdd) = read_tran(os.path.join(folder, "startup_hold.txt"), vectors=4)
+
+    # in-range steps and dip, fast range
+    events = (time >= INRANGE_S[0]) & (time < INRANGE_S[1])
+    low, high = INRANGE_SPAN_V
+    if not events.any() or np.min(vdd[events]) > low or np.max(vdd[events]) < high:
+        raise MeasureError("the record holds no vdd steps across the operating range")
+    emit("inrange_hold_max_v", np.max(hold[events]))
+    emit("inrange_slow_max_v", np.max(slow[events]))
+    if np.any(hold[events] > vdd[events] / 2):
+        raise MeasureError("the range hold is asserted by a vdd step inside the operating range")
+    if np.any(slow[events] > vdd[events] / 2):
+        raise MeasureError("the range changes to slow during the vdd steps inside the operating range")
+
+    # brown-out dip
     asserted = (time > DIP_END_S) & (time < RANGE_LOAD_S) & (hold > vdd / 2)
     if not asserted.any():
         raise MeasureError("the range hold is not asserted after the vdd dip")
     release = np.nonzero(asserted)[0][-1]
     if release + 1 >= time.size or time[release] >= RANGE_LOAD_S - SETTLED_WINDOW_S:
         raise MeasureError("the range hold is still asserted at the change to slow")
-    held = asserted & (vdd > 0.9 * vdd.max())
+    held = asserted & (vdd > 0.9 * np.max(vdd[time > DIP_END_S]))
+    if not held.any():
+        raise MeasureError("the range hold is not asserted at full vdd after the dip")
     emit("hold_release_us", (time[release] - DIP_END_S) * 1e6)
     emit("hold_release_ratio", vcm[release] / vdd[release])
-    emit("slow_held_min_v", np.min(slow[held]) if held.any() else 0.0)
+    emit("slow_held_min_v", np.min(slow[held]))
 
 
 def startup_figures(folder):

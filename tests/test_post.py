@@ -127,8 +127,15 @@ def test_main_figures_wrong_code_prints_no_gain(tmp_path, capsys, fast_db, slow_
     assert "gain_db" not in capsys.readouterr().out
 
 
-def startup_record(path, excursion=0.3, tau=1e-6):
-    t = np.arange(0, 280e-6, 50e-9)
+# vdd of the startup bench at tt, with its in-range steps and dip from 245 us
+STARTUP_VDD = [(0, 0), (10e-6, 3.3), (100e-6, 3.3), (101e-6, 0), (115e-6, 0), (215e-6, 3.3), (245e-6, 3.3),
+               (246e-6, 3.0), (248e-6, 3.0), (249e-6, 3.4), (252e-6, 3.4), (253e-6, 3.0), (255e-6, 3.0),
+               (256e-6, 3.6), (259e-6, 3.6), (260e-6, 3.0), (276e-6, 3.0), (277e-6, 3.6), (281e-6, 3.6),
+               (282e-6, 3.3), (286e-6, 3.3), (286.5e-6, 0), (289e-6, 0), (289.5e-6, 3.3)]
+
+
+def startup_record(path, excursion=0.3, tau=1e-6, steps=True):
+    t = np.arange(0, 346e-6, 50e-9)
     vcm = np.where(t < 75e-6, 1.66, 1.62)
     vcm = np.where(t >= 100e-6, 1.65, vcm)
     change = t > post.RANGE_LOAD_S
@@ -136,10 +143,11 @@ def startup_record(path, excursion=0.3, tau=1e-6):
     vout = np.zeros_like(t)
     np.savetxt(path, np.column_stack([t, vcm, t, vout, t, np.full_like(t, 4.2e-3)]))
     # hold asserted for 12 us after the dip, switch gate at vdd while held
-    vdd = np.full_like(t, 3.3)
-    hold = np.where((t > 233.5e-6) & (t < 245.5e-6), 3.3, 0.0)
-    slow = np.where(hold > 0, 3.3, 0.0)
-    vcm_inner = np.full_like(t, 1.65)
+    times, levels = zip(*STARTUP_VDD)
+    vdd = np.interp(t, times, levels) if steps else np.full_like(t, 3.3)
+    hold = np.where((t > post.DIP_END_S) & (t < post.DIP_END_S + 12e-6), vdd, 0.0)
+    slow = hold.copy()
+    vcm_inner = vdd / 2
     np.savetxt(path.parent / "startup_hold.txt",
                np.column_stack([t, hold, t, slow, t, vcm_inner, t, vdd]))
 
@@ -156,18 +164,52 @@ def test_startup_figures(tmp_path, capsys, monkeypatch):
     assert values["range_recovery_us"] == pytest.approx(np.log(15), abs=0.06)
     assert values["range_cm_peak_mv"] == pytest.approx(300, abs=10)
     assert values["range_cm_error_mv"] == pytest.approx(0, abs=0.01)
+    assert values["inrange_hold_max_v"] == 0
+    assert values["inrange_slow_max_v"] == 0
     assert values["hold_release_us"] == pytest.approx(12, abs=0.1)
     assert values["slow_held_min_v"] == pytest.approx(3.3)
+
+
+def edit_hold(folder, column, start, stop, value):
+    data = np.loadtxt(folder / "startup_hold.txt")
+    window = (data[:, 0] >= start) & (data[:, 0] < stop)
+    data[window, column] = value
+    np.savetxt(folder / "startup_hold.txt", data)
 
 
 def test_startup_hold_never_asserted_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     startup_record(tmp_path / "startup_out.txt")
-    data = np.loadtxt(tmp_path / "startup_hold.txt")
-    data[:, 1] = 0.0
-    np.savetxt(tmp_path / "startup_hold.txt", data)
+    edit_hold(tmp_path, 1, 0, 1, 0.0)
     with pytest.raises(MeasureError):
         post.startup_figures(str(tmp_path))
+
+
+# hold asserted for 2 us after the step to 3.6 V, then the switch gate as well
+@pytest.mark.parametrize("column", [1, 3])
+def test_startup_hold_in_range_fails(tmp_path, monkeypatch, column):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_record(tmp_path / "startup_out.txt")
+    edit_hold(tmp_path, column, 257e-6, 259e-6, 3.6)
+    with pytest.raises(MeasureError):
+        post.startup_figures(str(tmp_path))
+
+
+def test_startup_without_steps_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_record(tmp_path / "startup_out.txt", steps=False)
+    with pytest.raises(MeasureError):
+        post.startup_figures(str(tmp_path))
+
+
+def test_startup_hold_only_at_low_vdd_fails(tmp_path, capsys, monkeypatch):
+    # asserted after the dip only while vdd is at 2.5 V, so slow_held_min_v has no sample
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    startup_record(tmp_path / "startup_out.txt")
+    edit_hold(tmp_path, 7, post.DIP_END_S, post.DIP_END_S + 12e-6, 2.5)
+    with pytest.raises(MeasureError):
+        post.startup_figures(str(tmp_path))
+    assert "slow_held_min_v" not in capsys.readouterr().out
 
 
 def test_startup_not_settled_fails(tmp_path, monkeypatch):
