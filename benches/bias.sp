@@ -28,19 +28,19 @@ xload7 bc1 bc1 load7 load7 sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 xload8 bc2 bc2 load8 load8 sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 xload9 bs bs load9 load9 sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
 
-* hold threshold, with vcm forced
-vforce vcm_forced 0 dc {vdd/2}
-iref_forced vdd ibias_forced 10u
-xforced ibias_forced vcm_forced vg_forced hold_forced holdn_forced fd1 fd2 fb1 fb2 fb3 fb4 fc1 fc2 fs vdd 0
+* brown-out threshold, swept at dc
+vsweep vdd_sweep 0 {vdd}
+iref_sweep vdd_sweep ibias_sweep 10u
+xsweep ibias_sweep vcm_sweep vg_sweep hold_sweep holdn_sweep sd1 sd2 sb1 sb2 sb3 sb4 sc1 sc2 ss vdd_sweep 0
 + bias
 
-* hold through a 100 us vdd ramp and a 5 us dip to 0 V
-vramp vdd_ramp 0 pwl(0 0 100u {vdd} 150u {vdd} 150.5u 0 155u 0 155.5u {vdd})
+* hold through a 100 us vdd ramp, steps and a 16 us dip inside 3.0 to 3.6 V, and a 5 us dip to 0 V
+vramp vdd_ramp 0 pwl(0 0 100u {vdd} 130u {vdd} 131u 3.0 133u 3.0 134u 3.4 137u 3.4 138u 3.0 140u 3.0
++ 141u 3.6 144u 3.6 145u 3.0 161u 3.0 162u 3.6 166u 3.6 167u {vdd} 175u {vdd} 175.5u 0 180u 0 180.5u {vdd})
 iref_ramp vdd_ramp ibias_ramp 10u
 xramp ibias_ramp vcm_ramp vg_ramp hold_ramp holdn_ramp rd1 rd2 rb1 rb2 rb3 rb4 rc1 rc2 rs vdd_ramp 0
 + bias
 cladder_ramp vg_ramp 0 21p
-
 .control
 op
 let vcm_v = v(vcm)
@@ -57,11 +57,7 @@ let ibs_ua = i(vmeter9)*1e6
 let hold_v = v(hold)
 let holdn_v = v(holdn)
 let supply = v(vdd)
-let sweep_low = 0.35*supply
-let sweep_high = 0.55*supply
 set supply = "$&supply"
-set sweep_low = "$&sweep_low"
-set sweep_high = "$&sweep_high"
 let idd_ma = -i(vdd)*1e3
 let ibias_v = v(ibias)
 
@@ -103,25 +99,24 @@ meas ac vg_fc_hz when vm(vg)=$&vg_edge
 echo "vcm_rej_db = $&vcm_rej_db"
 echo "vg_rej_db = $&vg_rej_db"
 
-* hold threshold as a fraction of vdd, from both directions of the sweep
+* brown-out threshold, rising vdd
 alter vdd ac = 0
-dc vforce $sweep_low $sweep_high 1m
-let hold_edge = 0.5*v(vdd)
-meas dc vcm_release when v(hold_forced)=hold_edge fall=1
-let hold_threshold = vcm_release/$supply
-echo "hold_threshold = $&hold_threshold"
+dc vsweep 1.5 3.6 5m
+let sweep_above = v(hold_sweep) - 0.5*v(vdd_sweep)
+meas dc hold_vdd_v when sweep_above=0 fall=last
 
-* through the ramp and the dip
+* through the ramp, the steps inside the range and the dip
 tran 100n 250u
 let ramp_edge = 0.5*v(vdd_ramp)
 let hold_above = v(hold_ramp) - ramp_edge
-meas tran release_ramp when hold_above=0 fall=last from=1u to=150u
-meas tran release_dip when hold_above=0 fall=last from=155.5u
+meas tran release_ramp when hold_above=0 fall=last from=1u to=130u
+meas tran release_dip when hold_above=0 fall=last from=180.5u
 meas tran vcm_at_ramp find v(vcm_ramp) at=release_ramp
 meas tran vdd_at_ramp find v(vdd_ramp) at=release_ramp
 meas tran vcm_at_dip find v(vcm_ramp) at=release_dip
+meas tran inrange_hold_max_v max v(hold_ramp) from=130u to=175u
 let hold_release_ramp_us = release_ramp*1e6
-let hold_release_dip_us = (release_dip - 155.5u)*1e6
+let hold_release_dip_us = (release_dip - 180.5u)*1e6
 let hold_ratio_ramp = vcm_at_ramp/vdd_at_ramp
 let hold_ratio_dip = vcm_at_dip/$supply
 echo "hold_release_ramp_us = $&hold_release_ramp_us"
