@@ -9,15 +9,14 @@ xmirror1 tail1 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
 xcascode1 bd1 ibias tail1 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
 xmirror2 tail2 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
 xcascode2 bd2 ibias tail2 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
-* buffer lines, cut below the brown-out threshold
 xmirror3 tail3 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
-xcascode3 bb1 buffer_cascode tail3 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
+xcascode3 bb1 ibias tail3 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
 xmirror4 tail4 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
-xcascode4 bb2 buffer_cascode tail4 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
+xcascode4 bb2 ibias tail4 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
 xmirror5 tail5 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
-xcascode5 bb3 buffer_cascode tail5 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
+xcascode5 bb3 ibias tail5 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
 xmirror6 tail6 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
-xcascode6 bb4 buffer_cascode tail6 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
+xcascode6 bb4 ibias tail6 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
 xmirror7 tail7 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
 xcascode7 bc1 ibias tail7 vss sg13_hv_nmos w=8u l=1u as=4p ad=4p ps=17u pd=17u
 xmirror8 tail8 ref vss vss sg13_hv_nmos w=8u l=4u as=4p ad=4p ps=17u pd=17u
@@ -84,17 +83,5 @@ xkeep_n clear holdn vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=
 xclear_n clear decide vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 xholdn_p holdn hold vdd vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
 xholdn_n holdn hold vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
-
-* buffer lines off while vdd is under the brown-out threshold
-* Under about 2.1 V at ss_cold the buffers' class-AB stage has no headroom, their output stage
-* turns off and the Miller zero moves into the right half plane, so their loops lost all margin
-* and the filter oscillated at 34 to 50 MHz. Their sinks' cascode gates are therefore grounded
-* until vdd is above the threshold. In range the pass device carries no current.
-xgate_limit gate_supply hold_bias vdd vdd sg13_hv_pmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u ; 0.5 uA, as xhold_limit
-xunpowered_p unpowered powered gate_supply vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
-xunpowered_n unpowered powered vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
-xunpowered_high vdd unpowered cap_cmim w=5u l=5u
-xbuffer_pass ibias unpowered buffer_cascode ibias sg13_hv_pmos w=2u l=0.5u as=1p ad=1p ps=5u pd=5u ; own well, since ibias can sit above vdd during a ramp
-xbuffer_off buffer_cascode unpowered vss vss sg13_hv_nmos w=0.5u l=1u as=0.25p ad=0.25p ps=2u pd=2u
 
 .ends bias

@@ -3,8 +3,11 @@
 * bias reference
 xbias_diode bias bias vdd vdd sg13_hv_pmos w=5u l=1u as=2.5p ad=2.5p ps=11u pd=11u ; 10 uA unit, long for mirror accuracy
 
-* tail bias
-xtail_source tail_bias bias vdd vdd sg13_hv_pmos w=5u l=1u as=2.5p ad=2.5p ps=11u pd=11u ; unit copy
+* tail bias, through an nmos diode so that the tail turns off below about 2 V of vdd
+* There the class-AB stage has no headroom, the output devices turn off and the Miller zero moves
+* into the right half plane, so an unstarved loop lost its margin and rang at 34 to 50 MHz.
+xtail_source tail_feed bias vdd vdd sg13_hv_pmos w=5.06u l=1u as=2.5p ad=2.5p ps=11u pd=11u ; unit copy, 1 percent wider for the drain voltage that xtail_limit takes
+xtail_limit tail_feed tail_feed tail_bias vss sg13_hv_nmos w=1u l=2u as=0.5p ad=0.5p ps=3u pd=3u ; narrow and long, about 1 V at 10 uA with its body effect; a pmos in its own well broke the filter's operating point
 xtail_diode tail_bias tail_bias vss vss sg13_hv_nmos w=6.5u l=1u as=3.25p ad=3.25p ps=14u pd=14u ; one finger of the tail
 
 * cascode gates
