@@ -274,3 +274,55 @@ DCCA transfer peaking
       delay (dcca bench at tt); an RC snubber at X raised it.
    3. Redesign with 0.4 pF and about 1 kOhm of rppd in the compensation: 1.43 to 1.97 dB at tt
       in the block bench, 3.9 dB in the whole filter.
+
+Start-up and range hold
+-----------------------
+
+These entries follow the sign-off run of 2026-12-21 on commit fc5ef1e. Their runs are of
+2026-12-21 on the circuits described, and every whole-filter run simulates the extracted core.
+
+Range hold on steps inside the range
+   The hold compared the filtered VCM with 0.45 of the live VDD, so a fast rise of VDD inside the
+   operating range asserted it and forced the slow range. The bias bench's in-range events (3.0
+   to 3.4 V and 3.0 to 3.6 V in 1 us, then 16 us at 3.0 V from 3.6 V), run on the previous
+   circuits/bias.sp, held it for 2.7, 3.1 and 4.1 us at ss_cold, 0.5, 2.8 and 4.0 us at ss_hot,
+   and 3.6 and 2.8 us after the dip at tt and ff_cold (schematic).
+
+   The hold is now a latch. It is set while VDD is under the brown-out threshold, where a
+   comparator finds VDD/4 under 1 uA in 650 kOhm of rppd, and cleared once VCM reaches 0.49 VDD.
+   The threshold follows only the rppd sheet resistance: 2.19 V at ff_cold, 2.45 V at tt, 2.72 V
+   at ss_cold and 2.74 V at ss_hot (bias bench, schematic). At DC VCM is VDD/2, so above the
+   threshold the latch has one solution, released. An operating point of the whole filter at tt,
+   with the code lines driven by sources, took 1831 iterations against 1830 with the previous
+   hold. In the bias bench the in-range events leave the hold under 18 mV at every corner, and
+   it releases at 0.491 to 0.492 VDD.
+
+   The later release costs time after a dip. After the startup bench's 3 us at 0 V the hold
+   released 23.1 us after VDD returned at tt and 27.6 us at ss_cold, so the change to slow moved
+   from 262 to 328 us, and the in-range events were placed from 245 to 286 us, ahead of the dip.
+
+Oscillation during the second VDD ramp, found
+   The loop was each buffer's own. Under about 2.1 V at ss_cold the class-AB stage has no
+   headroom for the gate-source voltages of both output devices, its replica drives xab_p's gate
+   to about 0 V, and the output devices turn off. The nulling resistor then no longer keeps the
+   Miller zero in the left half plane. The buffer's open loop with the output load and 0.9 pF of
+   Cf at ss_cold reached unity gain at 17 to 50 MHz with -63 to +13 deg of margin while VDD went
+   from 1.75 to 1.95 V, against 66.6 deg at 3.0 V (AC runs of the buffer alone, input common mode
+   0.45 VDD). At tt the margin was 19 deg at 1.75 V and negative at 1.6 V, and at ff_cold it
+   was negative at 1.6 V.
+
+   The tail reference now passes through an nmos diode (xtail_limit), so the tail current falls
+   away below about 2 V. Over 1.6 to 2.4 V the margin is then at least 48.3 deg at ss_cold,
+   50.6 at tt, 60.3 at ss_hot and 39.6 at ff_cold, and the unity-gain frequency in range moved
+   by 0.5% or less. xtail_source is 1% wider to make up for the drain voltage that the diode
+   takes. In the buffer bench at the four corners the delays moved by 0.2% or less, the margins
+   by 0.03 deg and the supply gain by 0.02 dB, and the swing at 3.0 V fell by 5 mV at ss_cold and
+   ss_hot (schematic). The startup bench at ss_cold then ran in 7.0 minutes against 24.9 in the
+   .ci/run of 863b867, and its output file holds 201 time points between 170 and 180 us against
+   19272 in the sign-off run of fc5ef1e.
+
+   Two fixes were dropped because the whole filter's operating point at tt failed at every
+   stepping method and fell back to a transient that left the hold asserted and VCM at 1.17 V:
+   grounding the buffers' sink cascodes from the brown-out comparator while VDD is under its
+   threshold, and the tail diode as a pmos in its own well. With the nmos diode the operating
+   point took 1951 iterations.
