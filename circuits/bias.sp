@@ -40,7 +40,7 @@ xvgcap3 vg vss cap_cmim w=71u l=71u
 xvgcap4 vg vss cap_cmim w=71u l=71u
 
 * range hold
-* A latch, set while vdd is under about 2.6 V and cleared once vcm reaches 0.49 vdd. Vcm lags vdd
+* A latch, set while vdd is under about 2.5 V and cleared once vcm reaches 0.49 vdd. Vcm lags vdd
 * by its filter, so a comparison of the two alone would also assert on a fast step inside the range.
 * At dc vcm is vdd/2, so the latch has one solution, released, whenever vdd is above the threshold.
 xdivide_upper vdd tap vss rppd w=0.5u l=1186u b=0 ; 612 kOhm
@@ -53,7 +53,7 @@ xbrown_tail brown_tail hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5
 
 * threshold, 1 uA into the divider's own resistor type, so it moves only with the sheet resistance
 xlevel_source level hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
-xlevel level vss vss rppd w=0.5u l=1260u b=0 ; 650 kOhm, 0.65 V against low, 2.6 V of vdd
+xlevel level vss vss rppd w=0.5u l=1260u b=0 ; 650 kOhm, 0.62 V against low, 2.45 V of vdd at tt
 
 * release, vcm against tap, pmos pair
 xcompare_vcm sense_vcm vcm hold_tail hold_tail sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u
