@@ -47,12 +47,12 @@ xdivide_upper vdd tap vss rppd w=0.5u l=1186u b=0 ; 612 kOhm
 xdivide_middle tap low vss rppd w=0.5u l=558u b=0 ; 288 kOhm, tap at 0.49 vdd
 xdivide_lower low vss vss rppd w=0.5u l=581u b=0 ; 300 kOhm, low at vdd/4, 2.8 uA at 3.3 V
 xhold_sink hold_bias ref vss vss sg13_hv_nmos w=2u l=10u as=1p ad=1p ps=5u pd=5u ; 1 uA, long for matching, since the threshold follows its current
-xhold_diode hold_bias hold_bias vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u
-xhold_tail hold_tail hold_bias vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u ; 1 uA
-xbrown_tail brown_tail hold_bias vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u ; 1 uA
+xhold_diode hold_bias hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u
+xhold_tail hold_tail hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
+xbrown_tail brown_tail hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
 
 * threshold, 1 uA into the divider's own resistor type, so it moves only with the sheet resistance
-xlevel_source level hold_bias vdd vdd sg13_hv_pmos w=4u l=8u as=2p ad=2p ps=9u pd=9u ; 1 uA, as xhold_diode
+xlevel_source level hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA, as xhold_diode
 xlevel level vss vss rppd w=0.5u l=1230u b=0 ; 634 kOhm, 2.4 V of vdd at tt
 
 * release, vcm against tap, pmos pair
@@ -74,7 +74,7 @@ xhold_high vdd hold cap_cmim w=5u l=5u
 
 * latch, hold = not (powered and (holdn or decide))
 * Decide and powered rise only to their tail nodes, so the pull-up is starved to 0.5 uA.
-xhold_limit hold_supply hold_bias vdd vdd sg13_hv_pmos w=2u l=8u as=1p ad=1p ps=5u pd=5u
+xhold_limit hold_supply hold_bias vdd vdd sg13_hv_pmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
 xset_p hold powered hold_supply vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
 xkeep_p keep holdn hold_supply vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
 xclear_p hold decide keep vdd sg13_hv_pmos w=1u l=1u as=0.5p ad=0.5p ps=3u pd=3u
