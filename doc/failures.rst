@@ -289,13 +289,20 @@ Range hold on steps inside the range
    and 3.6 and 2.8 us after the dip at tt and ff_cold (schematic).
 
    The hold is now a latch. It is set while VDD is under the brown-out threshold, where a
-   comparator finds VDD/4 under 1 uA in 650 kOhm of rppd, and cleared once VCM reaches 0.49 VDD.
-   The threshold follows only the rppd sheet resistance: 2.19 V at ff_cold, 2.45 V at tt, 2.72 V
-   at ss_cold and 2.74 V at ss_hot (bias bench, schematic). At DC VCM is VDD/2, so above the
-   threshold the latch has one solution, released. An operating point of the whole filter at tt,
-   with the code lines driven by sources, took 1831 iterations against 1830 with the previous
-   hold. In the bias bench the in-range events leave the hold under 18 mV at every corner, and
-   it releases at 0.491 to 0.492 VDD.
+   comparator finds VDD/4 under 1 uA in 634 kOhm of rppd, and cleared once VCM reaches 0.49 VDD.
+   The threshold follows the rppd sheet resistance and the comparator's offset: 2.12 V at
+   ff_cold, 2.40 V at tt, 2.58 V at ss_cold and 2.72 V at ss_hot (bias bench, schematic). At DC
+   VCM is VDD/2, so above the threshold the latch has one solution, released. In the bias bench
+   the in-range events leave the hold under 20 mV at every corner, and it releases at 0.491 to
+   0.492 VDD.
+
+   With the comparator and its mirrors at the sizes of the previous hold, mismatch moved the
+   threshold by about 0.1 V (1 sigma), 2.61 to 2.85 V at ss_hot over 8 seeds, too close to 3.0 V.
+   The 1 uA sink was given six times its area and the brown-out pair and its mirror four times,
+   which left 2.65 to 2.80 V at ss_hot and 2.50 to 2.68 V at ss_cold over the same seeds, with the release at 0.490
+   to 0.493 VDD. The pmos mirrors stayed at 2 by 4 um: at 4 by 8 um an operating point of the
+   whole filter at tt, with the code lines driven by sources, took 2375 iterations, against 1718
+   as drawn and 1830 with the previous hold and buffer.
 
    The later release costs time after a dip. After the startup bench's 3 us at 0 V the hold
    released 23.1 us after VDD returned at tt and 27.6 us at ss_cold, so the change to slow moved
@@ -324,5 +331,4 @@ Oscillation during the second VDD ramp, found
    Two fixes were dropped because the whole filter's operating point at tt failed at every
    stepping method and fell back to a transient that left the hold asserted and VCM at 1.17 V:
    grounding the buffers' sink cascodes from the brown-out comparator while VDD is under its
-   threshold, and the tail diode as a pmos in its own well. With the nmos diode the operating
-   point took 1951 iterations.
+   threshold, and the tail diode as a pmos in its own well.
