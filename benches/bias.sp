@@ -41,6 +41,7 @@ iref_ramp vdd_ramp ibias_ramp 10u
 xramp ibias_ramp vcm_ramp vg_ramp hold_ramp holdn_ramp rd1 rd2 rb1 rb2 rb3 rb4 rc1 rc2 rs vdd_ramp 0
 + bias
 cladder_ramp vg_ramp 0 21p
+
 .control
 op
 let vcm_v = v(vcm)
