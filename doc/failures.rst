@@ -305,7 +305,7 @@ Range hold on steps inside the range
    as drawn and 1830 with the previous hold and buffer.
 
    The later release costs time after a dip. After the startup bench's 3 us at 0 V the hold
-   released 23.1 us after VDD returned at tt and 27.6 us at ss_cold, so the change to slow moved
+   released 23.1 us after VDD returned at tt and 27.7 us at ss_cold, so the change to slow moved
    from 262 to 328 us, and the in-range events were placed from 245 to 286 us, ahead of the dip.
 
 Oscillation during the second VDD ramp, found
@@ -324,8 +324,8 @@ Oscillation during the second VDD ramp, found
    by 0.5% or less. xtail_source is 1% wider to make up for the drain voltage that the diode
    takes. In the buffer bench at the four corners the delays moved by 0.2% or less, the margins
    by 0.03 deg and the supply gain by 0.02 dB, and the swing at 3.0 V fell by 5 mV at ss_cold and
-   ss_hot (schematic). The startup bench at ss_cold then ran in 7.0 minutes against 24.9 in the
-   .ci/run of 863b867, and its output file holds 201 time points between 170 and 180 us against
+   ss_hot (schematic). The startup bench at ss_cold then ran in 5.7 minutes against 24.9 in the
+   .ci/run of 863b867, and its output file holds 200 time points between 170 and 180 us against
    19272 in the sign-off run of fc5ef1e.
 
    Two fixes were dropped because the whole filter's operating point at tt failed at every
