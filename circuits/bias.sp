@@ -51,7 +51,7 @@ xhold_diode hold_bias hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u
 xhold_tail hold_tail hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
 xbrown_tail brown_tail hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA
 
-* threshold, 1 uA into the divider's own resistor type, so it moves only with the sheet resistance
+* threshold, 1 uA into the divider's resistor type, so the corners move it mainly by the sheet resistance
 xlevel_source level hold_bias vdd vdd sg13_hv_pmos w=2u l=4u as=1p ad=1p ps=5u pd=5u ; 1 uA, as xhold_diode
 xlevel level vss vss rppd w=0.5u l=1230u b=0 ; 634 kOhm, 2.4 V of vdd at tt
 
