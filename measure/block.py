@@ -18,7 +18,8 @@ MOS_SIGN = {"sg13_hv_nmos": -1, "sg13_hv_pmos": 1}
 
 # noise groups, as patterns of instance paths below the DCCA
 NOISE_GROUPS = {
-    "error_amplifier": ["xh?.xa1", "xh?.xa2", "xh?.xa3", "xh?.xa4", "xh?.xat", "xh?.xrz", "xh?.xcc"],
+    "error_amplifier": ["xh?.xa1", "xh?.xa2", "xh?.xa3", "xh?.xa4", "xh?.xra3", "xh?.xra4", "xh?.xat", "xh?.xatc",
+                        "xh?.xrz", "xh?.xcc"],
     "followers": ["xh?.xtp", "xh?.xdp", "xh?.xmp", "xh?.xdn", "xh?.xtn", "xh?.xmn"],
     "ladders": ["xh?.xln.*", "xh?.xlp.*"],
     "ladder_terminals": ["xh?.xgn", "xh?.xgnl", "xh?.xcgn1", "xh?.xgnd", "xh?.xgndl", "xh?.xcgn2",
@@ -27,11 +28,12 @@ NOISE_GROUPS = {
                "xh?.xsp", "xh?.xsp2", "xh?.xcp", "xh?.xspd", "xh?.xspd2", "xh?.xcpd",
                "xh?.xz1", "xh?.xk1", "xh?.xz2", "xh?.xk2", "xh?.xzp1", "xh?.xkp1", "xh?.xzp2", "xh?.xkp2",
                "xh?.xpd", "xh?.xpdk", "xh?.xpo", "xh?.xpok", "xh?.xnd", "xh?.xndk", "xh?.xno", "xh?.xnok"],
-    "terminal_bias": ["xh?.xfn", "xh?.xfnd", "xh?.xfp", "xh?.xfpd"],
-    "z_sources": ["xzr", "xzrr", "xzrs", "xzpr", "xzpa", "xzpak", "xzpb", "xzpbk",
-                  "xznr", "xzna", "xznak", "xznb", "xznbk"],
+    "terminal_bias": ["xh?.xfn", "xh?.xfnd", "xh?.xfp", "xh?.xfpd", "xh?.xrfn", "xh?.xrfnd", "xh?.xrfp", "xh?.xrfpd",
+                      "xfbs", "xfb", "xrfb", "xfbps", "xfbp", "xrfbp"],
+    "z_sources": ["xzr", "xzrr", "xzrs", "xzpr", "xzpa", "xzpak", "xzpb", "xzpbr", "xzpbk",
+                  "xznr", "xzna", "xznak", "xznb", "xznbr", "xznbk"],
     "bias_lines": ["xbd", "xbns", "xbn", "xbhs", "xbh", "xphs", "xph", "xbpcs", "xbpc", "xbncs", "xbnc",
-                   "xcb*", "xcns", "xcnr", "xcng", "xcps", "xcpr", "xcpg"],
+                   "xtcs", "xtc", "xcb*", "xcns", "xcnr", "xcng", "xcps", "xcpr", "xcpg"],
 }
 
 # weights to the filter's differential output: Z1 current times R, Z2 times R sqrt 2, X1 voltage
