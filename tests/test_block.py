@@ -216,6 +216,21 @@ def test_device_sources_replace_its_total():
         block.device_noise(record)
 
 
+def test_plain_devices_share_the_remainder():
+    # sources give 25e-18; the two resistors print 36e-18 and 12e-18 where 24e-18 is left
+    record = {"onoise_total": 7e-9, "onoise_total_n.xdut.xa.nsg13_hv_nmos": 9e-9,
+              "onoise_total_n.xdut.xa.nsg13_hv_nmos_flicker": 3e-9,
+              "onoise_total_n.xdut.xa.nsg13_hv_nmos_idid": 4e-9,
+              "onoise_total_n.xdut.xr1.nr1": 6e-9, "onoise_total_n.xdut.xr2.nr1": np.sqrt(12) * 1e-9}
+    power = block.device_noise(record)
+    assert power["n.xdut.xr1.nr1"] == pytest.approx(18e-18)
+    assert power["n.xdut.xr2.nr1"] == pytest.approx(6e-18)
+    # a remainder above what the resistors print is refused
+    record["onoise_total"] = 9e-9
+    with pytest.raises(MeasureError):
+        block.device_noise(record)
+
+
 @pytest.mark.parametrize("device", ["n.xdut.xhp.xother.nsg13_hv_nmos", "n.xdut.xcas.nsg13_hv_nmos"])
 def test_device_in_no_group_or_two_fails(device):
     groups = dict(GROUPS, extra=["xcas"])
