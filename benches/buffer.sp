@@ -7,7 +7,7 @@ vsense vdd_dut vdd_sense dc 0
 vcm vcm 0 {vdd/2}
 
 * Cf as circuits/spelf.sp draws it, the kit's cap_cmim with its bottom plate on the buffer side
-.param cf_side=23.4u
+.param cf_side=25.2u
 
 * input around vcm, shared by both closed-loop copies
 vsig sig vcm dc 0 ac 1

@@ -14,7 +14,7 @@ xcmc cmc cmc 0 0 sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u
 * buffer and wiring at the pin. The resistors are noiseless here because X noise is printed as
 * a voltage. The sources are the loads' Norton currents. Cf is the kit's cap_cmim at the side
 * that circuits/spelf.sp draws.
-.param cf_side=23.4u cwire=80f rx1=2.38k rx2=8k
+.param cf_side=25.2u cwire=80f rx1=2.38k rx2=8k
 rlxp xpl vcm {rx1} noisy=0
 rlxn xnl vcm {rx1} noisy=0
 xcfxp xpl vcm cap_cmim w={cf_side} l={cf_side}

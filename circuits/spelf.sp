@@ -1,6 +1,6 @@
 * spelf: state-variable lowpass from two DCCA integrators
-* side of each square Cf, set from the loop delay over RC at the four corners
-.param cf_side=23.4u
+* side of each square Cf, centred on the fast range's ratio error at the four corners
+.param cf_side=25.2u
 
 .subckt spelf inp inn outp outn c5 c4 c3 c2 c1 c0 cn5 cn4 cn3 cn2 cn1 cn0 s sn
 + ibias vdd vdd_core vss
@@ -26,7 +26,7 @@ xr_n outn r_x1n vss rppd w=2u l=61.65u b=0
 xr2_p bpp r2_x2n vss rppd w=2u l=61.65u b=0
 xr2_n bpn r2_x2p vss rppd w=2u l=61.65u b=0
 
-* Cf about 0.9 pF, centred on the fast-range ratio error of the four corners
+* Cf about 0.96 pF at tt
 * bottom plate on the buffer side, estimated from the kit's metal5 rules
 xcf_p cf_x1p outp cap_cmim w={cf_side} l={cf_side}
 xcf_n cf_x1n outn cap_cmim w={cf_side} l={cf_side}

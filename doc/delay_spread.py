@@ -17,6 +17,8 @@ Z_EXTRA_PF = 0.28
 BUDGET_PCT = 6.0
 CODE = 63
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+DRAWN_SIDE = re.compile(r"^\.param cf_side=([0-9.]+)u\s*$", re.MULTILINE)
+FILTER = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "circuits", "spelf.sp")
 
 PARTS = [
     ("X1 node", "dcca", f"xdelay_x1_c{CODE}_ns"),
@@ -87,12 +89,17 @@ def main(argv):
     rows.append(["loop"] + [f"{total[c] * 1e9:.3f} / {ratio[c]:.4f}" for c in CORNERS])
     worst = max(spread, key=lambda c: abs(spread[c]))
     centred_cf = mean * capacitance["tt"] * 1e12
-    side = 23.4 * (centred_cf / drawn_cf["tt"]) ** 0.5
+    with open(FILTER) as handle:
+        found = DRAWN_SIDE.search(handle.read())
+    if not found:
+        raise SystemExit(f"no cf_side in {FILTER}")
+    drawn_side = float(found.group(1))
+    side = drawn_side * (centred_cf / drawn_cf["tt"]) ** 0.5
 
     passives = [["R, kOhm"] + [f"{resistance[c] / 1e3:.3f}" for c in CORNERS],
                 ["C at Z, fast range, pF"] + [f"{capacitance[c] * 1e12:.3f}" for c in CORNERS],
                 ["RC, ns"] + [f"{rc[c] * 1e9:.2f}" for c in CORNERS],
-                ["Cf drawn (23.4 um), pF"] + [f"{drawn_cf[c]:.3f}" for c in CORNERS],
+                [f"Cf drawn ({drawn_side:g} um), pF"] + [f"{drawn_cf[c]:.3f}" for c in CORNERS],
                 ["tau/R, pF"] + [f"{total[c] / resistance[c] * 1e12:.3f}" for c in CORNERS],
                 ["spread of tau/(RC), %"] + [f"{spread[c]:+.1f}" for c in CORNERS]]
 
@@ -127,8 +134,13 @@ def main(argv):
                f"+-{BUDGET_PCT:.0f}%. The Cf that centres the spread is the mean times C, {centred_cf:.3f} pF "
                f"at tt, about a {side:.1f} um square of cap_cmim, against {drawn_cf['tt']:.3f} pF drawn.")
     text += [""] + textwrap.wrap(summary, 96) + [""]
+    text += textwrap.wrap("The drawn Cf is set by the response bench at the four corners without mismatch, "
+                          "which gives the fast range's ratio error itself. The sum of block delays leaves "
+                          "out the extracted core's wiring and the DCCA's lead at low codes, and points to "
+                          "a smaller Cf.", 96) + [""]
     if not boost:
-        text += ["The DCCA holds no boost-loop probes yet, so the table has no boost lag row.", ""]
+        text += textwrap.wrap("The table has no boost lag row, because the drawn core holds no boost-loop "
+                              "probes: signoff's LVS refuses ideal sources inside it.", 96) + [""]
     text += ["Runs",
              "----",
              "",

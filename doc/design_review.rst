@@ -210,3 +210,118 @@ budgets by hand (C9 to C12).
      - medium
      - Error amplifiers near 160 uA; antiphase sources counted at twice their power.
      - noise row; dcca bench noise table
+
+Review of the redesign
+----------------------
+
+The redesign was reviewed by reading its netlists, failure notes, open list and sign-off run,
+with kit noise and mismatch measured on single devices and mirrors, the DCCA's noise split by
+device, and the filter's operating point traced through its gmin steps. The revised plan was then
+worked by hand against the specification alone (F1 to F5). The fix column gives what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - Noise 408 to 471 uV against 200. At tt the boost references gave 332 uV, copies and
+       mirrors 250, error amplifiers 132, ladders 82 and terminal bias sources 71, and the
+       output density at 1 MHz was twice the flat density that 200 uV allows.
+     - high
+     - Boosted terminals without bias were tried four ways and none held both the gain ratio and
+       the boost loops' margin (Design failures, Third revision of the DCCA). The flipped
+       followers stay, with ladder units at 1.4 (N) and 1.8 (P) times their resistance,
+       degenerated terminal bias sources, a degenerated error-amplifier load and a cascoded tail.
+       The filter's noise is still over the limit and the row stays open.
+     - noise row at every corner; dcca bench noise by group at the output
+   * - D2
+     - About 50 uA of DC current enters and leaves each Z node, and its mismatch is a Z offset of
+       about 0.85 uA (1 sigma) that refuses 18 of 32 ratio runs at slow code 8.
+     - high
+     - Z sources at 3 uA over 100 kOhm of rppd, degenerated CMFB sinks, followers at 18 uA. The
+       copies still carry the terminal bias, so the current into Z is 36.5 to 39.1 uA against
+       25, and the offset stays over its budget.
+     - dcca bench DC current into Z and Z offset over 8 seeds; response bench code 8 offsets
+   * - D3
+     - Without mismatch the ratio was 2.6% at ss_cold and ff_cold, because the loop's delays
+       follow gm, fast in the cold, while RC follows the passives.
+     - high
+     - A table of tau/(RC) by part and corner from the block benches (Loop delay against RC) and Cf
+       centred on the response bench at the four corners. The DCCA's delays are still set by gm,
+       so the spread stays over +-6%.
+     - tau/(RC) table; ratio row
+   * - D4
+     - psrr 36.2 dB. About 26 uA/V of VDD ripple reached each Z as common-mode current, and at 10
+       kHz the rejection was 28 to 35 dB.
+     - high
+     - Cascoded error-amplifier tail, degenerated terminal bias sources, Z sources at 3 uA. The
+       block bench prints the VDD-to-Z current at 1 MHz, common mode and differential, and the
+       psrr bench prints the worst rejection from 10 kHz to 10 MHz beside the 1 MHz figure.
+     - psrr row with mismatch; dcca bench VDD-to-Z current
+   * - D5
+     - Every operating point took about 2144 gmin iterations, so CI took 94 minutes.
+     - high
+     - The response, stability and psrr benches, and the model's comparison, walk their codes:
+       each operating point starts by nodesets from the last solution, with the code lines and
+       the level shifters moved to the new state, and converges by direct Newton in 12 to 14
+       iterations. The iterations and any fallback are printed for each code.
+     - response bench iteration figures; tests/test_walk.py; CPU table from the CI run
+   * - D6
+     - The start-up bench at ss_cold oscillated at 34 to 50 MHz while VDD ramped through 1.75 to
+       1.95 V, and spent 20 CPU minutes there.
+     - medium
+     - The buffers' own loops lost their margin where the class-AB output stage has no
+       headroom. The tail reference now runs through an nmos diode, so the tail turns off below
+       about 2 V, and the margin from 1.6 to 2.4 V is at least 39.6 deg.
+     - startup bench at ss_cold and its run time
+   * - D7
+     - DCCA transfer peaking 4.3 to 6.0 dB against 1, with an X loop margin of 38 to 55 deg.
+     - high
+     - Error-amplifier compensation of 0.6 pF with 2 kOhm, 65.6 to 78.1 deg with the X1 load in
+       the block bench on the schematic. The extracted core in the filter keeps less margin, and
+       the row stays open.
+     - dcca_stability row; stability bench X loop margin
+   * - D8
+     - The layout script is a placer and a router for any netlist where the core needs a
+       floorplan.
+     - medium
+     - Not built. The revised core is drawn by the present script, DRC clean and matched by LVS.
+     - signoff/dcca.toml; open in signoff/pending
+   * - F1
+     - The supply budget counted DCCA 1 only, and Z2 reaches the output 1.5 times as strongly.
+     - high
+     - At most 0.12 uA/V differential per DCCA with mismatch, every path weighted.
+     - psrr row; dcca bench differential VDD-to-Z current over 8 seeds
+   * - F2
+     - The supply current summed to the 5 mA limit.
+     - high
+     - DCCAs under 0.8 mA each; every block counted in the start-up bench.
+     - supply row
+   * - F3
+     - A switch that shorts the VG and VCM filters under the hold cannot shorten the operating
+       point, since the hold is released at the solution.
+     - high
+     - No such switch. The walk of the codes takes its place.
+     - operating-point iterations of the response bench; CI time
+   * - F4
+     - Boost loops have two poles, so their lag moves with the ladder's triode resistance over the
+       corners and the code, and their gain collapses at the smallest class-AB current.
+     - high
+     - Confirmed by four attempts: the ladder's resistance at the out node moves about eight
+       times from code 8 to 63, and no compensation held 60 deg at code 8 with under 0.3 ns of
+       lag at code 63. The flipped followers' slow boost loops keep 87 to 89 deg. The block bench
+       finds boost loops by their probes, but signoff's LVS refuses probes inside the drawn core,
+       so it prints a note instead of figures.
+     - dcca bench boost loops; open in signoff/pending
+   * - F5
+     - The hold compared the filtered VCM with 0.45 of the live VDD, so a fast VDD step or the
+       end of a dip inside the operating range asserted it and forced the slow range.
+     - high
+     - A latch set by power-up and brown-out (VDD under 2.12 to 2.72 V over the corners) and
+       cleared once when VCM reaches 0.49 VDD. In-range steps cannot set it.
+     - startup bench in-range steps and dip in the fast range; bias bench

@@ -324,7 +324,7 @@ Third revision of the DCCA
 
 The figures below come from scratch copies of the dcca bench on the schematic, dated
 2026-12-21. Noise is integrated from 10 kHz to 4 MHz at fast code 63 and referred to the
-filter's output for both DCCAs, with the weights of architecture.md. On the circuit of commit
+filter's output for both DCCAs, with the weights of the noise budget in the SPELF architecture. On the circuit of commit
 d13497f that integration gives 332 uV for the ladder terminals, 251 for copies, mirrors and
 terminal devices, 71 for the terminal bias sources, 82 for the ladders and 46 for the Z sources
 at tt, as the budget table lists.
