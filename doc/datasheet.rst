@@ -107,9 +107,11 @@ range or the other.
 The gain from a 1 kOhm differential source is -0.53 dB, since Rin equals R. The output common
 mode is VDD/2, taken from a filtered divider.
 
-At power-up the range hold keeps the capacitor bank closed, which is the slow range, while VCM is
-under about 0.45 VDD. This holds whatever vdd_core and the logic do, and it also acts in the
-recovery from a VDD dip. The logic can therefore be powered before VDD.
+At power-up the range hold keeps the capacitor bank closed, which is the slow range, until VCM
+has reached about 0.49 VDD. The hold is a latch. A brown-out sets it again (VDD under about 2.4 V
+at typical, 2.1 to 2.7 V over the corners), while a VDD step or dip inside 3.0 to 3.6 V leaves it
+released, so droop capture keeps the fast range. This holds whatever vdd_core and the logic do,
+and the logic can therefore be powered before VDD.
 
 Programming
 -----------

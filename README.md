@@ -33,10 +33,10 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 | block | file | function |
 |---|---|---|
 | dcca | circuits/dcca.sp | class-AB current follower per half, N and P ladders, cross-coupled outputs; the drawn core |
-| buffer | circuits/buffer.sp | folded-cascode op-amp with class-AB output, unity gain |
+| buffer | circuits/buffer.sp | folded-cascode op-amp with class-AB output, unity gain, its tail cut below about 2 V of VDD |
 | cmfb | circuits/cmfb.sp | common-mode feedback of one integrator, drives the DCCA's Z sinks |
 | capbank | circuits/capbank.sp | fixed cap_cmim with a trim unit, four 7.2 pF slow-range units switched at their ground ends |
-| bias | circuits/bias.sp | mirrors from ibias, VCM divider, VG filter, range hold while VCM is under 0.45 VDD |
+| bias | circuits/bias.sp | mirrors from ibias, VCM divider, VG filter, range hold latched by power-up and brown-out and released once VCM reaches 0.49 VDD |
 | lvlshift | circuits/lvlshift.sp | 1.2 V to VG level shifter, rests in the slow state while both inputs are low, held there by the range hold |
 | servo | circuits/servo.sp | slow differential integrator that holds the band-pass node's DC at zero by a trim current into Z2 |
 | integrator | circuits/integrator.sp | one DCCA, two capbanks, two buffers, one CMFB |
@@ -167,43 +167,57 @@ asks for 32 mismatch runs of 16 codes each. The startup run at ss_cold is long b
 filter oscillates during its second VDD ramp, which is open in signoff/pending. The run of
 fc5ef1e took 650.6 CPU minutes, with 18 operating points in each response run.
 
-## Loop delay and noise
+## DCCA block figures
 
-The delay by part comes from the block benches with the loads of the filter, on the schematic
-(`signoff sim signoff/spelf.toml dcca buffer --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-20,
-commit 0ab5f98, before signoff/spelf.toml held the drawn core; the same run now needs
-`--schematic`, as `make block-dcca` gives it). The DCCA's pin-to-Z delay is given at codes 8 and
-63, and the loop at code 63.
+The dcca block bench loads the DCCA as the filter does (Rin, R and Rq at X1, R2 at X2, the drawn
+Cf, wiring estimates) and prints the figures below. They come from `signoff sim
+signoff/spelf.toml dcca --corner tt,ss_hot,ss_cold,ff_cold --schematic` on commit 268efd0
+(2026-12-21), on the schematic, since the noise groups read the schematic's device names. The Z
+offset and the differential VDD-to-Z current need mismatch. They come from the design runs of
+the same core over 8 fixed seeds at each corner (scratch copies of the dcca bench with Cf at
+23.4 um, 2026-12-21), and were not rerun in the project's bench.
 
-| part, ns | budget | tt | ss_hot | ss_cold | ff_cold |
+| figure | budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| X1 node | 0.4 | 0.48 | 0.73 | 0.49 | 0.36 |
-| DCCA 1, pin to Z, code 8 / 63 | 0.6 | 0.68 / 1.52 | 1.41 / 1.75 | 0.87 / 1.50 | -0.05 / 1.41 |
-| band-pass buffer | 0.5 | 1.11 | 1.49 | 1.18 | 0.89 |
-| X2 node | 0.1 | 0.14 | 0.22 | 0.15 | 0.11 |
-| DCCA 2, pin to Z, code 8 / 63 | 0.6 | 0.69 / 1.52 | 1.42 / 1.75 | 0.88 / 1.50 | -0.03 / 1.41 |
-| output buffer | 0.8 | 1.08 | 1.43 | 1.13 | 0.86 |
-| loop, code 63 | 3.0 | 5.85 | 7.37 | 5.95 | 5.04 |
+| DC current into each Z at code 63, uA | 25 | 38.5 | 38.5 | 36.5 | 39.1 |
+| Z offset at code 63, 1 sigma, uA | 0.3 | 0.67 | 0.50 | 0.67 | 0.88 |
+| VDD to Z at 1 MHz, common mode, uA/V | 4 | 0.21 | 0.21 | 0.23 | 0.22 |
+| VDD to Z at 1 MHz, differential, worst seed, uA/V | 0.12 | 0.148 | 0.120 | 0.149 | 0.185 |
+| pin-to-Z delay at code 63, ns | 1.0 at tt | 1.64 | 2.02 | 1.65 | 1.46 |
+| change of that delay from code 8 to 63, ns | 0.1 | 0.97 | 0.50 | 0.82 | 1.82 |
+| X1 node delay at code 63, ns | | 0.83 | 1.30 | 0.85 | 0.61 |
+| X error loop margin with the X1 / X2 load, deg | 60 | 56.7 / 71.6 | 62.6 / 77.9 | 58.9 / 73.5 | 52.2 / 66.7 |
+| gain ratio error without mismatch, % | 0.15 | 0.047 | 0.229 | 0.095 | 0.134 |
+| supply current at code 63, mA | 0.8 | 0.749 | 0.749 | 0.734 | 0.753 |
 
-The DCCA's delay changes by 0.73 to 1.93 ns from code 8 to 63 against 0.05 ns. At code 8 the out
-terminal's inductive impedance gives a phase lead, which is why ff_cold shows a negative delay.
-The DCCA draws 0.78 mA at tt and its gain ratio without mismatch is 0.08 to 0.35% against 0.15%
-(worst at ss_hot).
+Noise of both DCCAs at fast code 63, by device group, integrated from 10 kHz to 4 MHz and
+referred to the filter's differential output (a Z1 current times R, Z2 times R sqrt 2, the X1
+voltage times 3.36 and X2 times 1.41). The rppd devices print no noise sources of their own
+and their printed totals run high, so they share what the other devices leave of the total.
 
-Noise of one DCCA at code 63 and 100 kHz, by device group, at tt from the same run. Z noise is
-taken with X open, and sources that drive both Z nodes in antiphase count at twice their power.
+| group, uV | budget | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| ladder terminals (boost references and loads) | 60 | 220 | 164 | 176 | 287 |
+| copies, mirrors, terminal devices | 65 | 241 | 244 | 231 | 238 |
+| terminal bias sources | 0 | 36 | 39 | 32 | 35 |
+| ladders | 70 | 67 | 59 | 57 | 75 |
+| error amplifiers | 50 | 72 | 89 | 65 | 63 |
+| followers | 25 | 15 | 19 | 13 | 13 |
+| Z sources and CMFB sinks | 25 | 23 | 24 | 21 | 22 |
+| DCCAs together | | 344 | 316 | 306 | 388 |
 
-| group | Z, pA/sqrt(Hz) | X, nV/sqrt(Hz) |
-|---|---|---|
-| error amplifier | 0.005 | 14.06 |
-| followers | 0.03 | 2.10 |
-| ladders | 2.15 | 0.001 |
-| ladder terminals | 14.88 | 0.004 |
-| copies | 7.67 | 0 |
-| mirrors | 8.32 | 0 |
-| Z sources | 1.90 | 0 |
-| bias lines | 0 | 2.07 |
-| total (budget 2.6 and 5) | 18.91 | 14.37 |
+The budgets are those of the boosted terminals without bias, which were tried four ways and not
+built (doc/failures.rst). The copies still carry the flipped followers' bias and idle current,
+so the current into Z, the Z offset and the noise of the copies and terminals stay over their
+budgets. The boost loops are the flipped followers' slow loops, with 87 to 89 deg of margin in a
+scratch copy of the core with probes. The drawn core cannot hold such probes, since signoff's
+LVS refuses ideal sources inside it, so the bench prints a note in place of the boost figures.
+
+Loop delay against RC, by part and corner, is in doc/delay_spread.rst, which
+doc/delay_spread.py generates from the dcca, buffer and capbank block runs. The loop spreads
+from -13.1% (ss_cold) to +9.2% (ss_hot) of its mean tau/(RC) against +-6%. Cf was set from the
+response bench at the four corners without mismatch, since the sum of block delays leaves out
+the extracted wiring: a 25.2 um square (0.957 pF at tt) against 23.4 um before.
 
 ## Building and testing
 
@@ -234,6 +248,16 @@ drives the code from sources, and the transient benches share benches/logic.inc,
 control logic runs in Icarus through ngspice's d_cosim. Their figures come from the measurement
 code in measure/, which is tested by pytest on synthetic responses and sines. A run whose
 operating point fell back to ngspice's transient start is refused by the measurement code.
+
+The whole filter's operating point takes about 2000 gmin-stepping iterations from ngspice's
+junction guesses. The response, stability and psrr benches, and the model's comparison with the
+transistors, are therefore command benches (model/walk.py) that run a deck's control section once
+for each code and range in turn. The first code is solved from the junction guesses, and every
+later one starts by nodesets on every node from the solution of the code before it, with the code
+lines and the level shifters' nodes moved to the new code's state (taken from a shifter already
+in that state), and the fast range started from slow code 8. Direct Newton then converges in 12
+to 14 iterations. Each code's iterations and any fallback to gmin stepping are printed, and a
+fallback costs time and never changes the answer.
 
 The model in model/ is Python with numpy. Its command bench, model, runs the blocks at one corner
 through the netlists that signoff supplies (the extracted core among them), reads the resistor
