@@ -211,6 +211,16 @@ Hold repair of the control logic
    cells and filled 57% of the core. A hold uncertainty of 0.05 ns and a margin of 0.15 ns left
    21 delay cells at 43%, with 0.148 ns of hold slack at the fast corner.
 
+Cf after the DCCA's third revision
+   With the revised DCCA, whose X1 node is 0.3 ns slower, the fast range's ratio error without
+   mismatch was 1.91% at tt, 2.43% at ss_hot, 0.95% at ss_cold and 4.23% at ff_cold with Cf at a
+   23.4 um side, the corner frequency rising with the code at every corner but ss_cold. At 25.4
+   um it was 0.84, 0.70, 3.00 and 2.06%, and at 25.2 um 0.68, 0.77, 2.78 and 2.29% (response
+   bench, extracted core, 2026-12-21, commits 942a952 and 268efd0). The block delays of
+   doc/delay_spread.rst pointed to a smaller Cf, 0.81 pF, since they leave out the extracted
+   wiring. The remaining spread between ss_cold and ff_cold is the spread of tau/(RC) over the
+   corners, which Cf cannot take out, and 25.2 um was kept.
+
 Still open
 ----------
 
