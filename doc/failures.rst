@@ -221,86 +221,6 @@ Cf after the DCCA's third revision
    wiring. The remaining spread between ss_cold and ff_cold is the spread of tau/(RC) over the
    corners, which Cf cannot take out, and 25.2 um was kept.
 
-Still open
-----------
-
-These rows miss in the sign-off run of 2026-12-21 on commit fc5ef1e, whose filter benches
-simulate the extracted core, and stand in signoff/pending with their figures. Each lists the
-attempts made on it so far. The schematic run of 2026-12-20 on commit 4b81bd4 is given beside
-each where it differs.
-
-Ratio
-   4.02% at ff_cold sample 6 where measured, and 18 of 32 mismatch runs refused at slow code 8
-   for output offsets of 101 to 344 mV. Without mismatch: 0.91% at tt, 0.72% at ss_hot, 2.63%
-   at ss_cold and 2.57% at ff_cold. On the schematic: 4.47% where measured, 15 of 32 refused.
-
-   1. First cut, Cf set to null the error at tt: 3.5 to 4.9% at ss_cold, from the loop delay's
-      spread over the corners and from 0.4 um2 ladder units.
-   2. Redesigned DCCA with 3 um2 ladder units, Cf still 1.3 pF: 5.3% at tt in the fast range,
-      fc falling with the code (response bench at tt, schematic, no mismatch).
-   3. Cf centred at 0.89 pF on the four corners with the extracted core and the first-cut
-      buffers: about +1.5% at ff_cold and -1.5% at ss_cold at code 63 without mismatch
-      (centring runs of codes 8, 16, 32 and 63). With the faster buffers Cf was moved to
-      0.83 pF by estimate, which gave 0.65 to 3.42% without mismatch in the sign-off run.
-
-   The refused runs come from the DCCA's Z offset, about 0.85 uA (1 sigma) per side against
-   0.3 uA. Z1's offset is referred to the output through 1/alpha, and the servo's trim range of
-   about 1.2 uA does not cover every Z2 offset.
-
-PSRR
-   36.2 dB at ss_cold sample 1, 10 of 32 runs under 40 dB. On the schematic: 34.7 dB at ff_cold
-   sample 8, 7 of 32 under 40. The first cut's sign-off run, read at 1 MHz, gave 44.9 dB. With Magic's extraction of the core, unmerged, it was 36.7 dB at tt over
-   7 samples (psrr bench, 2026-12-20).
-
-   Where the ripple goes: an AC run of the whole filter at ff_cold without mismatch, with 1 V of
-   vdd ripple at 1 MHz and zero-valued sources in series with the devices of the first DCCA
-   (on a copy of the circuits, 2026-12-20), gave these ripple currents per volt: error
-   amplifier tail 10.6 uA, followers 3.9 uA (xmn) and 4.6 uA (xmp), since the followers' drain
-   node pin follows vdd, n terminal source 1.9 uA, copies 1.5 to 2.2 uA and Z sources 0.9 uA.
-   They cancel between the halves to 1.0 mV/V of differential output without mismatch, and the
-   output common mode moves by 13 mV/V. A few percent of mismatch between halves leaves 18 mV/V
-   (35 dB). The baseline for the attempts below, the psrr bench at ff_cold with 8 seeds on the
-   signed-off circuits, gave 34.7 to 56.8 dB, mean 44.4 dB, 2 of 8 under 40.
-
-   1. The n terminal's 20 uA sources cascoded from vbpc: 35.5 to 48.1 dB, mean 40.8 dB, 3 of 8
-      under 40 (psrr bench, ff_cold, 8 seeds).
-   2. As 1, with the n follower at 1 um instead of 0.5 um, halving its drain conductance: 35.4
-      to 51.2 dB, mean 41.2 dB, 3 of 8 under 40 (same bench).
-   3. The Z sources' gate and replica node bypassed to vdd with 0.34 pF each, since their gate
-      lagged vdd by 2.4% at 1 MHz: 33.0 to 53.4 dB, mean 43.0 dB, 3 of 8 under 40 (same bench).
-
-   None moved the spread, and none was kept. Each path above cancels only as well as the
-   halves match, so the row needs the DCCA's currents to stop depending on vdd as a whole, a
-   quiet local supply or references taken from one, rather than one more cascode. New devices
-   also change every later mismatch draw, so eight seeds compare spreads, not samples.
-
-Noise
-   407.7 to 471.2 uV against 200 (on the schematic 402.7 to 467.7 uV).
-
-   1. First cut: 259 to 325 uV, from flicker noise of the copy and mirror devices and of the X
-      error amplifier.
-   2. Redesigned DCCA with short terminals, copies and mirrors: 22 to 24 pA/sqrt(Hz) at Z in the
-      dcca bench at tt.
-   3. Terminal bias cut to 8 uA: 14.8 pA/sqrt(Hz), but 1.5 to 2.6 ns of delay and 3.6 dB of
-      peaking, so it was reverted.
-   4. Boost references of 8 and 24 um2 and longer follower bias sources: 17.3 pA/sqrt(Hz) at Z.
-      A larger error-amplifier mirror load gave 11.5 nV/sqrt(Hz) at X against 14.4, but cut the
-      X loop margin to 43 to 46 deg and was reverted.
-
-   Flicker current goes as I/L^2 at a fixed overdrive while the delay goes as L^2, so at these
-   currents the DCCA's noise and speed budgets pull against each other.
-
-DCCA transfer peaking
-   4.27 to 6.04 dB against the loads' Norton current, with the X error loop's margin at 38.3 to
-   55.2 deg (on the schematic 3.87 to 4.63 dB and 42.6 to 46.3 deg). The extracted core raised it
-   most at ff_cold; which of its parasitics does so was not traced.
-
-   1. First cut: 1.54 to 3.09 dB against the loads' current (3.0 to 6.1 dB against the pin).
-   2. First cut with a larger error-amplifier compensation capacitor: lower peaking but more
-      delay (dcca bench at tt); an RC snubber at X raised it.
-   3. Redesign with 0.4 pF and about 1 kOhm of rppd in the compensation: 1.43 to 1.97 dB at tt
-      in the block bench, 3.9 dB in the whole filter.
-
 X1 load of the block benches
    The dcca and buffer block benches loaded X1 and the output buffer with an ideal 0.35 pF for
    Cf, where circuits/spelf.sp draws 23.4 um squares of cap_cmim (0.825 pF at tt). With the drawn
@@ -466,3 +386,83 @@ Oscillation during the second VDD ramp, found
    stepping method and fell back to a transient that left the hold asserted and VCM at 1.17 V:
    grounding the buffers' sink cascodes from the brown-out comparator while VDD is under its
    threshold, and the tail diode as a pmos in its own well.
+
+Still open
+----------
+
+These rows miss in the sign-off run of 2026-12-21 on commit fc5ef1e, whose filter benches
+simulate the extracted core, and stand in signoff/pending with their figures. Each lists the
+attempts made on it so far. The schematic run of 2026-12-20 on commit 4b81bd4 is given beside
+each where it differs.
+
+Ratio
+   4.02% at ff_cold sample 6 where measured, and 18 of 32 mismatch runs refused at slow code 8
+   for output offsets of 101 to 344 mV. Without mismatch: 0.91% at tt, 0.72% at ss_hot, 2.63%
+   at ss_cold and 2.57% at ff_cold. On the schematic: 4.47% where measured, 15 of 32 refused.
+
+   1. First cut, Cf set to null the error at tt: 3.5 to 4.9% at ss_cold, from the loop delay's
+      spread over the corners and from 0.4 um2 ladder units.
+   2. Redesigned DCCA with 3 um2 ladder units, Cf still 1.3 pF: 5.3% at tt in the fast range,
+      fc falling with the code (response bench at tt, schematic, no mismatch).
+   3. Cf centred at 0.89 pF on the four corners with the extracted core and the first-cut
+      buffers: about +1.5% at ff_cold and -1.5% at ss_cold at code 63 without mismatch
+      (centring runs of codes 8, 16, 32 and 63). With the faster buffers Cf was moved to
+      0.83 pF by estimate, which gave 0.65 to 3.42% without mismatch in the sign-off run.
+
+   The refused runs come from the DCCA's Z offset, about 0.85 uA (1 sigma) per side against
+   0.3 uA. Z1's offset is referred to the output through 1/alpha, and the servo's trim range of
+   about 1.2 uA does not cover every Z2 offset.
+
+PSRR
+   36.2 dB at ss_cold sample 1, 10 of 32 runs under 40 dB. On the schematic: 34.7 dB at ff_cold
+   sample 8, 7 of 32 under 40. The first cut's sign-off run, read at 1 MHz, gave 44.9 dB. With Magic's extraction of the core, unmerged, it was 36.7 dB at tt over
+   7 samples (psrr bench, 2026-12-20).
+
+   Where the ripple goes: an AC run of the whole filter at ff_cold without mismatch, with 1 V of
+   vdd ripple at 1 MHz and zero-valued sources in series with the devices of the first DCCA
+   (on a copy of the circuits, 2026-12-20), gave these ripple currents per volt: error
+   amplifier tail 10.6 uA, followers 3.9 uA (xmn) and 4.6 uA (xmp), since the followers' drain
+   node pin follows vdd, n terminal source 1.9 uA, copies 1.5 to 2.2 uA and Z sources 0.9 uA.
+   They cancel between the halves to 1.0 mV/V of differential output without mismatch, and the
+   output common mode moves by 13 mV/V. A few percent of mismatch between halves leaves 18 mV/V
+   (35 dB). The baseline for the attempts below, the psrr bench at ff_cold with 8 seeds on the
+   signed-off circuits, gave 34.7 to 56.8 dB, mean 44.4 dB, 2 of 8 under 40.
+
+   1. The n terminal's 20 uA sources cascoded from vbpc: 35.5 to 48.1 dB, mean 40.8 dB, 3 of 8
+      under 40 (psrr bench, ff_cold, 8 seeds).
+   2. As 1, with the n follower at 1 um instead of 0.5 um, halving its drain conductance: 35.4
+      to 51.2 dB, mean 41.2 dB, 3 of 8 under 40 (same bench).
+   3. The Z sources' gate and replica node bypassed to vdd with 0.34 pF each, since their gate
+      lagged vdd by 2.4% at 1 MHz: 33.0 to 53.4 dB, mean 43.0 dB, 3 of 8 under 40 (same bench).
+
+   None moved the spread, and none was kept. Each path above cancels only as well as the
+   halves match, so the row needs the DCCA's currents to stop depending on vdd as a whole, a
+   quiet local supply or references taken from one, rather than one more cascode. New devices
+   also change every later mismatch draw, so eight seeds compare spreads, not samples.
+
+Noise
+   407.7 to 471.2 uV against 200 (on the schematic 402.7 to 467.7 uV).
+
+   1. First cut: 259 to 325 uV, from flicker noise of the copy and mirror devices and of the X
+      error amplifier.
+   2. Redesigned DCCA with short terminals, copies and mirrors: 22 to 24 pA/sqrt(Hz) at Z in the
+      dcca bench at tt.
+   3. Terminal bias cut to 8 uA: 14.8 pA/sqrt(Hz), but 1.5 to 2.6 ns of delay and 3.6 dB of
+      peaking, so it was reverted.
+   4. Boost references of 8 and 24 um2 and longer follower bias sources: 17.3 pA/sqrt(Hz) at Z.
+      A larger error-amplifier mirror load gave 11.5 nV/sqrt(Hz) at X against 14.4, but cut the
+      X loop margin to 43 to 46 deg and was reverted.
+
+   Flicker current goes as I/L^2 at a fixed overdrive while the delay goes as L^2, so at these
+   currents the DCCA's noise and speed budgets pull against each other.
+
+DCCA transfer peaking
+   4.27 to 6.04 dB against the loads' Norton current, with the X error loop's margin at 38.3 to
+   55.2 deg (on the schematic 3.87 to 4.63 dB and 42.6 to 46.3 deg). The extracted core raised it
+   most at ff_cold; which of its parasitics does so was not traced.
+
+   1. First cut: 1.54 to 3.09 dB against the loads' current (3.0 to 6.1 dB against the pin).
+   2. First cut with a larger error-amplifier compensation capacitor: lower peaking but more
+      delay (dcca bench at tt); an RC snubber at X raised it.
+   3. Redesign with 0.4 pF and about 1 kOhm of rppd in the compensation: 1.43 to 1.97 dB at tt
+      in the block bench, 3.9 dB in the whole filter.
