@@ -212,9 +212,9 @@ xhn xn zn zp an fn b5 b4 b3 b2 b1 b0 bn5 bn4 bn3 bn2 bn1 bn0 vcm vg vdd vss bias
 * z sources, the sinks follow cmc
 xzr zrs zr zr vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ replica of xzpa
 xzrr vdd zrs vss rppd w=0.5u l=193.6u b=0 $ 100 kOhm
-xzrs zr vbn vss vss sg13_hv_nmos w=2.4u l=2u as=1.2p ad=1.2p ps=5.8u pd=5.8u $ 3 uA
+xzrs zr vbn vss vss sg13_hv_nmos w=2.96u l=2u as=1.48p ad=1.48p ps=6.96u pd=6.96u $ 3.7 uA, over the copies' net pull at ss_hot, so the cmfb holds the common mode
 xzpr vdd zpa vss rppd w=0.5u l=193.6u b=0 $ 100 kOhm at 3 uA, so the source's noise is near that of its resistor
-xzpa zpk zr zpa vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ 3 uA, only the range that the cmfb needs
+xzpa zpk zr zpa vdd sg13_hv_pmos w=4u l=2u as=2p ad=2p ps=9u pd=9u $ as its replica, only the range that the cmfb needs
 xzpak zp vbpc zpk vdd sg13_hv_pmos w=8u l=0.5u as=4p ad=4p ps=17u pd=17u $ cascode for the Z resistance
 xzpb zpb cmc zpbs vss sg13_hv_nmos w=2u l=2u as=1p ad=1p ps=5u pd=5u $ the cmfb diode's size
 xzpbr zpbs vss vss rppd w=0.5u l=71u b=0 $ 37 kOhm takes the sink to 3 uA where the cmfb diode carries 10 uA

@@ -221,6 +221,19 @@ Cf after the DCCA's third revision
    wiring. The remaining spread between ss_cold and ff_cold is the spread of tau/(RC) over the
    corners, which Cf cannot take out, and 25.2 um was kept.
 
+Output common mode with degenerated Z sinks
+   With the revised DCCA the start-up bench gave an output common mode 45.7 mV under VDD/2 at
+   tt and 68.1 mV under at ss_hot, against 50 (extracted core, 2026-12-21, commit 268efd0),
+   where the core before it gave 15 to 19 mV. The CMFB sinks now sit behind 37 kOhm of rppd, so
+   a change of the CMFB's output current moves the sink by only about a quarter as much, and at
+   ss_hot the sinks at their nominal current exceeded the 3 uA Z sources by about 0.8 uA. The
+   operating point of the whole filter, with the DCCA schematic, showed -47, -79, -30 and -35
+   mV at tt, ss_hot, ss_cold and ff_cold. A CMFB input pair four times as wide took them to
+   -29, -50, -18 and -21 mV, and the Z sources at 3.4 uA to -15, -45, +3 and -6 mV. The Z
+   sources at 3.7 uA gave +9, -19, +28 and +17 mV and were kept; their noise is set by their
+   100 kOhm and does not change. At 3.55 uA the operating point at ss_cold fell back to a
+   transient start.
+
 X1 load of the block benches
    The dcca and buffer block benches loaded X1 and the output buffer with an ideal 0.35 pF for
    Cf, where circuits/spelf.sp draws 23.4 um squares of cap_cmim (0.825 pF at tt). With the drawn
