@@ -232,7 +232,8 @@ Output common mode with degenerated Z sinks
    -29, -50, -18 and -21 mV, and the Z sources at 3.4 uA to -15, -45, +3 and -6 mV. The Z
    sources at 3.7 uA gave +9, -19, +28 and +17 mV and were kept; their noise is set by their
    100 kOhm and does not change. At 3.55 uA the operating point at ss_cold fell back to a
-   transient start.
+   transient start. With 3.7 uA the start-up bench gave 6.7 (ss_hot) to 44.0 mV (ss_cold)
+   on the extracted core (commit 281962c).
 
 X1 load of the block benches
    The dcca and buffer block benches loaded X1 and the output buffer with an ideal 0.35 pF for
