@@ -187,7 +187,7 @@ def test_drawn_values_come_from_the_circuits():
     drawn = passives.Drawn(".")
     assert drawn.resistors["rq"]["l"] == pytest.approx(43.52e-6)
     assert drawn.resistors["r"]["l"] == pytest.approx(61.65e-6)
-    assert drawn.cf["w"] == pytest.approx(23.4e-6)
+    assert drawn.cf["w"] == pytest.approx(25.2e-6)
     assert drawn.source == pytest.approx(500)
     assert drawn.load == pytest.approx(2e-12)
     assert drawn.wire_x1 == pytest.approx(80e-15)
