@@ -172,9 +172,11 @@ def read_body(path):
 class Walk:
     """Runs a bench's body once per step, each step's deck started from the last solution."""
 
-    def __init__(self, setting, body):
+    def __init__(self, setting, body, params=()):
         self.setting = setting
         self.body = body
+        # .param lines after the fixture's, which they override
+        self.params = list(params)
         self.nodes = None
         self.solutions = {}
         self.done = []
@@ -183,7 +185,7 @@ class Walk:
 
     def deck(self, step, nodesets, control):
         lines = simulate.deck_head(self.setting, f"spelf walk, {step.range} code {step.code}")
-        lines += simulate.fixture_lines(self.setting)
+        lines += simulate.fixture_lines(self.setting) + self.params
         if nodesets:
             # direct Newton from the nodesets; the sign-off options skip it
             lines += [".option noopiter=0"] + nodesets
@@ -244,6 +246,9 @@ RESPONSE_STEPS = [Step(code, slow) for slow in (True, False) for code in (8, 9, 
 STABILITY_STEPS = [Step(code, slow) for slow in (True, False) for code in (8, 63)]
 # the supply sweep's operating point starts from the signal sweep's
 PSRR_STEPS = [Step(32, False)]
+THD_STEPS = [Step(32, False)]
+# -0.53 dB from the source, so 1.063 Vppd in gives 1 Vppd out
+THD_PARAMS = [".param tone_amp=0.5315"]
 
 
 def response_outputs(step):
@@ -259,14 +264,19 @@ def psrr_outputs(step):
     return ["psrr_signal.txt", "psrr_supply.txt"]
 
 
-BENCHES = {"response": (RESPONSE_STEPS, response_outputs, post.response_figures),
-           "stability": (STABILITY_STEPS, stability_outputs, post.stability_figures),
-           "psrr": (PSRR_STEPS, psrr_outputs, post.psrr_figures)}
+def thd_outputs(step):
+    return ["thd_out.txt"]
 
 
-def walk_bench(setting, deck, steps, outputs):
+BENCHES = {"response": (RESPONSE_STEPS, response_outputs, post.response_figures, []),
+           "stability": (STABILITY_STEPS, stability_outputs, post.stability_figures, []),
+           "psrr": (PSRR_STEPS, psrr_outputs, post.psrr_figures, []),
+           "thd": (THD_STEPS, thd_outputs, post.thd_figures, THD_PARAMS)}
+
+
+def walk_bench(setting, deck, steps, outputs, params=()):
     """Runs a bench deck's control section at each step; returns the walk for its report."""
-    walk = Walk(setting, read_body(os.path.join(setting.root, deck)))
+    walk = Walk(setting, read_body(os.path.join(setting.root, deck)), params)
     walk.run(steps, outputs)
     return walk
 
@@ -282,10 +292,10 @@ def main(argv):
     if len(argv) != 3 or argv[1] not in BENCHES:
         print(f"usage: python3 -m model.walk {{{','.join(BENCHES)}}} DECK", file=sys.stderr)
         return 2
-    steps, outputs, figures = BENCHES[argv[1]]
+    steps, outputs, figures, params = BENCHES[argv[1]]
     try:
         setting = simulate.Setting.from_environment()
-        walk_bench(setting, argv[2], steps, outputs).report()
+        walk_bench(setting, argv[2], steps, outputs, params).report()
         figures(setting.folder)
     except MeasureError as error:
         print(f"walk error: {error}", file=sys.stderr)
