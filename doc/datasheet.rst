@@ -144,11 +144,9 @@ Each figure is the least, the typical and the greatest value over the four corne
 (3.6 V, -20 C, bcs passives). Typical is tt. Rows with mismatch take 8 fixed seeds at every
 corner, and their typical value is the median of the 8 tt samples.
 
-The extracted view is the sign-off run of 2026-12-21 on commit fc5ef1e, whose filter benches
-simulate the drawn DCCA core extracted with its capacitance. The schematic view is the sign-off
-run of 2026-12-20 on commit 4b81bd4, before the core was drawn. The circuits of both runs are
-those of this release, except that the schematic run still held the DCCA's estimated plate and
-wire capacitors.
+The figures are those of the sign-off run inside `.ci/run` of 2026-12-21 on commit 388a96d,
+whose filter benches simulate the drawn DCCA core extracted with its capacitance. The other
+blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -156,94 +154,77 @@ wire capacitors.
    * - row
      - limit
      - unit
-     - extracted min / typ / max
-     - schematic min / typ / max
+     - min / typ / max
    * - corner frequency ratio error
      - 2
      - %
-     - 0.61 / 0.91 / 4.02, 18 of 32 samples refused
-     - 0.64 / 1.33 / 4.47, 15 of 32 samples refused
+     - 0.62 / 1.14 / 5.33, 8 of 32 samples refused
    * - slow range at code 8
      - max 100
      - kHz
-     - 62.0 / 77.0 / 97.6
-     - 61.3 / 74.5 / 92.4
+     - 61.9 / 77.2 / 97.9
    * - fast range at code 63
      - min 3
      - MHz
-     - 3.30 / 4.08 / 5.14
-     - 3.30 / 4.02 / 4.99
+     - 3.32 / 4.07 / 5.13
    * - range overlap
      - min 10
      - %
-     - 15.3 / 16.9 / 18.8
-     - 15.1 / 16.6 / 18.5
+     - 15.0 / 16.6 / 18.6
    * - passband peaking
      - 0.5
      - dB
-     - 0.002 / 0.004 / 0.006
-     - 0.002 / 0.004 / 0.007
+     - 0.003 / 0.004 / 0.007
    * - corner frequency against code times step
      - 5
      - %
-     - tt only: 4.26
-     - tt only: 1.32
+     - tt only: 4.50
    * - passband gain at 100 kHz, logic loaded
      - -1 to 0
      - dB
-     - -0.60 / -0.55 / -0.52
-     - -0.60 / -0.55 / -0.52
+     - -0.60 / -0.54 / -0.53
    * - output common mode error after power-up
      - 50
      - mV
-     - 14.4 / 15.9 / 19.0
-     - 14.4 / 15.9 / 18.9
+     - 6.7 / 11.4 / 44.0
    * - supply current
      - 5
      - mA
-     - tt only: 4.46
-     - tt only: 4.44
+     - tt only: 4.41
    * - supply rejection at 1 MHz
      - min 40
      - dB
-     - 36.2 / 42.3 / 53.3
-     - 34.7 / 48.3 / 70.6
+     - 38.7 / 44.1 / 52.5, 5 of 32 samples refused
    * - THD, 1 Vppd, 100 kHz
      - -50
      - dBc
-     - -74.7 / -65.0 / -56.5
-     - -74.2 / -64.7 / -56.4
+     - THD_DS
    * - output noise, 10 kHz to 4 MHz
      - 200
      - uVrms
-     - 408 / 445 / 471
-     - 403 / 442 / 468
+     - 330 / 347 / 356, the ss_hot run refused
    * - buffer phase margin
      - min 60
      - deg
-     - 70.7 / 76.5 / 79.4
-     - 70.2 / 75.5 / 78.4
+     - 69.2 / 75.8 / 79.6
    * - common-mode loop phase margin
      - min 45
      - deg
-     - 85.2 / 85.7 / 86.2
-     - 85.3 / 85.7 / 86.2
+     - 87.9 / 88.3 / 88.9
    * - DCCA transfer peaking
      - 1
      - dB
-     - 4.27 / 4.85 / 6.04
-     - 3.88 / 3.93 / 4.63
+     - 2.02 / 2.72 / 3.81
 
 The corner frequency ratio error is given over the runs that measured it. A run is refused where
 the output offset at code 8 of the slow range leaves no room for the signal in the buffers, and
-the row is then unmet in that run. Supply rejection, noise, the ratio and the DCCA transfer
-peaking miss their limits, and each stands with its best figure and its recorded attempts in
-signoff/pending and doc/failures.rst. The stretch rows (50 dB of rejection and -60 dBc of THD)
-are missed too.
+the row is then unmet in that run. Supply rejection and noise runs are refused where the
+filter's operating point did not converge. Supply rejection, noise, the ratio and the DCCA
+transfer peaking miss their limits, and each stands with its best figure and its recorded
+attempts in signoff/pending and doc/failures.rst. The stretch rows (50 dB of rejection and -60
+dBc of THD) are missed too.
 
-The model view comes from the model bench, run on commit c1a832c on 2026-12-21 at tt
-(`signoff sim signoff/spelf.toml model --corner tt`) and at the three other corners in one
-further call. The model takes the DCCA's bit weights, input impedance and output capacitance,
+The model view comes from the model bench in the same run. The model takes the DCCA's bit weights, input impedance and output capacitance,
 the buffers' gain and delay, the capacitor bank and the resistors from block runs of the
 extracted core and the schematic blocks at the same corner, and predicts every code of both
 ranges. The same runs simulate the transistor filter at the eight codes of each range, and the
@@ -259,34 +240,33 @@ model agreement row compares the two.
    * - model against transistors on corner frequency
      - 3
      - %
-     - 0.56 / 0.87 / 0.88
+     - 0.47 / 0.81 / 0.81
    * - peaking over every code of both ranges
      - 0.5
      - dB
-     - 0.00099 / 0.00101 / 0.00106
+     - 0.00112 / 0.00116 / 0.00123
    * - slow range at code 8
      - max 100
      - kHz
-     - 62.0 / 77.7 / 98.4
+     - 62.1 / 77.8 / 98.6
    * - fast range at code 63
      - min 3
      - MHz
-     - 3.31 / 4.08 / 5.14
+     - 3.33 / 4.08 / 5.13
    * - range overlap
      - min 10
      - %
-     - 15.3 / 16.8 / 18.6
+     - 15.3 / 16.5 / 18.5
    * - output noise, 10 kHz to 4 MHz, from block noise densities
      - 200
      - uVrms
-     - 408 / 445 / 471
+     - 330 / 347 / 356
 
 Every code from 8 to 63 of both ranges at the four corners, and the output noise at every
 code, are given by the model in doc/model_records.rst.
 
 The control logic is judged once, with no process corner, by its Icarus testbench and by the
-stock OpenROAD flow (`signoff sim signoff/spelf.toml logic` and `flow`, commit c1a832c,
-2026-12-21).
+stock OpenROAD flow, in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -320,7 +300,8 @@ Curves
 .. image:: response_tt.png
 
 Response at tt, codes 8, 9, 15, 16, 31, 32, 48 and 63 of both ranges, from the response bench of
-the sign-off run of 2026-12-21 on commit fc5ef1e, extracted view (doc/plot_response.py).
+the sign-off run inside `.ci/run` of 2026-12-21 on commit 388a96d, extracted view
+(doc/plot_response.py).
 
 .. image:: psrr_tt.png
 
@@ -330,9 +311,8 @@ and falls at both ends of the band.
 
 .. image:: noise_tt.png
 
-Differential output noise density at tt, fast range, code 63, from `signoff sim
-signoff/spelf.toml noise --corner tt` on 2026-12-21 (commit 02f63f2, extracted view), which
-gave 445 uVrms from 10 kHz to 4 MHz (doc/plot_noise.py). Flicker noise of the DCCAs sets the
+Differential output noise density at tt, fast range, code 63, from the noise bench of the same
+run (extracted view), which gave 347 uVrms from 10 kHz to 4 MHz (doc/plot_noise.py). Flicker noise of the DCCAs sets the
 slope below 1 MHz.
 
 .. image:: thd_model.png
@@ -347,5 +327,5 @@ signoff/pending.
 
 .. image:: dcca_layout.png
 
-The drawn DCCA core, 284.6 by 308.3 um, with the common-centroid ladder array on the centre line
+The drawn DCCA core, 633.8 by 305.0 um, with the common-centroid ladder array on the centre line
 and the two halves mirrored about it (doc/plot_layout.py).

@@ -187,7 +187,12 @@ Walk of the codes
    iterations. Against the former deck, which solved each code from its junction guesses, the
    response bench at tt on the extracted core gave every corner frequency within 0.005% and the
    same code 8 offsets (runs of 2026-12-21 on commits d13497f and e218096), in 2.5 minutes
-   against 7 on the same loaded machine.
+   against 7 on the same loaded machine. In `.ci/run` of commit d6722c6 the thd bench's
+   operating point, solved from the junction guesses at the sign-off tolerance of 1e-4, failed
+   at tt and ff_cold and fell back to a transient start, after which the transient stopped on
+   a time step too small. The thd bench now walks one step as well: its operating point is
+   solved at 1e-3, and the transient's own operating point at 1e-4 starts from that solution by
+   nodesets and converged in direct Newton at all four corners.
 
 Oscillation during the second VDD ramp at ss_cold
    The startup bench's ss_cold run took 30.9 minutes against about 8 at the other corners in
@@ -404,10 +409,10 @@ Oscillation during the second VDD ramp, found
 Still open
 ----------
 
-These rows miss in the sign-off run of 2026-12-21 on commit fc5ef1e, whose filter benches
-simulate the extracted core, and stand in signoff/pending with their figures. Each lists the
-attempts made on it so far. The schematic run of 2026-12-20 on commit 4b81bd4 is given beside
-each where it differs.
+These rows miss in the sign-off run of `.ci/run` of 2026-12-21 on commit 388a96d, whose filter
+benches simulate the extracted core, and stand in signoff/pending with their figures. Each lists
+the attempts made on it, those on the DCCA's third revision last. The figures of the run of
+commit fc5ef1e, before that revision, are given first.
 
 Ratio
    4.02% at ff_cold sample 6 where measured, and 18 of 32 mismatch runs refused at slow code 8
@@ -426,6 +431,14 @@ Ratio
    The refused runs come from the DCCA's Z offset, about 0.85 uA (1 sigma) per side against
    0.3 uA. Z1's offset is referred to the output through 1/alpha, and the servo's trim range of
    about 1.2 uA does not cover every Z2 offset.
+
+   On the revised DCCA: 5.33% at ss_cold sample 1 where measured, 0.63 to 3.67% without
+   mismatch (ss_cold), and 8 of 32 runs refused for offsets of 103.5 to 160.7 mV.
+
+   4. Cf at a 23.4 um side: 0.68 to 4.23% without mismatch (ff_cold).
+   5. Cf at 25.4 um: 0.70 to 3.00% (ss_cold).
+   6. Cf at 25.2 um: 0.68 to 2.78% with the Z sources at 3 uA, and 0.63 to 3.67% once they were
+      raised to 3.7 uA for the output common mode (Output common mode with degenerated Z sinks).
 
 PSRR
    36.2 dB at ss_cold sample 1, 10 of 32 runs under 40 dB. On the schematic: 34.7 dB at ff_cold
@@ -454,6 +467,16 @@ PSRR
    quiet local supply or references taken from one, rather than one more cascode. New devices
    also change every later mismatch draw, so eight seeds compare spreads, not samples.
 
+   On the revised DCCA: 38.66 dB at ss_cold sample 5, 2 of 27 measured runs under 40 dB, and 5
+   runs refused for an operating point that did not converge.
+
+   4. Cascoded error-amplifier tail, Z sources at 3 uA over 100 kOhm and degenerated CMFB
+      sinks: 40.9 to 50.8 dB at tt over 8 seeds (design runs of the core).
+   5. As 4 with degenerated boost loads: 47.0 to 67.9 dB on the schematic but 37.0 to 46.7 dB
+      with the extracted core at tt, whose coupling path was not traced; not kept.
+   6. As 4 with degenerated terminal bias sources and the Z sources at 3.7 uA: 38.66 to 52.49
+      dB over the four corners.
+
 Noise
    407.7 to 471.2 uV against 200 (on the schematic 402.7 to 467.7 uV).
 
@@ -470,6 +493,17 @@ Noise
    Flicker current goes as I/L^2 at a fixed overdrive while the delay goes as L^2, so at these
    currents the DCCA's noise and speed budgets pull against each other.
 
+   On the revised DCCA: 329.5 to 355.8 uV, the ss_hot run refused for its operating point.
+
+   5. Boosted terminals without bias, four ways (Third revision of the DCCA): none kept the gain
+      ratio and the boost loops' margin together.
+   6. Degenerated boost loads: the terminals' share fell from 183 to 152 uV at tt but their
+      replica lines added 62 uV; not kept.
+   7. Ladder units at 1.4 and 1.8 times their resistance, degenerated terminal bias sources,
+      degenerated error-amplifier load: 348.6 uV at tt in the filter, 306 to 388 uV for the two
+      DCCAs in the block bench. The copies (231 to 244 uV) and ladder terminals (164 to 287 uV)
+      still carry the flipped followers' bias.
+
 DCCA transfer peaking
    4.27 to 6.04 dB against the loads' Norton current, with the X error loop's margin at 38.3 to
    55.2 deg (on the schematic 3.87 to 4.63 dB and 42.6 to 46.3 deg). The extracted core raised it
@@ -480,3 +514,12 @@ DCCA transfer peaking
       delay (dcca bench at tt); an RC snubber at X raised it.
    3. Redesign with 0.4 pF and about 1 kOhm of rppd in the compensation: 1.43 to 1.97 dB at tt
       in the block bench, 3.9 dB in the whole filter.
+   On the revised DCCA: 2.02 to 3.81 dB (ff_cold), with the X loop at 49.2 to 56.1 deg in the
+   filter.
+
+   4. 0.6 pF alone: 57.7 deg at ff_cold in the block bench; 2 kOhm alone: 52.6 deg; 0.5 pF with
+      2 kOhm: 58.8 deg.
+   5. 0.6 pF with 2 kOhm: 65.6 to 78.1 deg in the block bench with Cf at 23.4 um, 2.1 to 3.9 dB
+      in the filter.
+   6. Cf raised to 25.2 um for the ratio: 52.2 to 62.6 deg with the X1 load in the block bench,
+      2.02 to 3.81 dB in the filter.

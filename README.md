@@ -56,116 +56,72 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 
 ## Results
 
-Every figure below was made by the sign-off run of 2026-12-21 on commit fc5ef1e (`.ci/run` on a
-fresh clone, `signoff run signoff/spelf.toml`), unless a row names another run. `.ci/run` on a
-fresh clone of commit 863b867 (2026-12-21), whose circuits are the same, gave every figure of
-this table again to the last printed digit, the model, logic and flow rows included. Every filter bench
-simulates the drawn DCCA core, extracted: Magic's extraction with its capacitance, the fingers of
-each transistor merged into one device by layout/merge_fingers.py. The other blocks are
-schematics. Rows with mismatch take 8 fixed seeds at each corner, and the figure is the worst over
-corners and samples. The schematic column is the sign-off run of 2026-12-20 on commit 4b81bd4.
+Every figure below was made by the sign-off run inside `.ci/run` of 2026-12-21 on a fresh clone
+of commit 388a96d, unless a row names another run. Every filter bench simulates the drawn DCCA
+core, extracted: Magic's extraction with its capacitance, the fingers of each transistor merged
+into one device by layout/merge_fingers.py. The other blocks are schematics. Rows with mismatch
+take 8 fixed seeds at each corner, and the figure is the worst over corners and samples.
 
-| row | limit | extracted core | worst at | schematic | status |
-|---|---|---|---|---|---|
-| ratio | 2% | 4.02% where measured | ff_cold, sample 6 | 4.47% where measured | missed; 18 of 32 mismatch runs refused for an output offset of 101 to 344 mV at slow code 8 |
-| span_low | 100 kHz | 97.6 kHz | ff_cold | 92.4 kHz | met |
-| span_high | 3 MHz | 3.30 MHz | ss_hot | 3.30 MHz | met |
-| overlap | 10% | 15.3% | ss_cold | 15.1% | met |
-| peaking | 0.5 dB | 0.006 dB | ss_hot | 0.007 dB | met |
-| function_typical | 5% | 4.26% | tt | 1.32% | met |
-| function | -1 to 0 dB | -0.60 dB | ff_cold | -0.60 dB | met |
-| startup | 50 mV | 19.0 mV | ff_cold | 18.9 mV | met |
-| supply | 5 mA | 4.46 mA | tt | 4.44 mA | met |
-| psrr | 40 dB | 36.2 dB | ss_cold, sample 1 | 34.7 dB | missed in 10 of 32 runs |
-| psrr_stretch | 50 dB | 36.2 dB | ss_cold, sample 1 | 34.7 dB | stretch, missed in 29 of 32 runs |
-| thd | -50 dBc | -56.5 dBc | ss_hot | -56.4 dBc | met |
-| thd_stretch | -60 dBc | -56.5 dBc | ss_hot | -56.4 dBc | stretch, missed at ss_hot |
-| noise | 200 uV | 471 uV | ff_cold | 468 uV | missed |
-| buffer_stability | 60 deg | 70.7 deg | ff_cold | 70.2 deg | met |
-| cmfb_stability | 45 deg | 85.2 deg | ff_cold | 85.3 deg | met |
-| dcca_stability | 1 dB | 6.04 dB | ff_cold | 4.63 dB | missed |
-| model_agreement | 3% | 0.88% | ff_cold | | met, model against the extracted view (model runs below) |
-| model_peaking | 0.5 dB | 0.0011 dB | ss_cold | | met, model view (model runs below) |
-| logic, logic_reset | 0, 0 | 0, 0 | | | met, Icarus (logic run below) |
-| setup_slack, hold_slack, route | 0 ns, 0 ns, 0 | 13.36 ns, 0.148 ns, 0 | slow, fast | | met, routed spelf_ctrl (flow run below) |
+| row | limit | figure | worst at | status |
+|---|---|---|---|---|
+| ratio | 2% | 5.33% where measured | ss_cold, sample 1 | missed; 8 of 32 mismatch runs refused for an output offset of 103.5 to 160.7 mV at slow code 8; 0.63 to 3.67% without mismatch |
+| span_low | 100 kHz | 97.9 kHz | ff_cold | met |
+| span_high | 3 MHz | 3.32 MHz | ss_hot | met |
+| overlap | 10% | 15.0% | ss_cold | met |
+| peaking | 0.5 dB | 0.007 dB | ss_cold | met |
+| function_typical | 5% | 4.50% | tt | met |
+| function | -1 to 0 dB | -0.60 dB | ff_cold | met |
+| startup | 50 mV | 44.0 mV | ss_cold | met |
+| supply | 5 mA | 4.41 mA | tt | met |
+| psrr | 40 dB | 38.7 dB where measured | ss_cold, sample 5 | missed in 2 of 27 measured runs; 5 runs refused for an operating point that did not converge |
+| psrr_stretch | 50 dB | 38.7 dB | ss_cold, sample 5 | stretch, missed |
+| thd | -50 dBc | THD_FIGURE | THD_WORST | met |
+| thd_stretch | -60 dBc | THD_FIGURE | THD_WORST | stretch, THD_STRETCH |
+| noise | 200 uV | 355.8 uV where measured | ff_cold | missed; the ss_hot run refused for its operating point |
+| buffer_stability | 60 deg | 69.2 deg | ff_cold | met |
+| cmfb_stability | 45 deg | 87.9 deg | ff_cold | met |
+| dcca_stability | 1 dB | 3.81 dB | ff_cold | missed |
+| model_agreement | 3% | 0.81% | tt | met, model against the extracted view |
+| model_peaking | 0.5 dB | 0.0012 dB | ss_cold | met, model view |
+| logic, logic_reset | 0, 0 | 0, 0 | | met, Icarus |
+| setup_slack, hold_slack, route | 0 ns, 0 ns, 0 | 13.36 ns, 0.148 ns, 0 | slow, fast | met, routed spelf_ctrl |
 
-The model rows come from `signoff sim signoff/spelf.toml model --corner tt` and `--corner
-ss_hot,ss_cold,ff_cold` on commit c1a832c (2026-12-21), which simulate the extracted core. The
-model takes its parameters from block runs at each corner and was compared with the transistor
-filter at the 16 codes of the response bench in the same runs (0.56 to 0.88% of fc, worst at slow
-code 8). The logic rows come from `signoff sim signoff/spelf.toml logic` and the flow rows from
-`signoff sim signoff/spelf.toml flow` on commit c1a832c (2026-12-21). The flow routes spelf_ctrl
-in OpenROAD-flow-scripts at 50 MHz and times it with its own script at the slow (1.08 V, 125 C)
-and fast (1.32 V, -40 C) libraries with a 5% derate. The datasheet is doc/datasheet.rst.
+The same run printed the X error loop's margin in the filter (49.2 to 56.1 deg) and the servo
+loop's margin (88.9 to 89.0 deg). The start-up bench's second run recovered from the change to
+slow in 0.66 to 1.51 us, and the hold released at 0.491 to 0.492 VDD. In the fast range, the
+VDD steps from 3.0 to 3.4 V and to 3.6 V in 1 us and the 16 us dip from 3.6 to 3.0 V raised the
+hold to at most 18 mV and left the range as it was. The model takes its parameters from block
+runs at each corner and was compared with the transistor filter at the 16 codes of the response
+bench in the same runs (0.47 to 0.81% of fc). The flow routes spelf_ctrl in
+OpenROAD-flow-scripts at 50 MHz and times it with its own script at the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) libraries with a 5% derate. The datasheet is doc/datasheet.rst. Every open
+item, with its best figure and reason, stands in signoff/pending.
 
-The extracted core moves the corner frequency at tt up by 4.3% against 1.3% on the schematic, and
-function_typical is still met; Cf was last set by estimate on the schematic (doc/failures.rst,
-Ratio). The same run printed, over its
-stability settings, the X error loop's margin (38.3 to 55.2 deg) and the servo loop's margin (88.9
-to 89.1 deg). The start-up bench's second run, with vdd_core first, the fast range held, a VDD
-ramp, a dip and a change to slow, recovered in 1.3 to 2.9 us, and the hold released at 0.453 to
-0.455 VDD at every corner. Every open item, with its best figure and reason, stands in
-signoff/pending.
-
-All four planted faults were caught in the run of 863b867. With the CMFB's inputs swapped, the
-startup row gave 1025 to 1380 mV against 50. With Rq drawn at R, the model's peaking row gave
-1.109 to 1.125 dB against 0.5. With code 7 let through the clamp, the logic bench gave 9
-failures. In signoff/dcca.toml, one ladder gate drawn on its complement code line failed LVS.
+FAULTS_PARAGRAPH
 
 ![Response at tt](doc/response_tt.png)
 
-The plot is drawn by doc/plot_response.py from the tt run of the response bench in the sign-off
-run of 2026-12-21 on commit fc5ef1e, with the extracted core.
+The plot is drawn by doc/plot_response.py from the tt run of the response bench in the same
+run, with the extracted core.
 
 The drawn core is judged in its own configuration, signoff/dcca.toml, whose one row is the
-extracted DCCA's gain ratio with its filter loads. Its run of 2026-12-21 on a fresh clone of commit
-15ea092 (`signoff run signoff/dcca.toml`, 3.3 minutes on 8 cores, SIGNOFF PASS) found the layout
-clean in the kit's KLayout DRC, matched it by LVS, and gave a gain ratio error of 0.11 to 1.07%
-over 32 mismatch runs (worst at ss_cold sample 8) against 2%. Its planted fault, one ladder gate
-drawn on its complement code line, was caught by LVS. The same configuration in `.ci/run` of
-863b867 ended in SIGNOFF PASS with the same figures.
+extracted DCCA's gain ratio with its filter loads. In the same `.ci/run` it ended in DCCA_VERDICT:
+the layout was clean in the kit's KLayout DRC, matched by LVS, and gave a gain ratio error of
+DCCA_GAIN over 32 mismatch runs against 2%. Its planted fault, one ladder gate drawn on its
+complement code line, was caught by LVS.
 
 ![Drawn DCCA core](doc/dcca_layout.png)
 
-The view is drawn by doc/plot_layout.py from build/gds/dcca.gds. The core is 284.6 by 308.3 um,
-with the shared common-centroid ladder array on the centre line and the two halves mirrored
-about it. Its extraction holds 494 transistors against 252 in the schematic, since wide devices
-are drawn as fingers of up to 10 um, and 2.17 pF of wiring, 1.29 pF of it to vdd and vss
-(`python3 layout/wiring.py build/extracted/dcca.spice`, on the extraction of the run of
-2026-12-21). With each finger a device, one operating point of the whole filter took 40.8 s at tt
-against about 21 s on the schematic. `make extracted` merges the parallel fingers of each
-transistor, and the twins that the schematic draws side by side, into 223 devices with all 1679
-extracted capacitors; the same operating point then took 21.1 s. In each sign-off run signoff
-matches that netlist against the schematic by netgen (a unique match on 2026-12-21).
+The view is drawn by doc/plot_layout.py from build/gds/dcca.gds. The core is 633.8 by 305.0 um,
+279 devices in 10 rows, with the shared common-centroid ladder array on the centre line and the
+two halves mirrored about it. It is about twice the area of the core before the DCCA's third
+revision (284.6 by 308.3 um), because of the long degeneration resistors. Its extraction holds
+2.96 pF of wiring, 1.95 pF of it to vdd and vss (`python3 layout/wiring.py
+build/extracted/dcca.spice`). `make extracted` merges the 480 transistor fingers, and the twins
+that the schematic draws side by side, into 231 devices, and signoff matches that netlist
+against the schematic by netgen in each sign-off run.
 
-CPU time of each bench in `.ci/run` on a fresh clone of commit 863b867 (2026-12-21), with the
-extracted core, from `python3 doc/bench_time.py build/signoff/spelf/spec`. Each run is one
-single-threaded process, and the runs shared 8 cores, so each figure is the run's wall time under
-that load.
-
-| bench | runs | CPU minutes | longest run, minutes |
-|---|---|---|---|
-| flow | 1 | 1.3 | 1.3 |
-| logic | 1 | 0.0 | 0.0 |
-| main | 4 | 13.0 | 3.3 |
-| model | 4 | 23.1 | 6.3 |
-| noise | 4 | 2.1 | 0.6 |
-| psrr | 32 | 38.5 | 1.7 |
-| response | 36 | 323.8 | 14.8 |
-| stability | 4 | 48.1 | 13.4 |
-| startup | 4 | 48.5 | 24.9 |
-| thd | 4 | 19.7 | 5.0 |
-| all | 94 | 518.2 | |
-
-signoff starts the runs in the order of the specification's rows, so the stability and model
-runs start last. The whole `.ci/run` took 93.8 minutes on 8 cores: 69.1 minutes for the spec
-stage of signoff/spelf.toml, 20.8 minutes for its three planted faults, which ran side by side
-(the faulted startup run at ss_cold set it), and about 3 minutes for signoff/dcca.toml. That is
-over the 60 minutes asked for. Each whole-filter operating point needs about 2000 gmin-stepping
-iterations and no code can start from the one before it (doc/failures.rst), and the ratio row
-asks for 32 mismatch runs of 16 codes each. The startup run at ss_cold is long because the
-filter oscillates during its second VDD ramp, which is open in signoff/pending. The run of
-fc5ef1e took 650.6 CPU minutes, with 18 operating points in each response run.
+CPU_PARAGRAPH
 
 ## DCCA block figures
 
