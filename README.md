@@ -105,9 +105,12 @@ The plot is drawn by doc/plot_response.py from the tt run of the response bench 
 run, with the extracted core.
 
 The drawn core is judged in its own configuration, signoff/dcca.toml, whose one row is the
-extracted DCCA's gain ratio with its filter loads. In the same `.ci/run` it ended in DCCA_VERDICT:
+extracted DCCA's gain ratio with its filter loads. Its run on the revised core with the Z sources
+at 3 uA (`signoff run signoff/dcca.toml`, 2026-12-21, commit 5649cb6) ended in SIGNOFF PASS:
 the layout was clean in the kit's KLayout DRC, matched by LVS, and gave a gain ratio error of
-DCCA_GAIN over 32 mismatch runs against 2%. Its planted fault, one ladder gate drawn on its
+at most 0.87% over 32 mismatch runs against 2% (1.07% before the revision). With the Z sources at
+3.7 uA, DRC and LVS passed again (`signoff run signoff/dcca.toml --only drc,lvs`, commit 281962c);
+its gain ratio was not rerun there. Its planted fault, one ladder gate drawn on its
 complement code line, was caught by LVS.
 
 ![Drawn DCCA core](doc/dcca_layout.png)
@@ -121,7 +124,33 @@ build/extracted/dcca.spice`). `make extracted` merges the 480 transistor fingers
 that the schematic draws side by side, into 231 devices, and signoff matches that netlist
 against the schematic by netgen in each sign-off run.
 
-CPU_PARAGRAPH
+Wall time of each bench's runs in `.ci/run` on a fresh clone of commit d6722c6 (2026-12-21),
+whose circuits and benches are those of 388a96d except the thd bench, from each run folder's
+first to last write. Each run is one single-threaded process, and the runs shared 8 cores.
+
+| bench | runs | minutes, all runs | longest run, minutes |
+|---|---|---|---|
+| flow | 1 | 1.4 | 1.4 |
+| logic | 1 | 0.0 | 0.0 |
+| main | 4 | 87.7 | 24.5 |
+| model | 4 | 13.5 | 3.5 |
+| noise | 4 | 4.3 | 1.7 |
+| psrr | 32 | 98.8 | 15.3 |
+| response | 36 | 143.9 | 12.8 |
+| stability | 4 | 13.8 | 3.7 |
+| startup | 4 | 119.2 | 30.8 |
+| thd | 4 | 24.6 | 7.3 |
+| all | 94 | 507.2 | |
+
+The spec stage of signoff/spelf.toml took 47.7 minutes on 8 cores, against 69.1 in the last
+landed run (commit 863b867). The response runs fell from 323.8 to 143.9 minutes and the
+stability runs from 48.1 to 13.8, since every code after the first now converges in 12 to 14
+Newton iterations. Three costs remain. The first operating point of each mismatch run takes
+up to 3900 gmin iterations, and in 5 psrr runs it never converged (42007 iterations), which made
+the psrr runs 98.8 minutes. The main and startup transients took 22 and 30 minutes a run under
+the full load of 8 runs, where the same decks took 5.5 and 11 minutes in runs of 8 on the same
+machine before the Z sources were raised to 3.7 uA (commit 3bb8ee0); the cause was not traced.
+That run was stopped during its planted faults, since its thd row had already failed. RUN2_SENTENCE
 
 ## DCCA block figures
 
