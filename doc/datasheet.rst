@@ -305,8 +305,8 @@ the sign-off run inside `.ci/run` of 2026-12-21 on commit 388a96d, extracted vie
 
 .. image:: psrr_tt.png
 
-Supply rejection against frequency at tt, fast range, code 32, for the 8 mismatch samples of the
-same run, extracted view (doc/plot_psrr.py). The rejection is highest between 200 kHz and 1 MHz
+Supply rejection against frequency at tt, fast range, code 32, for the mismatch samples of the
+same run whose operating point converged (5 of 8), extracted view (doc/plot_psrr.py). The rejection is highest between 200 kHz and 1 MHz
 and falls at both ends of the band.
 
 .. image:: noise_tt.png

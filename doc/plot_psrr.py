@@ -17,9 +17,11 @@ from measure.wrdata import read_ac  # noqa: E402
 
 
 def main(bench_folder, corner, output="doc/psrr_tt.png"):
-    folders = sorted(glob.glob(os.path.join(bench_folder, f"{corner}_sample_*")))
+    samples = sorted(glob.glob(os.path.join(bench_folder, f"{corner}_sample_*")))
+    # a sample whose operating point did not converge wrote no sweep and is left out
+    folders = [folder for folder in samples if os.path.exists(os.path.join(folder, "psrr_supply.txt"))]
     if not folders:
-        raise SystemExit(f"no {corner} samples in {bench_folder}")
+        raise SystemExit(f"no {corner} samples with sweeps in {bench_folder}")
 
     figure, axes = plt.subplots(figsize=(8, 4.5), dpi=90)
     for folder in folders:
@@ -31,7 +33,8 @@ def main(bench_folder, corner, output="doc/psrr_tt.png"):
     axes.axvline(1e6, color="grey", linewidth=0.5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("rejection (dB)")
-    axes.set_title(f"supply rejection at {corner}, fast range, code 32, 8 mismatch samples")
+    axes.set_title(f"supply rejection at {corner}, fast range, code 32, "
+                   f"{len(folders)} of {len(samples)} mismatch samples")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=4)
     figure.tight_layout()
