@@ -198,7 +198,7 @@ blocks are schematics.
    * - THD, 1 Vppd, 100 kHz
      - -50
      - dBc
-     - THD_DS
+     - -74.8 / -65.3 / -56.0
    * - output noise, 10 kHz to 4 MHz
      - 200
      - uVrms
@@ -320,7 +320,7 @@ slope below 1 MHz.
 THD against output amplitude at 100 kHz, fast range, code 32, from the model (``make records``,
 doc/model_records.rst). The model takes the DCCA's and the buffers' DC transfer curves from block
 runs at each corner and solves the half filter by harmonic balance. It gives -95 dBc at 1 Vppd
-at ss_hot, where the transistor filter's transient gives -56.5 dBc, so the distortion of the
+at ss_hot, where the transistor filter's transient gives -56.0 dBc, so the distortion of the
 filter comes from effects that DC curves do not hold. The curve is therefore not a prediction of
 THD, and the transistor rows above are the figures to use. This is listed as open in
 signoff/pending.

@@ -75,8 +75,8 @@ take 8 fixed seeds at each corner, and the figure is the worst over corners and 
 | supply | 5 mA | 4.41 mA | tt | met |
 | psrr | 40 dB | 38.7 dB where measured | ss_cold, sample 5 | missed in 2 of 27 measured runs; 5 runs refused for an operating point that did not converge |
 | psrr_stretch | 50 dB | 38.7 dB | ss_cold, sample 5 | stretch, missed |
-| thd | -50 dBc | THD_FIGURE | THD_WORST | met |
-| thd_stretch | -60 dBc | THD_FIGURE | THD_WORST | stretch, THD_STRETCH |
+| thd | -50 dBc | -56.0 dBc | ss_hot | met |
+| thd_stretch | -60 dBc | -56.0 dBc | ss_hot | stretch, missed at ss_hot |
 | noise | 200 uV | 355.8 uV where measured | ff_cold | missed; the ss_hot run refused for its operating point |
 | buffer_stability | 60 deg | 69.2 deg | ff_cold | met |
 | cmfb_stability | 45 deg | 87.9 deg | ff_cold | met |
@@ -97,7 +97,14 @@ OpenROAD-flow-scripts at 50 MHz and times it with its own script at the slow (1.
 fast (1.32 V, -40 C) libraries with a 5% derate. The datasheet is doc/datasheet.rst. Every open
 item, with its best figure and reason, stands in signoff/pending.
 
-FAULTS_PARAGRAPH
+The four planted faults are those of the last landed run (commit 863b867), where all four were
+caught: the CMFB's inputs swapped (startup row), Rq drawn at R (the model's peaking row), code 7
+let through the clamp (logic row) and one ladder gate drawn on its complement code line (LVS of
+signoff/dcca.toml). In the run of 388a96d, Rq drawn at R gave 1.109 to 1.121 dB of model
+peaking against 0.5. With the CMFB's inputs swapped, the startup bench gave 951 and 882 mV of
+common-mode error at tt and ss_hot, but refused both runs, since the differential output at rest
+(-165 and -120 mV) leaves no room for the signal. Whether signoff counts such refused runs as a
+catch was not known when these figures were written, because the fault stage was still running.
 
 ![Response at tt](doc/response_tt.png)
 
@@ -124,33 +131,35 @@ build/extracted/dcca.spice`). `make extracted` merges the 480 transistor fingers
 that the schematic draws side by side, into 231 devices, and signoff matches that netlist
 against the schematic by netgen in each sign-off run.
 
-Wall time of each bench's runs in `.ci/run` on a fresh clone of commit d6722c6 (2026-12-21),
-whose circuits and benches are those of 388a96d except the thd bench, from each run folder's
-first to last write. Each run is one single-threaded process, and the runs shared 8 cores.
+CPU time of each bench in the same run of 388a96d, from `python3 doc/bench_time.py
+build/signoff/spelf/spec`. Each run is one single-threaded process, and the runs shared 8
+cores, so each figure is the run's wall time under that load.
 
-| bench | runs | minutes, all runs | longest run, minutes |
+| bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| flow | 1 | 1.4 | 1.4 |
+| flow | 1 | 2.0 | 2.0 |
 | logic | 1 | 0.0 | 0.0 |
-| main | 4 | 87.7 | 24.5 |
-| model | 4 | 13.5 | 3.5 |
-| noise | 4 | 4.3 | 1.7 |
-| psrr | 32 | 98.8 | 15.3 |
-| response | 36 | 143.9 | 12.8 |
-| stability | 4 | 13.8 | 3.7 |
-| startup | 4 | 119.2 | 30.8 |
-| thd | 4 | 24.6 | 7.3 |
-| all | 94 | 507.2 | |
+| main | 4 | 17.5 | 4.9 |
+| model | 4 | 17.1 | 4.5 |
+| noise | 4 | 2.9 | 1.1 |
+| psrr | 32 | 94.2 | 15.3 |
+| response | 36 | 116.5 | 9.3 |
+| stability | 4 | 11.9 | 3.5 |
+| startup | 4 | 37.5 | 9.8 |
+| thd | 4 | 19.5 | 5.2 |
+| all | 94 | 319.2 | |
 
-The spec stage of signoff/spelf.toml took 47.7 minutes on 8 cores, against 69.1 in the last
-landed run (commit 863b867). The response runs fell from 323.8 to 143.9 minutes and the
-stability runs from 48.1 to 13.8, since every code after the first now converges in 12 to 14
-Newton iterations. Three costs remain. The first operating point of each mismatch run takes
-up to 3900 gmin iterations, and in 5 psrr runs it never converged (42007 iterations), which made
-the psrr runs 98.8 minutes. The main and startup transients took 22 and 30 minutes a run under
-the full load of 8 runs, where the same decks took 5.5 and 11 minutes in runs of 8 on the same
-machine before the Z sources were raised to 3.7 uA (commit 3bb8ee0); the cause was not traced.
-That run was stopped during its planted faults, since its thd row had already failed. RUN2_SENTENCE
+The spec stage of signoff/spelf.toml took 43.1 minutes on 8 cores, against 69.1 in the last
+landed run (commit 863b867, 518.2 CPU minutes). The response runs fell from 323.8 to 116.5 CPU
+minutes and the stability runs from 48.1 to 11.9, since every code after the first converges in
+12 to 14 Newton iterations, and the startup runs from 48.5 to 37.5 now that the filter no longer
+oscillates during its second VDD ramp. The first operating point of each run is still solved
+from the junction guesses, up to 3900 gmin iterations in a mismatch sample, and in 5 psrr
+samples it never converged (42007 iterations), which makes the psrr runs the largest cost after
+the response runs.
+
+The whole `.ci/run` of 388a96d had run 56 minutes when these figures were written, with the
+fault stage still running and signoff/dcca.toml after it.
 
 ## DCCA block figures
 
