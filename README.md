@@ -101,10 +101,12 @@ The four planted faults are those of the last landed run (commit 863b867), where
 caught: the CMFB's inputs swapped (startup row), Rq drawn at R (the model's peaking row), code 7
 let through the clamp (logic row) and one ladder gate drawn on its complement code line (LVS of
 signoff/dcca.toml). In the run of 388a96d, Rq drawn at R gave 1.109 to 1.121 dB of model
-peaking against 0.5. With the CMFB's inputs swapped, the startup bench gave 951 and 882 mV of
-common-mode error at tt and ss_hot, but refused both runs, since the differential output at rest
-(-165 and -120 mV) leaves no room for the signal. Whether signoff counts such refused runs as a
-catch was not known when these figures were written, because the fault stage was still running.
+peaking against 0.5. Code 7 through the clamp failed the logic bench. With the CMFB's inputs
+swapped, the startup bench read 882 to 1187 mV of common-mode error, but 3 of its 4 runs refused
+their figures, since the differential output at rest (-120 to -165 mV) leaves no room for the
+signal, and a refused run is no catch. The fault check therefore failed on that fault, which
+stands open in signoff/pending. The spec stage of that run ended SIGNOFF OPEN, and its fault
+stage took 15.7 minutes.
 
 ![Response at tt](doc/response_tt.png)
 
@@ -158,8 +160,8 @@ from the junction guesses, up to 3900 gmin iterations in a mismatch sample, and 
 samples it never converged (42007 iterations), which makes the psrr runs the largest cost after
 the response runs.
 
-The whole `.ci/run` of 388a96d had run 56 minutes when these figures were written, with the
-fault stage still running and signoff/dcca.toml after it.
+The `.ci/run` of 388a96d ended in SIGNOFF FAIL on the CMFB fault after 59.7 minutes, before
+signoff/dcca.toml; the fault is now listed as open, and the run was not repeated.
 
 ## DCCA block figures
 
