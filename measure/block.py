@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure import loop
-from measure.wrdata import MeasureError, emit, read_ac
+from measure.wrdata import MeasureError, emit, read_ac, read_text
 
 DUT = "xdut"
 Z_PORTS = ("zp", "zn")
@@ -72,11 +72,7 @@ def logical_lines(path, title=True, seen=None):
     if path in seen:
         return []
     seen.add(path)
-    try:
-        with open(path) as handle:
-            raw = handle.read().lower().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    raw = read_text(path).lower().splitlines()
 
     lines = []
     for text in raw[1:] if title else raw:
@@ -240,11 +236,7 @@ def z_current_lines(leaves, ports, ammeters):
 
 def read_printed(path):
     """Values that ngspice's print wrote, by name."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = read_text(path).splitlines()
     values = {}
     for line in lines:
         name, _, value = line.partition(" = ")
@@ -412,11 +404,7 @@ def instance_path(device):
 
 def read_raw_values(path):
     """Names and values of an ASCII rawfile of one point, as ngspice's write gives it."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    lines = read_text(path).splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])

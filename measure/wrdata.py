@@ -5,6 +5,15 @@ class MeasureError(Exception):
     pass
 
 
+def read_text(path):
+    """A file's text; a file that cannot be read is a measurement error."""
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+
 def read_table(path, columns):
     """Numeric table written by ngspice's wrdata, every row exactly `columns` wide."""
     rows = []

@@ -4,7 +4,7 @@ import re
 import sys
 
 from measure import post
-from measure.wrdata import MeasureError, emit
+from measure.wrdata import MeasureError, emit, read_text
 from model import simulate
 
 # The whole filter's operating point takes about 2000 gmin iterations from ngspice's junction
@@ -47,11 +47,7 @@ class Step:
 
 def read_solution(path):
     """Node voltages of an operating point written by ngspice's write in ascii, device nodes left out."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     head, separator, values = text.partition("Values:\n")
     if not separator or "Variables:\n" not in head:
         raise MeasureError(f"{path}: not an ascii raw file")
@@ -158,11 +154,7 @@ def predecessor(done, step):
 
 def read_body(path):
     """A bench's control lines for one step, between .control and .endc of its deck."""
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    text = read_text(path)
     match = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", text, re.MULTILINE | re.DOTALL)
     if not match:
         raise MeasureError(f"{path}: no .control section")
