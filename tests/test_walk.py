@@ -32,11 +32,11 @@ def solution_at(step):
 # solution files
 
 def test_solution_keeps_node_voltages_only():
-    solution = walk.read_solution(f"{CASES}/walk_solution_ok.raw")
+    solution = walk.read_solution(f"{CASES}/walk_solution_ok.txt")
     assert solution == {"vdd": 3.3, "xdut.b0": 3.3, "xdut.xls0.latch": 3.29, "outp": 1.65}
 
 
-@pytest.mark.parametrize("name", ["walk_solution_garbled.raw", "walk_solution_short.raw", "walk_no_such.raw",
+@pytest.mark.parametrize("name", ["walk_solution_garbled.txt", "walk_solution_short.txt", "walk_no_such.txt",
                                   "ac_ok.txt"])
 def test_bad_solution_fails(name):
     with pytest.raises(MeasureError):
