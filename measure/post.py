@@ -263,9 +263,16 @@ def startup_figures(folder):
     emit("cm_step_peak_mv", np.max(np.abs(vcm[after] - half)) * 1e3)
     offset = np.mean(vout[powered])
     emit("offset_mv", offset * 1e3)
-    require_signal_room(offset, "differential output at rest")
-    require_signal_room(np.mean(vout[stepped]), "differential output after the common-mode step")
-    emit("cm_error_mv", max(error_powered, error_stepped) * 1e3)
+    cm_error = max(error_powered, error_stepped)
+    if cm_error <= BUFFER_RANGE_V:
+        require_signal_room(offset, "differential output at rest")
+        require_signal_room(np.mean(vout[stepped]), "differential output after the common-mode step")
+    else:
+        # the buffers' inputs are outside their range, so the differential output tells
+        # nothing of signal room; the common-mode error itself is the figure that fails
+        print(f"note: common-mode error of {cm_error * 1e3:.1f} mV is outside the buffers' input "
+              f"range of {BUFFER_RANGE_V * 1e3:.0f} mV; the signal-room check is not applied")
+    emit("cm_error_mv", cm_error * 1e3)
     emit("idd_ma", np.mean(idd[powered]) * 1e3)
 
     # second run: recovery from the change to slow after the vdd ramp and dip

@@ -1,3 +1,4 @@
+import copy
 import math
 import os
 import re
@@ -22,6 +23,8 @@ CODE_OUTPUTS = ("xdut.b{bit}", "xdut.bn{bit}")
 RANGE_OUTPUTS = ("xdut.slow", "xdut.slown")
 CODE_LINES = ("c{bit}", "cn{bit}")
 RANGE_LINES = ("range", "rangen")
+# a mismatch sample's header loads the kit's _mismatch model sections
+MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\S+?)_mismatch[ \t]*$", re.MULTILINE | re.IGNORECASE)
 
 
 class Step:
@@ -133,6 +136,13 @@ def nodeset_lines(guess, nodes):
     return [f".nodeset v({node})={guess[node]:.10g}" for node in nodes]
 
 
+def nominal_header(text):
+    """A mismatch sample's header with the same corner's sections without mismatch, or None where
+    the header draws no mismatch."""
+    nominal, count = MISMATCH_SECTION.subn(r"\1", text)
+    return nominal if count else None
+
+
 def setting_lines(step, core):
     """Control lines that put a step's code and range on the sources of benches/fixture.inc."""
     lines = simulate.code_lines(step.code, core, ("vc{bit}", "vcn{bit}"))
@@ -174,9 +184,10 @@ class Walk:
         self.done = []
         self.iterations = {}
         self.fallbacks = {}
+        self.seed_fallback = None
 
-    def deck(self, step, nodesets, control):
-        lines = simulate.deck_head(self.setting, f"spelf walk, {step.range} code {step.code}")
+    def deck(self, step, nodesets, control, setting=None):
+        lines = simulate.deck_head(setting or self.setting, f"spelf walk, {step.range} code {step.code}")
         lines += simulate.fixture_lines(self.setting) + self.params
         if nodesets:
             # direct Newton from the nodesets; the sign-off options skip it
@@ -190,21 +201,53 @@ class Walk:
         lines.append(".endc")
         return lines
 
-    def solve(self, name, step, nodesets, control, outputs):
+    def solve(self, name, step, nodesets, control, outputs, setting=None):
         solution = f"solution_{name}.raw"
         control = ["op", "rusage totiter", f"write {solution}"] + control
-        text = simulate.run(self.setting, name, self.deck(step, nodesets, control), [solution] + outputs)
+        text = simulate.run(self.setting, name, self.deck(step, nodesets, control, setting),
+                            [solution] + outputs)
         counts = ITERATIONS.findall(text)
         if not counts:
             raise MeasureError(f"{name}: no iteration count in its log")
         fallback = any(sign in text for sign in FALLBACK_SIGNS)
         return read_solution(self.setting.path(solution)), int(counts[0]), fallback
 
+    def nominal(self, step):
+        """In a mismatch sample, the first step's solution without mismatch, or None.
+
+        Mismatch moves the solution by millivolts, and direct Newton from the nominal solution
+        takes a few iterations where ngspice's own method took up to 3900 and in some samples
+        never converged. Where the nominal operating point itself fails, the seed starts from
+        the junction guesses as in a nominal run.
+        """
+        header = nominal_header(read_text(self.setting.header))
+        if header is None:
+            return None
+        path = self.setting.path("header_nominal.spice")
+        with open(path, "w") as handle:
+            handle.write(header)
+        setting = copy.copy(self.setting)
+        setting.header = path
+        try:
+            solution, count, _ = self.solve(f"nominal_{step.name}", step, [], [], [], setting)
+        except MeasureError as error:
+            print(f"note: the nominal operating point failed ({error}); the seed starts from "
+                  "ngspice's junction guesses")
+            return None
+        self.iterations["nominal"] = count
+        return solution
+
     def seed(self, step):
-        """The first step's operating point by ngspice's own method, from its junction guesses."""
-        solution, count, _ = self.solve(f"seed_{step.name}", step, [], [], [])
+        """The first step's operating point: from the nominal solution in a mismatch sample, else
+        by ngspice's own method from its junction guesses."""
+        nominal = self.nominal(step)
+        nodesets = nodeset_lines(nominal, sorted(nominal)) if nominal else []
+        solution, count, fallback = self.solve(f"seed_{step.name}", step, nodesets, [], [])
+        if nominal and sorted(solution) != sorted(nominal):
+            raise MeasureError(f"seed_{step.name}: its solution differs in nodes from the nominal one")
         self.nodes = sorted(solution)
         self.iterations["seed"] = count
+        self.seed_fallback = fallback if nominal else None
         return solution
 
     def run(self, steps, outputs):
@@ -227,11 +270,15 @@ class Walk:
             self.done.append(step)
 
     def report(self):
+        if "nominal" in self.iterations:
+            emit("op_iterations_nominal", self.iterations["nominal"])
         emit("op_iterations_seed", self.iterations["seed"])
+        if self.seed_fallback is not None:
+            emit("op_fallback_seed", int(self.seed_fallback))
         for step in self.done:
             emit(f"op_iterations_{step.name}", self.iterations[step.name])
             emit(f"op_fallback_{step.name}", int(self.fallbacks[step.name]))
-        emit("op_fallbacks", sum(self.fallbacks.values()))
+        emit("op_fallbacks", sum(self.fallbacks.values()) + int(bool(self.seed_fallback)))
 
 
 RESPONSE_STEPS = [Step(code, slow) for slow in (True, False) for code in (8, 9, 15, 16, 31, 32, 48, 63)]

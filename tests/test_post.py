@@ -427,3 +427,28 @@ def test_missing_run_log_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_psrr(tmp_path, np.logspace(4, 7, 31))
     assert post.main(["post", "psrr"]) == 1
+
+
+def test_startup_common_mode_out_of_range_fails_on_its_figure(tmp_path, capsys, monkeypatch):
+    """A common mode outside the buffers' input range prints its failing error, not a refusal."""
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    write_startup(tmp_path, -0.15)
+    data = np.loadtxt(tmp_path / "startup_out.txt")
+    data[data[:, 0] < post.FIRST_RUN_END_S, 1] = 0.6
+    np.savetxt(tmp_path / "startup_out.txt", data)
+    post.startup_figures(str(tmp_path))
+    out = capsys.readouterr().out
+    assert "signal-room check is not applied" in out
+    values = {name: float(value) for name, value in
+              (line.split(" = ") for line in out.splitlines() if " = " in line)}
+    assert values["cm_error_mv"] == pytest.approx(1050, abs=1)
+
+
+def test_startup_common_mode_in_range_still_refuses_offset(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    write_startup(tmp_path, -0.15)
+    data = np.loadtxt(tmp_path / "startup_out.txt")
+    data[data[:, 0] < post.FIRST_RUN_END_S, 1] = 1.65 - 0.25
+    np.savetxt(tmp_path / "startup_out.txt", data)
+    with pytest.raises(MeasureError):
+        post.startup_figures(str(tmp_path))

@@ -125,3 +125,25 @@ def test_body_is_the_control_section(tmp_path):
     deck.write_text("* title\n.end\n")
     with pytest.raises(MeasureError):
         walk.read_body(str(deck))
+
+
+MISMATCH_HEADER = """* tt sample 1
+.lib /kit/models/cornerMOShv.lib mos_tt_mismatch
+.lib /kit/models/cornerRES.lib res_typ_mismatch
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1 reltol=1e-4
+.param vdd=3.3
+"""
+
+
+def test_nominal_header_drops_only_the_mismatch():
+    nominal = walk.nominal_header(MISMATCH_HEADER)
+    assert "_mismatch" not in nominal
+    assert ".lib /kit/models/cornerMOShv.lib mos_tt\n" in nominal
+    assert ".lib /kit/models/cornerRES.lib res_typ\n" in nominal
+    assert nominal.replace("mos_tt\n", "mos_tt_mismatch\n").replace("res_typ\n", "res_typ_mismatch\n") == \
+        MISMATCH_HEADER
+
+
+def test_nominal_header_of_a_nominal_run_is_none():
+    assert walk.nominal_header(MISMATCH_HEADER.replace("_mismatch", "")) is None
