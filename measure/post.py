@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure import loop, response, spectrum
-from measure.wrdata import MeasureError, emit, read_ac, read_tran
+from measure.wrdata import MeasureError, emit, read_ac, read_text, read_tran
 
 
 def run_folder():
@@ -365,8 +365,27 @@ def stability_figures(folder):
     emit("servo_ugf_hz", loop.unity_frequency(frequency, gain))
 
 
+# the noise row's band
+NOISE_BAND_HZ = (10e3, 4e6)
+
+
 def noise_figures(folder):
-    """The noise deck prints its own figures; its post only refuses a failed operating point."""
+    """Output noise over the row's band, integrated from the density, and the density at 10 kHz.
+
+    A decade sweep ends on its own grid, so the sweep runs past the band and the density at the
+    band's top is interpolated on log axes.
+    """
+    frequency, density = read_tran(os.path.join(folder, "noise_density.txt"))
+    low, high = NOISE_BAND_HZ
+    if frequency[0] != low or frequency[-1] < high or np.any(density <= 0):
+        raise MeasureError(f"noise_density.txt: {frequency[0]:g} to {frequency[-1]:g} Hz does not "
+                           f"span the band, or holds a density that is not positive")
+    inside = frequency < high
+    top = np.exp(np.interp(np.log(high), np.log(frequency), np.log(density)))
+    band = np.append(frequency[inside], high)
+    power = np.append(density[inside], top) ** 2
+    emit("vn_uvrms", np.sqrt(np.sum(np.diff(band) * (power[1:] + power[:-1]) / 2)) * 1e6)
+    emit("vn_10k_nv", density[0] * 1e9)
 
 
 FIGURES = {"noise": noise_figures, "response": response_figures, "psrr": psrr_figures, "thd": thd_figures,

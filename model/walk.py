@@ -30,11 +30,13 @@ MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\S+?)_mismatch[ \t]*$", re.MULTI
 class Step:
     """One setting of the walk: a code and a range."""
 
-    def __init__(self, code, slow):
+    def __init__(self, code, slow, measured=True):
         if not 0 <= code < 2 ** CODE_BITS:
             raise MeasureError(f"code {code} out of range")
         self.code = code
         self.slow = bool(slow)
+        # a step that is not measured only carries the solution on to the next one
+        self.measured = measured
 
     @property
     def range(self):
@@ -260,8 +262,9 @@ class Walk:
             guess = retarget(solution, start, step, self.setting.vdd_core)
             variables = [f"set range = {step.range}", f"set step = {step.code}",
                          f"set slowrange = {int(step.slow)}"]
+            control, written = (variables + self.body, outputs(step)) if step.measured else ([], [])
             solved, count, fallback = self.solve(f"walk_{step.name}", step, nodeset_lines(guess, self.nodes),
-                                                 variables + self.body, outputs(step))
+                                                 control, written)
             if sorted(solved) != self.nodes:
                 raise MeasureError(f"walk_{step.name}: its solution differs in nodes from the seed's")
             self.solutions[step.name] = solved
@@ -286,6 +289,8 @@ STABILITY_STEPS = [Step(code, slow) for slow in (True, False) for code in (8, 63
 # the supply sweep's operating point starts from the signal sweep's
 PSRR_STEPS = [Step(32, False)]
 THD_STEPS = [Step(32, False)]
+# code 63's operating point from the junction guesses failed at ss_hot; fast 32's converges
+NOISE_STEPS = [Step(32, False, measured=False), Step(63, False)]
 # -0.53 dB from the source, so 1.063 Vppd in gives 1 Vppd out
 THD_PARAMS = [".param tone_amp=0.5315"]
 
@@ -307,10 +312,15 @@ def thd_outputs(step):
     return ["thd_out.txt"]
 
 
+def noise_outputs(step):
+    return ["noise_density.txt"]
+
+
 BENCHES = {"response": (RESPONSE_STEPS, response_outputs, post.response_figures, []),
            "stability": (STABILITY_STEPS, stability_outputs, post.stability_figures, []),
            "psrr": (PSRR_STEPS, psrr_outputs, post.psrr_figures, []),
-           "thd": (THD_STEPS, thd_outputs, post.thd_figures, THD_PARAMS)}
+           "thd": (THD_STEPS, thd_outputs, post.thd_figures, THD_PARAMS),
+           "noise": (NOISE_STEPS, noise_outputs, post.noise_figures, [])}
 
 
 def walk_bench(setting, deck, steps, outputs, params=()):

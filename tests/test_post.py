@@ -452,3 +452,44 @@ def test_startup_common_mode_in_range_still_refuses_offset(tmp_path, monkeypatch
     np.savetxt(tmp_path / "startup_out.txt", data)
     with pytest.raises(MeasureError):
         post.startup_figures(str(tmp_path))
+
+
+def write_noise(folder, band=(10e3, 4.2e6), density=2.2e-7):
+    frequency = np.logspace(np.log10(band[0]), np.log10(band[1]), 131)
+    np.savetxt(folder / "noise_density.txt", np.column_stack([frequency, np.full_like(frequency, density)]))
+
+
+def test_noise_figures(tmp_path, capsys):
+    write_noise(tmp_path)
+    post.noise_figures(str(tmp_path))
+    values = figures(capsys)
+    # a flat density over exactly 10 kHz to 4 MHz
+    assert values["vn_uvrms"] == pytest.approx(2.2e-7 * np.sqrt(4e6 - 10e3) * 1e6, rel=1e-6)
+    assert values["vn_10k_nv"] == pytest.approx(220)
+
+
+def test_noise_integral_of_a_sloped_density(tmp_path, capsys):
+    frequency = np.logspace(4, np.log10(4.2e6), 131)
+    np.savetxt(tmp_path / "noise_density.txt", np.column_stack([frequency, 1e-5 / np.sqrt(frequency)]))
+    post.noise_figures(str(tmp_path))
+    # 1/f power: 1e-10 ln(400)
+    assert figures(capsys)["vn_uvrms"] == pytest.approx(np.sqrt(1e-10 * np.log(400)) * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("band", [(1e3, 4.2e6), (10e3, 3.98e6)])
+def test_noise_sweep_not_spanning_the_band_fails(tmp_path, band):
+    write_noise(tmp_path, band=band)
+    with pytest.raises(MeasureError):
+        post.noise_figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("density", [0.0, np.nan])
+def test_noise_bad_density_fails(tmp_path, density):
+    write_noise(tmp_path, density=density)
+    with pytest.raises(MeasureError):
+        post.noise_figures(str(tmp_path))
+
+
+def test_noise_without_files_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.noise_figures(str(tmp_path))

@@ -147,3 +147,25 @@ def test_nominal_header_drops_only_the_mismatch():
 
 def test_nominal_header_of_a_nominal_run_is_none():
     assert walk.nominal_header(MISMATCH_HEADER.replace("_mismatch", "")) is None
+
+
+def test_an_unmeasured_step_runs_no_body(monkeypatch):
+    """The walk passes a step that is not measured only its operating point."""
+    calls = []
+
+    class Setting:
+        vdd_core = CORE
+        header = "header.spice"
+
+    def solve(self, name, step, nodesets, control, outputs, setting=None):
+        calls.append((name, list(control), list(outputs)))
+        return solution_at(step), 12, False
+
+    monkeypatch.setattr(walk.Walk, "solve", solve)
+    monkeypatch.setattr(walk.Walk, "nominal", lambda self, step: None)
+    steps = [walk.Step(32, False, measured=False), walk.Step(63, False)]
+    runner = walk.Walk(Setting(), ["noise v(outp,outn) vsp dec 50 10k 4meg"])
+    runner.run(steps, lambda step: ["noise_total.txt"])
+    assert [name for name, _, _ in calls] == ["seed_fast_32", "walk_fast_32", "walk_fast_63"]
+    assert calls[1][1:] == ([], [])
+    assert calls[2][1][-1] == "noise v(outp,outn) vsp dec 50 10k 4meg" and calls[2][2] == ["noise_total.txt"]
