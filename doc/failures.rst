@@ -406,6 +406,17 @@ Oscillation during the second VDD ramp, found
    grounding the buffers' sink cascodes from the brown-out comparator while VDD is under its
    threshold, and the tail diode as a pmos in its own well.
 
+CMFB fault refused rather than caught
+   With the CMFB's inputs swapped, the startup bench of `.ci/run` of commit 388a96d read 882 to
+   1187 mV of common-mode error, but 3 of its 4 runs refused their figures, because the
+   differential output at rest (-120 to -165 mV) left no room for the signal in the buffers'
+   input range. A refused run is no catch, so the fault was missed. The room check now applies
+   only while the common-mode error is inside the buffers' input range of 0.3 V. Beyond it the
+   buffers are out of range, the differential output says nothing of room, and the common-mode
+   error is the figure that fails. With the fault patched into a copy, the startup bench failed
+   its row at all four corners with 882 (ss_hot) to 1187 mV (ff_cold), and printed every figure
+   (2026-12-21, commit 01a650b, extracted core).
+
 Still open
 ----------
 
