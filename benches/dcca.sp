@@ -317,7 +317,8 @@ let density = onoise_spectrum[0]*1e9
 echo "noise_x_nv = $&density"
 destroy all
 
-* DC current into Z and the boost loops, from the probes that measure.block finds in this netlist
+* DC current into Z, and the boost loops on a copy of this bench whose DCCA carries probes that
+* the drawn cell cannot hold; measure.block writes it, and its control lines end on this circuit
 shell PYTHONPATH=$ROOT python3 -m measure.block prepare run.sp
 source block_probes.cir
 shell PYTHONPATH=$ROOT python3 -m measure.block figures run.sp

@@ -51,6 +51,15 @@ FULL_SIGNAL_CODES = (8, 63)
 LAG_HZ = 10e6
 BOOST_SWEEP = "dec 10 1e6 1e10"
 
+# Probes cannot sit in the drawn cell, so the boost runs take a copy of the DCCA written at run
+# time with each terminal loop broken at the gate that the reference device drives: label,
+# reference device (gate on the terminal) and the device whose gate its drain drives.
+BOOST_TERMINALS = {"n_out": ("xgn", "xcn"), "n_dump": ("xgnd", "xcnd"),
+                   "p_out": ("xgp", "xcp"), "p_dump": ("xgpd", "xcpd")}
+BOOST_HALF = "dcca_half"
+BOOST_CELL = "dcca"
+PROBED_SUFFIX = "_boost"
+
 SCRIPT = "block_probes.cir"
 Z_CURRENT_FILE = "z_current.txt"
 AMMETERS = ("vzp", "vzn")
@@ -301,6 +310,122 @@ def boost_loops(leaves):
     return loops
 
 
+def mos_fields(line):
+    """Drain, gate, source, bulk and model of a kit MOS instance line; None for any other line."""
+    fields = positional(line.split()[1:])
+    if len(fields) != 5 or fields[4] not in MOS_SIGN:
+        return None
+    return fields
+
+
+def probe_boost_loops(body, terminals=BOOST_TERMINALS):
+    """Lines of a subcircuit body with a probe pair in each terminal loop: the driven gate moves
+    to a net of its own, fed from the reference drain through vboost_L and by iboost_L."""
+    lines = list(body)
+    names = {line.split()[0]: k for k, line in enumerate(lines)}
+    used = {net for line in lines for net in positional(line.split()[1:])}
+    for label, (reference, driven) in terminals.items():
+        fields = {}
+        for name in (reference, driven):
+            if name not in names:
+                raise MeasureError(f"boost loop {label}: no device {name}")
+            fields[name] = mos_fields(lines[names[name]])
+            if fields[name] is None:
+                raise MeasureError(f"boost loop {label}: {name} is not a kit MOS")
+        drain, terminal = fields[reference][0], fields[reference][1]
+        if fields[driven][1] != drain:
+            raise MeasureError(f"boost loop {label}: the drain {drain} of {reference} is not the gate of {driven}")
+        if fields[driven][2] != terminal:
+            raise MeasureError(f"boost loop {label}: the gate {terminal} of {reference} is not the source of {driven}")
+        gate = f"boost_{label}"
+        for taken in (gate, f"vboost_{label}", f"iboost_{label}"):
+            if taken in used or taken in names:
+                raise MeasureError(f"boost loop {label}: {taken} is already in the subcircuit")
+
+        tokens = lines[names[driven]].split()
+        tokens[2] = gate
+        lines[names[driven]] = " ".join(tokens)
+        lines += [f"vboost_{label} {drain} {gate} dc 0", f"iboost_{label} 0 {gate} dc 0"]
+    return lines
+
+
+def subcircuit_header(lines, name):
+    for line in lines:
+        tokens = line.split()
+        if tokens[0] == ".subckt" and tokens[1] == name:
+            return tokens[2:]
+    raise MeasureError(f"no subcircuit {name} in the netlist")
+
+
+def probed_subcircuits(lines, half=BOOST_HALF, cell=BOOST_CELL, suffix=PROBED_SUFFIX):
+    """Definitions of the probed half and of a cell that uses it, under the names with suffix."""
+    table = subcircuits(lines)
+    for name in (half, cell):
+        if name not in table:
+            raise MeasureError(f"no subcircuit {name} in the netlist")
+        if name + suffix in table:
+            raise MeasureError(f"the netlist already defines {name + suffix}")
+
+    body = []
+    for line in table[cell][1]:
+        tokens = line.split()
+        fields = positional(tokens[1:])
+        if tokens[0][0] == "x" and fields[-1] == half:
+            tokens[len(fields)] = half + suffix
+        body.append(" ".join(tokens))
+    if body == table[cell][1]:
+        raise MeasureError(f"{cell} holds no instance of {half}")
+
+    result = []
+    for name, inner in ((half, probe_boost_loops(table[half][1])), (cell, body)):
+        result.append(" ".join([".subckt", name + suffix] + subcircuit_header(lines, name)))
+        result += inner
+        result.append(f".ends {name + suffix}")
+    return result
+
+
+def deck_netlist(deck, root=DUT, cell=BOOST_CELL, suffix=PROBED_SUFFIX):
+    """The deck's own lines outside its control section, continuations joined, include paths
+    made absolute, and the instance root moved to the probed cell."""
+    folder = os.path.dirname(os.path.abspath(deck))
+    raw = read_text(deck).splitlines()
+    lines = []
+    for text in raw[1:]:
+        stripped = text.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+
+    result, control, found = [], False, 0
+    for line in lines:
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".control":
+            control = True
+        elif head == ".endc":
+            control = False
+        elif control or head == ".end":
+            continue
+        elif head in (".include", ".inc", ".lib") and len(tokens) >= 2:
+            tokens[1] = os.path.join(folder, tokens[1].strip("'\""))
+            result.append(" ".join(tokens))
+        elif head == root:
+            fields = positional(line.split(" $ ")[0].split()[1:])
+            if fields[-1].lower() != cell:
+                raise MeasureError(f"{root} is an instance of {fields[-1]}, not of {cell}")
+            tokens[len(fields)] = cell + suffix
+            result.append(" ".join(tokens))
+            found += 1
+        else:
+            result.append(line)
+    if found != 1:
+        raise MeasureError(f"the deck holds {found} instances named {root}")
+    return result
+
+
 def boost_settings():
     settings = [(f"c{code}", code, 0.0) for code in BOOST_CODES]
     for code in FULL_SIGNAL_CODES:
@@ -485,24 +610,35 @@ def noise_figures(folder):
 
 
 # The deck calls prepare and then figures from its run folder. prepare reads the netlist that
-# the run got and writes the script that the deck sources; figures reads what it and the deck's
-# noise runs wrote.
+# the run got and writes the circuit that the deck sources: the bench with the probed DCCA, whose
+# control lines run the boost loops and then return to the bench's own circuit for its Z current.
+# figures reads the boost loops from that same file.
 
-NO_BOOST_NOTE = "note: the DCCA holds no boost-loop probe (vboost_L with iboost_L), so no boost figure is printed"
+def probed_loops(path):
+    loops = boost_loops(flatten(logical_lines(path)))
+    if not loops:
+        raise MeasureError(f"{path} holds no boost loop")
+    return loops
+
+
+def write_lines(path, lines):
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
 
 
 def prepare(folder, deck):
     lines = logical_lines(deck)
     leaves = flatten(lines)
     ports = dut_ports(lines)
-    script = ["* probes of the dcca bench, written by measure.block", ".control",
-              # sourcing this file made it the current circuit; the bench's comes back
-              "remcirc", "op"]
-    script += z_current_lines(leaves, ports, AMMETERS)
-    script += boost_lines(boost_loops(leaves))
-    script.append(".endc")
-    with open(os.path.join(folder, SCRIPT), "w") as handle:
-        handle.write("\n".join(script) + "\n")
+    path = os.path.join(folder, SCRIPT)
+    netlist = ["* dcca bench with boost-loop probes, written by measure.block"]
+    netlist += deck_netlist(deck) + probed_subcircuits(lines)
+
+    # the loops are read back from the written netlist, as figures reads them
+    write_lines(path, netlist + [".end"])
+    control = [".control"] + boost_lines(probed_loops(path))
+    control += ["remcirc", "op"] + z_current_lines(leaves, ports, AMMETERS) + [".endc", ".end"]
+    write_lines(path, netlist + control)
 
 
 def figures(folder, deck):
@@ -511,11 +647,7 @@ def figures(folder, deck):
     printed = read_printed(os.path.join(folder, Z_CURRENT_FILE))
     z_current_figures(leaves, dut_ports(lines), AMMETERS, printed)
     noise_figures(folder)
-    loops = boost_loops(leaves)
-    if loops:
-        boost_figures(folder, loops)
-    else:
-        print(NO_BOOST_NOTE)
+    boost_figures(folder, probed_loops(os.path.join(folder, SCRIPT)))
 
 
 def main(argv):

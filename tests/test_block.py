@@ -109,20 +109,126 @@ def test_resistor_on_z_is_refused(tmp_path):
         block.z_terminals(leaves, "zp")
 
 
-def test_prepare_writes_probes_and_loops(tmp_path):
-    deck = write_deck(tmp_path)
+BOOST_CELLS = """\
+.subckt dcca_half x zown vdd vss
+xsn on tn vss vss sg13_hv_nmos w=2u l=1u
+xcn tn gn1 on vss sg13_hv_nmos w=12u l=0.5u
++ ng=2
+xgn gn1 on vss vss sg13_hv_nmos w=4u l=2u
+xcgn1 gn1 vss cap_cmim w=15u l=15u
+xsnd dn tnd vss vss sg13_hv_nmos w=1u l=0.5u
+xcnd tnd gn2 dn vss sg13_hv_nmos w=12u l=0.5u
+xgnd gn2 dn vss vss sg13_hv_nmos w=4u l=2u
+xsp op tp vdd vdd sg13_hv_pmos w=6u l=1u
+xcp tp gp1 op vdd sg13_hv_pmos w=32u l=0.5u
+xgp gp1 op vdd vdd sg13_hv_pmos w=12u l=2u $ sizing note
+xspd dp tpd vdd vdd sg13_hv_pmos w=3u l=0.5u
+xcpd tpd gp2 dp vdd sg13_hv_pmos w=32u l=0.5u
+xgpd gp2 dp vdd vdd sg13_hv_pmos w=12u l=2u
+xk1 zown tn x vss sg13_hv_nmos w=2u l=1u
+.ends dcca_half
+.subckt dcca xp xn zp zn vdd vss
+xhp xp zp vdd vss dcca_half
+xhn xn zn vdd vss dcca_half
+.ends dcca
+"""
+
+BOOST_DECK = """\
+test bench
+.lib models.lib tt
+.include cells.spice
+vzp zp 0 0
+vzn zn 0 0
+xdut xp xn zp zn vdd vss
++ dcca
+.control
+op
+.endc
+.end
+"""
+
+
+def write_boost_deck(folder, cells=BOOST_CELLS):
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(BOOST_DECK)
+    return str(folder / "run.sp")
+
+
+def test_prepare_breaks_each_terminal_loop(tmp_path):
+    deck = write_boost_deck(tmp_path)
     block.prepare(str(tmp_path), deck)
-    script = (tmp_path / block.SCRIPT).read_text().splitlines()
-    assert script[2] == "remcirc"
-    assert "print @n.xdut.xhp.xsrc.nsg13_hv_pmos[ids] > z_current.txt" in script
-    assert "alter v.xdut.xhn.vboost_n acmag = 1" in script
-    assert "wrdata boost_xhn_n_c8_full_v.txt v(xdut.xhn.g)" in script
-    assert "wrdata boost_xhp_n_c63_i.txt i(v.xdut.xhp.vboost_n)" in script
+    path = tmp_path / block.SCRIPT
+    script = path.read_text().splitlines()
+    assert f".lib {tmp_path}/models.lib tt" in script
+    assert f".include {tmp_path}/cells.spice" in script
+    assert "xdut xp xn zp zn vdd vss dcca_boost" in script
+
+    # the driven gate moves; the reference drain, its load and its capacitor stay on gn1
+    assert "xcn tn boost_n_out on vss sg13_hv_nmos w=12u l=0.5u ng=2" in script
+    assert "xgn gn1 on vss vss sg13_hv_nmos w=4u l=2u" in script
+    assert "xcgn1 gn1 vss cap_cmim w=15u l=15u" in script
+    assert "vboost_n_out gn1 boost_n_out dc 0" in script
+    assert "iboost_n_out 0 boost_n_out dc 0" in script
+    assert "xcpd tpd boost_p_dump dp vdd sg13_hv_pmos w=32u l=0.5u" in script
+
+    loops = block.probed_loops(str(path))
+    names = {f"{half}_{label}" for half in ("xhp", "xhn") for label in block.BOOST_TERMINALS}
+    assert {item.name for item in loops} == names
+    found = {item.name: item for item in loops}
+    assert found["xhn_p_out"].gate == "xdut.xhn.boost_p_out"
+    assert found["xhp_n_dump"].voltage == "v.xdut.xhp.vboost_n_dump"
+    assert found["xhp_n_dump"].current == "i.xdut.xhp.iboost_n_dump"
+
+    # the boost runs come first, then the bench's own circuit gives the Z current
+    assert "wrdata boost_xhn_n_out_c8_full_v.txt v(xdut.xhn.boost_n_out)" in script
+    assert "wrdata boost_xhp_p_dump_c63_i.txt i(v.xdut.xhp.vboost_p_dump)" in script
+    last = max(k for k, line in enumerate(script) if line.startswith("wrdata"))
+    assert script[last + 1:].index("remcirc") < script[last + 1:].index("op")
+    assert "print @n.xdut.xhp.xk1.nsg13_hv_nmos[ids] > z_current.txt" in script[last:]
+
     # code 32 sets bit 5 alone
-    at = script.index("wrdata boost_xhp_n_c32_v.txt v(xdut.xhp.g)")
+    at = script.index("wrdata boost_xhp_n_out_c32_v.txt v(xdut.xhp.boost_n_out)")
     codes = [line for line in script[:at] if line.startswith("alter vb")][-12:]
     assert "alter vb5 dc = $vv" in codes and "alter vbn5 dc = 0" in codes
     assert "alter vb4 dc = 0" in codes and "alter vbn0 dc = $vv" in codes
+
+    # the bench's netlist is read as it was
+    assert (tmp_path / "cells.spice").read_text() == BOOST_CELLS
+    leaves = block.flatten(block.logical_lines(deck))
+    assert not [leaf for leaf in leaves if leaf.kind in "vi"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xcnd tnd gn2 dn vss sg13_hv_nmos w=12u l=0.5u\n", ""),
+    ("xgp gp1 op vdd vdd", "xgq gp1 op vdd vdd"),
+    ("xcp tp gp1 op vdd", "xcp tp gp3 op vdd"),
+    ("xgpd gp2 dp vdd vdd", "xgpd gp2 tpd vdd vdd"),
+    ("xcgn1 gn1 vss cap_cmim", "xcn2 boost_n_out vss cap_cmim"),
+    ("xhp xp zp vdd vss dcca_half\nxhn xn zn vdd vss dcca_half\n", ""),
+])
+def test_boost_probe_insertion_fails_on_a_changed_netlist(tmp_path, old, new):
+    assert old in BOOST_CELLS
+    deck = write_boost_deck(tmp_path, BOOST_CELLS.replace(old, new))
+    with pytest.raises(MeasureError):
+        block.prepare(str(tmp_path), deck)
+    assert not (tmp_path / block.SCRIPT).exists()
+
+
+def test_the_dcca_carries_four_boost_loops_in_each_half():
+    lines = block.logical_lines(str(ROOT / "circuits" / "dcca.sp"), title=False)
+    ports = block.subcircuits(lines)["dcca"][0]
+    product = block.flatten(lines + [" ".join(["xdut"] + ports + ["dcca"])])
+    assert not [leaf for leaf in product if leaf.kind in "vi"]
+
+    probed = lines + block.probed_subcircuits(lines) + [" ".join(["xdut"] + ports + ["dcca_boost"])]
+    loops = block.boost_loops(block.flatten(probed))
+    assert len(loops) == 8
+    found = {item.name: item for item in loops}
+    assert found["xhp_n_out"].gate == "xdut.xhp.boost_n_out"
+    leaves = {leaf.path: leaf for leaf in block.flatten(probed)}
+    assert leaves["xdut.xhp.vboost_n_out"].nets == ["xdut.xhp.gn1", "xdut.xhp.boost_n_out"]
+    assert leaves["xdut.xhn.xcp"].nets[1] == "xdut.xhn.boost_p_out"
+    assert leaves["xdut.xhn.xcgp1"].nets[0] == "xdut.xhn.gp1"
 
 
 def test_unpaired_boost_probe_fails(tmp_path):
@@ -132,11 +238,12 @@ def test_unpaired_boost_probe_fails(tmp_path):
         block.boost_loops(leaves)
 
 
-def test_no_probe_gives_a_note(tmp_path):
+def test_netlist_without_probes_fails(tmp_path):
     cells = CELLS.replace("vboost_n ga g dc 0\niboost_n vss g dc 0\n", "")
-    leaves = block.flatten(block.logical_lines(write_deck(tmp_path, cells)))
-    assert block.boost_loops(leaves) == []
-    assert " = " not in block.NO_BOOST_NOTE
+    deck = write_deck(tmp_path, cells)
+    assert block.boost_loops(block.flatten(block.logical_lines(deck))) == []
+    with pytest.raises(MeasureError):
+        block.probed_loops(deck)
 
 
 def write_ac(path, frequency, value):
