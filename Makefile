@@ -4,7 +4,7 @@ VVP := build/tb/spelf_ctrl.vvp
 GDS := build/gds/dcca.gds
 MERGED := build/extracted/dcca_merged.spice
 
-.PHONY: all main vvp layout extracted logic flow records test pytest signoff crossed clean
+.PHONY: all main vvp layout extracted logic flow records seeds test pytest signoff crossed clean
 
 all: main
 
@@ -62,6 +62,10 @@ test: pytest signoff
 records: extracted
 	signoff sim model/records.toml records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records
 	python3 doc/records.py build/records/spec/records
+
+# the dcca block bench over 8 mismatch seeds at the four corners, outside CI
+seeds:
+	signoff sim seeds/seeds.toml dcca -j 6 --out build/seeds | tee build/seeds.log
 
 # block benches at the crossed corners, outside CI; writes doc/crossed.rst
 crossed:

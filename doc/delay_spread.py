@@ -138,9 +138,15 @@ def main(argv):
                           "which gives the fast range's ratio error itself. The sum of block delays leaves "
                           "out the extracted core's wiring and the DCCA's lead at low codes, and points to "
                           "a smaller Cf.", 96) + [""]
-    if not boost:
-        text += textwrap.wrap("The table has no boost lag row, because the drawn core holds no boost-loop "
-                              "probes: signoff's LVS refuses ideal sources inside it.", 96) + [""]
+    if boost:
+        text += textwrap.wrap("The boost lag is the largest of the dcca bench's boost loops, read from "
+                              "T/(1+T) at 10 MHz on a probed copy of the DCCA, and it is not summed into the "
+                              "loop. In the flipped followers the boost loop drives the cascode gate while the "
+                              "terminal loop carries the ladder current, and how much of its lag reaches the "
+                              "signal was not measured. Its budget is 0.3 ns.", 96) + [""]
+    else:
+        text += textwrap.wrap("The table has no boost lag row, because the dcca bench printed no boost "
+                              "loop.", 96) + [""]
     text += ["Runs",
              "----",
              "",
