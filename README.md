@@ -236,6 +236,7 @@ signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pen
 | `make flow` | spelf_ctrl through the stock OpenROAD flow, timed at the slow and fast corners |
 | `make records` | the model at every code of both ranges, its noise and its THD from block curves at the four corners, outside CI, written to doc/model_records.rst |
 | `make crossed` | the block benches at the crossed corners, outside CI, written to doc/crossed.rst |
+| `make seeds` | the dcca block bench over 8 mismatch seeds at the four corners, outside CI, with stretch rows for the Z offset and the VDD-to-Z current (seeds/seeds.toml) |
 
 `.ci/run` installs the Python packages and runs `make test`.
 
@@ -246,14 +247,18 @@ code in measure/, which is tested by pytest on synthetic responses and sines. A 
 operating point fell back to ngspice's transient start is refused by the measurement code.
 
 The whole filter's operating point takes about 2000 gmin-stepping iterations from ngspice's
-junction guesses. The response, stability and psrr benches, and the model's comparison with the
-transistors, are therefore command benches (model/walk.py) that run a deck's control section once
-for each code and range in turn. The first code is solved from the junction guesses, and every
-later one starts by nodesets on every node from the solution of the code before it, with the code
-lines and the level shifters' nodes moved to the new code's state (taken from a shifter already
-in that state), and the fast range started from slow code 8. Direct Newton then converges in 12
-to 14 iterations. Each code's iterations and any fallback to gmin stepping are printed, and a
-fallback costs time and never changes the answer.
+junction guesses. The response, stability, psrr, thd and noise benches, and the model's
+comparison with the transistors, are therefore command benches (model/walk.py) that run a deck's
+control section once for each code and range in turn. The first code is solved from the junction
+guesses, and every later one starts by nodesets on every node from the solution of the code before
+it, with the code lines and the level shifters' nodes moved to the new code's state (taken from a
+shifter already in that state), and the fast range started from slow code 8. Direct Newton then
+converges in 12 to 14 iterations. In a mismatch sample the first code is solved without mismatch
+first, from the same corner's model sections, and the sample's own operating point starts from
+that solution, since mismatch moves it by millivolts. The noise bench solves fast code 32 before
+its code 63, whose operating point from the junction guesses failed at ss_hot. Each code's
+iterations and any fallback to gmin stepping are printed, and a fallback costs time and never
+changes the answer.
 
 The model in model/ is Python with numpy. Its command bench, model, runs the blocks at one corner
 through the netlists that signoff supplies (the extracted core among them), reads the resistor
