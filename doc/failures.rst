@@ -406,6 +406,17 @@ Oscillation during the second VDD ramp, found
    grounding the buffers' sink cascodes from the brown-out comparator while VDD is under its
    threshold, and the tail diode as a pmos in its own well.
 
+First operating point of a mismatch sample
+   In `.ci/run` of commit 388a96d, 5 of the 32 psrr samples (tt samples 1 to 3, ff_cold samples
+   1 and 3) never converged from ngspice's junction guesses (41799 to 42472 iterations, ending
+   in nan), and the noise run at ss_hot failed in gmin and source stepping at fast code 63. The
+   walk now solves a mismatch sample's first step without mismatch, with the same corner's model
+   sections, and starts the sample from that solution. The refused tt sample 1 then took 2577
+   iterations without mismatch and 14 with it, and the psrr bench at tt and ff_cold measured all
+   16 samples, 40.7 to 52.5 dB, each seed in 13 to 15 iterations (2026-12-21, commit 01a650b,
+   extracted core). The noise bench starts from fast code 32, whose operating point converges,
+   and walks to code 63 in 13 iterations. At ss_hot it read 345.8 uV (commit 0e6c8e7).
+
 CMFB fault refused rather than caught
    With the CMFB's inputs swapped, the startup bench of `.ci/run` of commit 388a96d read 882 to
    1187 mV of common-mode error, but 3 of its 4 runs refused their figures, because the

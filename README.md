@@ -167,24 +167,34 @@ signoff/dcca.toml; the fault is now listed as open, and the run was not repeated
 
 The dcca block bench loads the DCCA as the filter does (Rin, R and Rq at X1, R2 at X2, the drawn
 Cf, wiring estimates) and prints the figures below. They come from `signoff sim
-signoff/spelf.toml dcca --corner tt,ss_hot,ss_cold,ff_cold --schematic` on commit 268efd0
+signoff/spelf.toml dcca --corner tt,ss_hot,ss_cold,ff_cold --schematic` on commit 0e22d17
 (2026-12-21), on the schematic, since the noise groups read the schematic's device names. The Z
-offset and the differential VDD-to-Z current need mismatch. They come from the design runs of
-the same core over 8 fixed seeds at each corner (scratch copies of the dcca bench with Cf at
-23.4 um, 2026-12-21), and were not rerun in the project's bench.
+offset and the VDD-to-Z currents need mismatch. They come from `make seeds`, the same bench over
+8 fixed seeds at each corner (seeds/seeds.toml, commit 5054381), where the offset is 1 sigma over
+the seeds and the VDD-to-Z currents are the worst seed.
 
 | figure | budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DC current into each Z at code 63, uA | 25 | 38.5 | 38.5 | 36.5 | 39.1 |
-| Z offset at code 63, 1 sigma, uA | 0.3 | 0.67 | 0.50 | 0.67 | 0.88 |
-| VDD to Z at 1 MHz, common mode, uA/V | 4 | 0.21 | 0.21 | 0.23 | 0.22 |
-| VDD to Z at 1 MHz, differential, worst seed, uA/V | 0.12 | 0.148 | 0.120 | 0.149 | 0.185 |
+| DC current into each Z at code 63, uA | 25 | 39.2 | 39.2 | 37.2 | 39.8 |
+| Z offset at code 63, 1 sigma, uA | 0.3 | 0.80 | 0.60 | 0.84 | 1.04 |
+| VDD to Z at 1 MHz, common mode, uA/V | 4 | 0.31 | 0.30 | 0.34 | 0.33 |
+| VDD to Z at 1 MHz, differential, uA/V | 0.12 | 0.354 | 0.254 | 0.333 | 0.477 |
 | pin-to-Z delay at code 63, ns | 1.0 at tt | 1.64 | 2.02 | 1.65 | 1.46 |
 | change of that delay from code 8 to 63, ns | 0.1 | 0.97 | 0.50 | 0.82 | 1.82 |
 | X1 node delay at code 63, ns | | 0.83 | 1.30 | 0.85 | 0.61 |
 | X error loop margin with the X1 / X2 load, deg | 60 | 56.7 / 71.6 | 62.6 / 77.9 | 58.9 / 73.5 | 52.2 / 66.7 |
+| boost loop margin, least, deg | 60 | 87.3 | 87.8 | 87.7 | 86.7 |
+| boost loop lag at 10 MHz, most, ns | 0.3 | 17.8 | 19.2 | 17.9 | 16.8 |
 | gain ratio error without mismatch, % | 0.15 | 0.047 | 0.229 | 0.095 | 0.134 |
-| supply current at code 63, mA | 0.8 | 0.749 | 0.749 | 0.734 | 0.753 |
+| supply current at code 63, mA | 0.8 | 0.751 | 0.751 | 0.736 | 0.756 |
+
+In 14 of the 32 seeds the differential VDD-to-Z current is over its budget. The boost loops are
+the flipped followers' loops, eight in each DCCA (the out and dump terminals of both ladders in
+both halves), at codes 8, 32 and 63 and at 31 uA of X current either way. The drawn core cannot
+hold probes, since signoff's LVS refuses ideal sources inside it, so measure.block writes a copy
+of the DCCA with a probe pair at the gate that each loop's reference drives, and the bench runs
+the loops on that copy. They cross unity at about 6 to 9 MHz, so at 10 MHz their closed loops
+lag by 45 to 65 deg.
 
 Noise of both DCCAs at fast code 63, by device group, integrated from 10 kHz to 4 MHz and
 referred to the filter's differential output (a Z1 current times R, Z2 times R sqrt 2, the X1
@@ -205,9 +215,7 @@ and their printed totals run high, so they share what the other devices leave of
 The budgets are those of the boosted terminals without bias, which were tried four ways and not
 built (doc/failures.rst). The copies still carry the flipped followers' bias and idle current,
 so the current into Z, the Z offset and the noise of the copies and terminals stay over their
-budgets. The boost loops are the flipped followers' slow loops, with 87 to 89 deg of margin in a
-scratch copy of the core with probes. The drawn core cannot hold such probes, since signoff's
-LVS refuses ideal sources inside it, so the bench prints a note in place of the boost figures.
+budgets.
 
 Loop delay against RC, by part and corner, is in doc/delay_spread.rst, which
 doc/delay_spread.py generates from the dcca, buffer and capbank block runs. The loop spreads
