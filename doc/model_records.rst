@@ -1,7 +1,7 @@
 Model records
 =============
 
-This page was generated on 2026-12-21 from commit 843d638 by ``signoff sim model/records.toml records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records``
+This page was generated on 2026-12-21 from commit f87ff87 by ``signoff sim model/records.toml records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records``
 followed by ``python3 doc/records.py build/records/spec/records``, the two steps of ``make records``.
 
 Every figure is the model's view. The model is built from block runs at each corner, with the
@@ -26,54 +26,54 @@ worst over those codes, with the code where each occurred.
      - worst peaking, dB
    * - tt
      - slow
-     - 77.7
-     - 607.0
-     - +4.73 (code 12)
-     - 0.0002 (code 59)
+     - 77.8
+     - 608.4
+     - +4.88 (code 12)
+     - 0.0003 (code 59)
    * - tt
      - fast
-     - 519.9
-     - 4084.1
-     - +4.16 (code 20)
-     - 0.0010 (code 59)
+     - 522.1
+     - 4081.6
+     - +4.37 (code 12)
+     - 0.0012 (code 63)
    * - ss_hot
      - slow
-     - 62.0
-     - 486.5
-     - -16.99 (code 59)
+     - 62.1
+     - 487.2
+     - -16.85 (code 59)
      - 0.0003 (code 59)
    * - ss_hot
      - fast
-     - 419.3
-     - 3306.2
-     - -17.80 (code 11)
-     - 0.0010 (code 59)
+     - 421.1
+     - 3321.1
+     - -17.33 (code 35)
+     - 0.0011 (code 63)
    * - ss_cold
      - slow
-     - 66.0
-     - 513.2
-     - -12.49 (code 59)
-     - 0.0002 (code 59)
+     - 66.1
+     - 514.5
+     - -12.24 (code 59)
+     - 0.0003 (code 59)
    * - ss_cold
      - fast
-     - 445.1
-     - 3419.1
-     - -14.70 (code 59)
-     - 0.0011 (code 59)
+     - 446.3
+     - 3409.4
+     - -14.83 (code 59)
+     - 0.0012 (code 63)
    * - ff_cold
      - slow
-     - 98.5
-     - 768.3
-     - +32.86 (code 12)
-     - 0.0002 (code 59)
+     - 98.6
+     - 770.4
+     - +33.05 (code 12)
+     - 0.0003 (code 59)
    * - ff_cold
      - fast
-     - 648.0
-     - 5151.5
-     - +31.13 (code 60)
-     - 0.0010 (code 59)
+     - 650.2
+     - 5137.7
+     - +31.11 (code 28)
+     - 0.0012 (code 59)
 
-Over the corners, fc runs from 62.0 kHz to 5.151 MHz.
+Over the corners, fc runs from 62.1 kHz to 5.138 MHz.
 
 Output noise
 ------------
@@ -94,52 +94,52 @@ code only. The resistor noise is taken at each corner's temperature.
      - code 63, uVrms
    * - tt
      - slow
-     - 1338
-     - 790
-     - 467
-     - 287
+     - 1106
+     - 647
+     - 378
+     - 231
    * - tt
      - fast
-     - 2077
-     - 1247
-     - 757
-     - 445
+     - 1665
+     - 983
+     - 588
+     - 347
    * - ss_hot
      - slow
-     - 1282
-     - 761
-     - 447
-     - 274
+     - 1085
+     - 640
+     - 373
+     - 228
    * - ss_hot
      - fast
-     - 1971
-     - 1169
-     - 704
-     - 428
+     - 1631
+     - 954
+     - 569
+     - 347
    * - ss_cold
      - slow
-     - 1281
-     - 755
-     - 442
-     - 267
+     - 1090
+     - 639
+     - 371
+     - 222
    * - ss_cold
      - fast
-     - 1946
-     - 1146
-     - 687
-     - 408
+     - 1620
+     - 941
+     - 556
+     - 330
    * - ff_cold
      - slow
-     - 1436
-     - 848
-     - 507
-     - 314
+     - 1149
+     - 671
+     - 396
+     - 243
    * - ff_cold
      - fast
-     - 2272
-     - 1380
-     - 834
-     - 471
+     - 1753
+     - 1048
+     - 627
+     - 356
 
 Distortion
 ----------
@@ -161,24 +161,24 @@ charge) is not modelled, so these figures hold the share of the DC curves only.
      - ss_cold, dBc
      - ff_cold, dBc
    * - 0.5
-     - -125.5
-     - -106.6
-     - -108.5
-     - -130.5
+     - -128.3
+     - -108.8
+     - -107.0
+     - -132.1
    * - 1
-     - -111.1
-     - -95.1
-     - -100.5
-     - -117.8
+     - -113.3
+     - -97.5
+     - -100.2
+     - -119.5
    * - 1.5
-     - -102.1
-     - -85.8
-     - -94.0
-     - -109.8
+     - -104.1
+     - -88.0
+     - -95.4
+     - -111.5
    * - 2
-     - -95.1
-     - -74.1
-     - -77.2
-     - -103.4
+     - -97.0
+     - -75.6
+     - -77.3
+     - -105.1
 
 .. image:: thd_model.png
