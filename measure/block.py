@@ -73,6 +73,20 @@ class Leaf:
     kind: str = "x"
 
 
+def joined_lines(raw):
+    """Netlist lines with comments dropped and continuations joined."""
+    lines = []
+    for text in raw:
+        stripped = text.split(" $ ")[0].strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
 def logical_lines(path, title=True, seen=None):
     """Lines of a deck with continuations joined, comments dropped and includes followed;
     .control sections and .lib lines are left out."""
@@ -83,15 +97,7 @@ def logical_lines(path, title=True, seen=None):
     seen.add(path)
     raw = read_text(path).lower().splitlines()
 
-    lines = []
-    for text in raw[1:] if title else raw:
-        stripped = text.split(" $ ")[0].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
+    lines = joined_lines(raw[1:] if title else raw)
 
     result, control = [], False
     for line in lines:
@@ -388,16 +394,8 @@ def deck_netlist(deck, root=DUT, cell=BOOST_CELL, suffix=PROBED_SUFFIX):
     """The deck's own lines outside its control section, continuations joined, include paths
     made absolute, and the instance root moved to the probed cell."""
     folder = os.path.dirname(os.path.abspath(deck))
-    raw = read_text(deck).splitlines()
-    lines = []
-    for text in raw[1:]:
-        stripped = text.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
+    # case is kept, since include paths are read as written
+    lines = joined_lines(read_text(deck).splitlines()[1:])
 
     result, control, found = [], False, 0
     for line in lines:
@@ -413,7 +411,7 @@ def deck_netlist(deck, root=DUT, cell=BOOST_CELL, suffix=PROBED_SUFFIX):
             tokens[1] = os.path.join(folder, tokens[1].strip("'\""))
             result.append(" ".join(tokens))
         elif head == root:
-            fields = positional(line.split(" $ ")[0].split()[1:])
+            fields = positional(tokens[1:])
             if fields[-1].lower() != cell:
                 raise MeasureError(f"{root} is an instance of {fields[-1]}, not of {cell}")
             tokens[len(fields)] = cell + suffix
