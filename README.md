@@ -190,7 +190,7 @@ the seeds and the VDD-to-Z currents are the worst seed.
 
 In 14 of the 32 seeds the differential VDD-to-Z current is over its budget. The boost loops are
 the flipped followers' loops, eight in each DCCA (the out and dump terminals of both ladders in
-both halves), at codes 8, 32 and 63 and at 31 uA of X current either way. The drawn core cannot
+both halves), at codes 8, 32 and 63, and at codes 8 and 63 with 31 uA of X current either way. The drawn core cannot
 hold probes, since signoff's LVS refuses ideal sources inside it, so measure.block writes a copy
 of the DCCA with a probe pair at the gate that each loop's reference drives, and the bench runs
 the loops on that copy. They cross unity at about 6 to 9 MHz, so at 10 MHz their closed loops
