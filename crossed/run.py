@@ -28,8 +28,9 @@ BUDGETS = {
     "cmfb": [("cmfb_pm_fast_deg", "min", 45), ("cmfb_pm_slow_deg", "min", 45),
              ("cm_err_fast_mv", "max", 20), ("cm_err_slow_mv", "max", 20)],
     "lvlshift": [("tplh_ns", "max", 50), ("tphl_ns", "max", 50)],
-    "bias": [("vcm_rej_db", "min", 30), ("vg_rej_db", "min", 30), ("hold_threshold", "min", 0.4),
-             ("hold_threshold", "max", 0.5)],
+    "bias": [("vcm_rej_db", "min", 30), ("vg_rej_db", "min", 30), ("hold_ratio_ramp", "min", 0.4),
+             ("hold_ratio_ramp", "max", 0.5), ("hold_ratio_dip", "min", 0.4), ("hold_ratio_dip", "max", 0.5),
+             ("hold_vdd_v", "max", 3.0)],
     "servo": [("trim_max_ua", "min", 1), ("trim_min_ua", "max", -1),
               ("noise_z_100k_pa", "max", 0.5)],
 }
