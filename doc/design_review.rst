@@ -266,10 +266,11 @@ worked by hand against the specification alone (F1 to F5). The fix column gives 
    * - D5
      - Every operating point took about 2144 gmin iterations, so CI took 94 minutes.
      - high
-     - The response, stability and psrr benches, and the model's comparison, walk their codes:
-       each operating point starts by nodesets from the last solution, with the code lines and
-       the level shifters moved to the new state, and converges by direct Newton in 12 to 14
-       iterations. The iterations and any fallback are printed for each code.
+     - The response, stability, psrr, thd and noise benches, and the model's comparison, walk
+       their codes: each operating point starts by nodesets from the last solution, with the code
+       lines and the level shifters moved to the new state, and converges by direct Newton in 12
+       to 14 iterations. A mismatch sample's first code starts from the same corner's solution
+       without mismatch. The iterations and any fallback are printed for each code.
      - response bench iteration figures; tests/test_walk.py; CPU table from the CI run
    * - D6
      - The start-up bench at ss_cold oscillated at 34 to 50 MHz while VDD ramped through 1.75 to
@@ -314,10 +315,10 @@ worked by hand against the specification alone (F1 to F5). The fix column gives 
      - high
      - Confirmed by four attempts: the ladder's resistance at the out node moves about eight
        times from code 8 to 63, and no compensation held 60 deg at code 8 with under 0.3 ns of
-       lag at code 63. The flipped followers' slow boost loops keep 87 to 89 deg. The block bench
-       finds boost loops by their probes, but signoff's LVS refuses probes inside the drawn core,
-       so it prints a note instead of figures.
-     - dcca bench boost loops; open in signoff/pending
+       lag at code 63. The flipped followers' slow boost loops keep 86.7 to 89.6 deg but lag
+       by 16.8 to 19.2 ns at 10 MHz. signoff's LVS refuses probes inside the drawn core, so the
+       block bench runs the loops on a copy of the DCCA with probes that it writes at run time.
+     - dcca bench boost loops; open in signoff/pending (dcca_block_budgets)
    * - F5
      - The hold compared the filtered VCM with 0.45 of the live VDD, so a fast VDD step or the
        end of a dip inside the operating range asserted it and forced the slow range.
