@@ -346,7 +346,10 @@ Boost loop probes inside the core
    the schematic then holds ideal elements, which can't be drawn. The committed core holds no
    probes. A scratch copy with them opened the flipped followers' boost loops at codes 8, 32 and
    63: 87.4 to 89.2 deg at tt, with unity gain at 5.6 to 9.1 MHz, and the same within 0.5 deg
-   at ss_cold with 30 uA of DC current out of xp and into xn.
+   at ss_cold with 30 uA of DC current out of xp and into xn. The dcca bench now writes such a
+   copy at run time from the netlist that it simulates, with a probe pair at the gate that each
+   loop's reference device drives, and runs the loops on it. Its other figures were the same to
+   the last digit as without the copy (tt, schematic, commit 0e22d17 against 0e6c8e7).
 
 Start-up and range hold
 -----------------------
