@@ -349,7 +349,8 @@ Boost loop probes inside the core
    at ss_cold with 30 uA of DC current out of xp and into xn. The dcca bench now writes such a
    copy at run time from the netlist that it simulates, with a probe pair at the gate that each
    loop's reference device drives, and runs the loops on it. Its other figures were the same to
-   the last digit as without the copy (tt, schematic, commit 0e22d17 against 0e6c8e7).
+   the last digit as without the copy (tt, schematic, 2026-12-21, against the bench of commit
+   01a650b).
 
 Start-up and range hold
 -----------------------
