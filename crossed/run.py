@@ -35,7 +35,7 @@ BUDGETS = {
               ("noise_z_100k_pa", "max", 0.5)],
 }
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
 def read_figures(path):
