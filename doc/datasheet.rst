@@ -144,7 +144,7 @@ Each figure is the least, the typical and the greatest value over the four corne
 (3.6 V, -20 C, bcs passives). Typical is tt. Rows with mismatch take 8 fixed seeds at every
 corner, and their typical value is the median of the 8 tt samples.
 
-The figures are those of the sign-off run inside `.ci/run` of 2026-12-21 on commit 388a96d,
+The figures are those of the sign-off run inside `.ci/run` of 2026-12-21 on commit 395c371,
 whose filter benches simulate the drawn DCCA core extracted with its capacitance. The other
 blocks are schematics.
 
@@ -194,7 +194,7 @@ blocks are schematics.
    * - supply rejection at 1 MHz
      - min 40
      - dB
-     - 38.7 / 44.1 / 52.5, 5 of 32 samples refused
+     - 38.7 / 43.4 / 52.5
    * - THD, 1 Vppd, 100 kHz
      - -50
      - dBc
@@ -202,7 +202,7 @@ blocks are schematics.
    * - output noise, 10 kHz to 4 MHz
      - 200
      - uVrms
-     - 330 / 347 / 356, the ss_hot run refused
+     - 330 / 347 / 356
    * - buffer phase margin
      - min 60
      - deg
@@ -218,8 +218,7 @@ blocks are schematics.
 
 The corner frequency ratio error is given over the runs that measured it. A run is refused where
 the output offset at code 8 of the slow range leaves no room for the signal in the buffers, and
-the row is then unmet in that run. Supply rejection and noise runs are refused where the
-filter's operating point did not converge. Supply rejection, noise, the ratio and the DCCA
+the row is then unmet in that run. Supply rejection, noise, the ratio and the DCCA
 transfer peaking miss their limits, and each stands with its best figure and its recorded
 attempts in signoff/pending and doc/failures.rst. The stretch rows (50 dB of rejection and -60
 dBc of THD) are missed too.
@@ -300,13 +299,13 @@ Curves
 .. image:: response_tt.png
 
 Response at tt, codes 8, 9, 15, 16, 31, 32, 48 and 63 of both ranges, from the response bench of
-the sign-off run inside `.ci/run` of 2026-12-21 on commit 388a96d, extracted view
+the sign-off run inside `.ci/run` of 2026-12-21 on commit 395c371, extracted view
 (doc/plot_response.py).
 
 .. image:: psrr_tt.png
 
 Supply rejection against frequency at tt, fast range, code 32, for the mismatch samples of the
-same run whose operating point converged (5 of 8), extracted view (doc/plot_psrr.py). The rejection is highest between 200 kHz and 1 MHz
+same run, all 8 of them, extracted view (doc/plot_psrr.py). The rejection is highest between 200 kHz and 1 MHz
 and falls at both ends of the band.
 
 .. image:: noise_tt.png
@@ -319,7 +318,7 @@ slope below 1 MHz.
 
 THD against output amplitude at 100 kHz, fast range, code 32, from the model (``make records``,
 doc/model_records.rst). The model takes the DCCA's and the buffers' DC transfer curves from block
-runs at each corner and solves the half filter by harmonic balance. It gives -95 dBc at 1 Vppd
+runs at each corner and solves the half filter by harmonic balance. It gives -97.5 dBc at 1 Vppd
 at ss_hot, where the transistor filter's transient gives -56.0 dBc, so the distortion of the
 filter comes from effects that DC curves do not hold. The curve is therefore not a prediction of
 THD, and the transistor rows above are the figures to use. This is listed as open in

@@ -435,7 +435,7 @@ CMFB fault refused rather than caught
 Still open
 ----------
 
-These rows miss in the sign-off run of `.ci/run` of 2026-12-21 on commit 388a96d, whose filter
+These rows miss in the sign-off run of `.ci/run` of 2026-12-21 on commit 395c371, whose filter
 benches simulate the extracted core, and stand in signoff/pending with their figures. Each lists
 the attempts made on it, those on the DCCA's third revision last. The figures of the run of
 commit fc5ef1e, before that revision, are given first.
@@ -493,8 +493,9 @@ PSRR
    quiet local supply or references taken from one, rather than one more cascode. New devices
    also change every later mismatch draw, so eight seeds compare spreads, not samples.
 
-   On the revised DCCA: 38.66 dB at ss_cold sample 5, 2 of 27 measured runs under 40 dB, and 5
-   runs refused for an operating point that did not converge.
+   On the revised DCCA: 38.66 dB at ss_cold sample 5, 2 of 32 runs under 40 dB. In the run of
+   commit 388a96d, 5 runs were refused for an operating point that did not converge; they now
+   start from the nominal solution (First operating point of a mismatch sample).
 
    4. Cascoded error-amplifier tail, Z sources at 3 uA over 100 kOhm and degenerated CMFB
       sinks: 40.9 to 50.8 dB at tt over 8 seeds (design runs of the core).
@@ -519,7 +520,8 @@ Noise
    Flicker current goes as I/L^2 at a fixed overdrive while the delay goes as L^2, so at these
    currents the DCCA's noise and speed budgets pull against each other.
 
-   On the revised DCCA: 329.5 to 355.8 uV, the ss_hot run refused for its operating point.
+   On the revised DCCA: 329.8 (ss_cold) to 356.3 uV (ff_cold), the band integrated to exactly
+   4 MHz. In the run of commit 388a96d the ss_hot run was refused for its operating point.
 
    5. Boosted terminals without bias, four ways (Third revision of the DCCA): none kept the gain
       ratio and the boost loops' margin together.

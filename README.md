@@ -57,7 +57,7 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 ## Results
 
 Every figure below was made by the sign-off run inside `.ci/run` of 2026-12-21 on a fresh clone
-of commit 388a96d, unless a row names another run. Every filter bench simulates the drawn DCCA
+of commit 395c371, unless a row names another run. Every filter bench simulates the drawn DCCA
 core, extracted: Magic's extraction with its capacitance, the fingers of each transistor merged
 into one device by layout/merge_fingers.py. The other blocks are schematics. Rows with mismatch
 take 8 fixed seeds at each corner, and the figure is the worst over corners and samples.
@@ -73,11 +73,11 @@ take 8 fixed seeds at each corner, and the figure is the worst over corners and 
 | function | -1 to 0 dB | -0.60 dB | ff_cold | met |
 | startup | 50 mV | 44.0 mV | ss_cold | met |
 | supply | 5 mA | 4.41 mA | tt | met |
-| psrr | 40 dB | 38.7 dB where measured | ss_cold, sample 5 | missed in 2 of 27 measured runs; 5 runs refused for an operating point that did not converge |
+| psrr | 40 dB | 38.7 dB | ss_cold, sample 5 | missed in 2 of 32 runs |
 | psrr_stretch | 50 dB | 38.7 dB | ss_cold, sample 5 | stretch, missed |
 | thd | -50 dBc | -56.0 dBc | ss_hot | met |
 | thd_stretch | -60 dBc | -56.0 dBc | ss_hot | stretch, missed at ss_hot |
-| noise | 200 uV | 355.8 uV where measured | ff_cold | missed; the ss_hot run refused for its operating point |
+| noise | 200 uV | 356.3 uV | ff_cold | missed at every corner, 329.8 uV at best (ss_cold) |
 | buffer_stability | 60 deg | 69.2 deg | ff_cold | met |
 | cmfb_stability | 45 deg | 87.9 deg | ff_cold | met |
 | dcca_stability | 1 dB | 3.81 dB | ff_cold | missed |
@@ -97,16 +97,11 @@ OpenROAD-flow-scripts at 50 MHz and times it with its own script at the slow (1.
 fast (1.32 V, -40 C) libraries with a 5% derate. The datasheet is doc/datasheet.rst. Every open
 item, with its best figure and reason, stands in signoff/pending.
 
-The four planted faults are those of the last landed run (commit 863b867), where all four were
-caught: the CMFB's inputs swapped (startup row), Rq drawn at R (the model's peaking row), code 7
-let through the clamp (logic row) and one ladder gate drawn on its complement code line (LVS of
-signoff/dcca.toml). In the run of 388a96d, Rq drawn at R gave 1.109 to 1.121 dB of model
-peaking against 0.5. Code 7 through the clamp failed the logic bench. With the CMFB's inputs
-swapped, the startup bench read 882 to 1187 mV of common-mode error, but 3 of its 4 runs refused
-their figures, since the differential output at rest (-120 to -165 mV) leaves no room for the
-signal, and a refused run is no catch. The fault check therefore failed on that fault, which
-stands open in signoff/pending. The spec stage of that run ended SIGNOFF OPEN, and its fault
-stage took 15.7 minutes.
+The same run caught the four planted faults. With the CMFB's inputs swapped, the startup bench
+read 882 to 1187 mV of common-mode error against 50 at every corner. Rq drawn at R gave 1.109 to
+1.121 dB of model peaking against 0.5, and code 7 let through the clamp failed the logic bench
+in 9 checks. One ladder gate drawn on its complement code line failed LVS of
+signoff/dcca.toml. The fault stage of signoff/spelf.toml took 13.6 minutes.
 
 ![Response at tt](doc/response_tt.png)
 
@@ -114,13 +109,9 @@ The plot is drawn by doc/plot_response.py from the tt run of the response bench 
 run, with the extracted core.
 
 The drawn core is judged in its own configuration, signoff/dcca.toml, whose one row is the
-extracted DCCA's gain ratio with its filter loads. Its run on the revised core with the Z sources
-at 3 uA (`signoff run signoff/dcca.toml`, 2026-12-21, commit 5649cb6) ended in SIGNOFF PASS:
-the layout was clean in the kit's KLayout DRC, matched by LVS, and gave a gain ratio error of
-at most 0.87% over 32 mismatch runs against 2% (1.07% before the revision). With the Z sources at
-3.7 uA, DRC and LVS passed again (`signoff run signoff/dcca.toml --only drc,lvs`, commit 281962c);
-its gain ratio was not rerun there. Its planted fault, one ladder gate drawn on its
-complement code line, was caught by LVS.
+extracted DCCA's gain ratio with its filter loads. In the same run it ended in SIGNOFF PASS: the
+layout was clean in the kit's KLayout DRC, its 279 devices matched by LVS, and the gain ratio
+error was at most 0.75% over 32 mismatch runs against 2% (ss_hot, sample 6).
 
 ![Drawn DCCA core](doc/dcca_layout.png)
 
@@ -133,35 +124,32 @@ build/extracted/dcca.spice`). `make extracted` merges the 480 transistor fingers
 that the schematic draws side by side, into 231 devices, and signoff matches that netlist
 against the schematic by netgen in each sign-off run.
 
-CPU time of each bench in the same run of 388a96d, from `python3 doc/bench_time.py
+CPU time of each bench in the same run of 395c371, from `python3 doc/bench_time.py
 build/signoff/spelf/spec`. Each run is one single-threaded process, and the runs shared 8
 cores, so each figure is the run's wall time under that load.
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| flow | 1 | 2.0 | 2.0 |
+| flow | 1 | 1.4 | 1.4 |
 | logic | 1 | 0.0 | 0.0 |
-| main | 4 | 17.5 | 4.9 |
-| model | 4 | 17.1 | 4.5 |
-| noise | 4 | 2.9 | 1.1 |
-| psrr | 32 | 94.2 | 15.3 |
-| response | 36 | 116.5 | 9.3 |
-| stability | 4 | 11.9 | 3.5 |
-| startup | 4 | 37.5 | 9.8 |
-| thd | 4 | 19.5 | 5.2 |
-| all | 94 | 319.2 | |
+| main | 4 | 12.3 | 3.3 |
+| model | 4 | 11.9 | 3.1 |
+| noise | 4 | 2.4 | 0.7 |
+| psrr | 32 | 21.6 | 0.8 |
+| response | 36 | 104.4 | 8.0 |
+| stability | 4 | 9.7 | 2.5 |
+| startup | 4 | 24.9 | 6.8 |
+| thd | 4 | 17.0 | 4.6 |
+| all | 94 | 205.5 | |
 
-The spec stage of signoff/spelf.toml took 43.1 minutes on 8 cores, against 69.1 in the last
-landed run (commit 863b867, 518.2 CPU minutes). The response runs fell from 323.8 to 116.5 CPU
-minutes and the stability runs from 48.1 to 11.9, since every code after the first converges in
-12 to 14 Newton iterations, and the startup runs from 48.5 to 37.5 now that the filter no longer
-oscillates during its second VDD ramp. The first operating point of each run is still solved
-from the junction guesses, up to 3900 gmin iterations in a mismatch sample, and in 5 psrr
-samples it never converged (42007 iterations), which makes the psrr runs the largest cost after
-the response runs.
-
-The `.ci/run` of 388a96d ended in SIGNOFF FAIL on the CMFB fault after 59.7 minutes, before
-signoff/dcca.toml; the fault is now listed as open, and the run was not repeated.
+The whole `.ci/run` took 44.5 minutes on 8 cores and ended with exit 0. Its spec stage of
+signoff/spelf.toml took 27.0 minutes (205.5 CPU minutes), its fault stage 13.6 minutes, and
+signoff/dcca.toml's checks 3.8 minutes (226 s). In the run of 388a96d the spec stage took 43.1 minutes
+(319.2 CPU minutes), and the psrr runs alone 94.2. A mismatch sample's first operating point
+now starts from the same corner's solution without mismatch: the nominal solve takes 1461 to
+2851 gmin iterations, and every sample then converged in 13 to 15 Newton iterations, where it
+took up to 3900 iterations before and 5 psrr samples never converged. One response sample at
+ff_cold (sample 2) fell back to gmin stepping at 4 of its codes, and no other run fell back.
 
 ## DCCA block figures
 
