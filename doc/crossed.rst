@@ -3,7 +3,7 @@ Crossed corners
 
 Each block bench was run once, outside CI, at the crossings of process, passives,
 supply and temperature that the specification's ranges allow beyond the four locked
-corners. Run of 2026-12-20 on the circuits of commit 43a789e. The budgets are the block budgets of the architecture, and a
+corners. Run of 2026-12-21 on the circuits of commit 395c371. The budgets are the block budgets of the architecture, and a
 failed run or a missing figure counts as a miss.
 
 .. list-table::
@@ -36,41 +36,41 @@ dcca
      - noise_x_nv (max 5)
      - status
    * - ss_cold_wcs
-     - 12.84
-     - 0.0006657
-     - 10.01
-     - 0.9888
-     - 0.08876
-     - 16.98
-     - 13.3
-     - missed: delay_x1_change_ns = 0.9888 (max 0.05), noise_z_pa = 16.98 (max 2.6), noise_x_nv = 13.3 (max 5)
+     - 12.8
+     - 0.0006238
+     - 11.84
+     - 0.8186
+     - 0.09468
+     - 14.31
+     - 9.669
+     - missed: delay_x1_change_ns = 0.8186 (max 0.05), noise_z_pa = 14.31 (max 2.6), noise_x_nv = 9.669 (max 5)
    * - ff_hot_low
-     - 17.9
-     - 0.001492
-     - 7.688
-     - 1.033
-     - 0.5975
-     - 18.37
-     - 16.31
-     - missed: delay_x1_change_ns = 1.033 (max 0.05), gain_ratio_error_pct = 0.5975 (max 0.15), noise_z_pa = 18.37 (max 2.6), noise_x_nv = 16.31 (max 5)
+     - 19.48
+     - 0.001121
+     - 10.52
+     - 0.7718
+     - 0.3972
+     - 14.83
+     - 12.3
+     - missed: delay_x1_change_ns = 0.7718 (max 0.05), gain_ratio_error_pct = 0.3972 (max 0.15), noise_z_pa = 14.83 (max 2.6), noise_x_nv = 12.3 (max 5)
    * - ss_bcs_hot
-     - 17.7
-     - 0.001027
-     - 8.09
-     - 0.8375
-     - 0.3507
-     - 17.08
-     - 17.25
-     - missed: delay_x1_change_ns = 0.8375 (max 0.05), gain_ratio_error_pct = 0.3507 (max 0.15), noise_z_pa = 17.08 (max 2.6), noise_x_nv = 17.25 (max 5)
+     - 19.2
+     - 0.000817
+     - 11.05
+     - 0.5854
+     - 0.2313
+     - 14.25
+     - 13.14
+     - missed: delay_x1_change_ns = 0.5854 (max 0.05), gain_ratio_error_pct = 0.2313 (max 0.15), noise_z_pa = 14.25 (max 2.6), noise_x_nv = 13.14 (max 5)
    * - ff_wcs_cold
-     - 11.13
-     - 0.001419
-     - 9.961
-     - 1.717
-     - 0.1135
-     - 21.47
-     - 12.52
-     - missed: delay_x1_change_ns = 1.717 (max 0.05), noise_z_pa = 21.47 (max 2.6), noise_x_nv = 12.52 (max 5)
+     - 11.01
+     - 0.001311
+     - 11.69
+     - 1.642
+     - 0.1353
+     - 16.92
+     - 9.09
+     - missed: delay_x1_change_ns = 1.642 (max 0.05), noise_z_pa = 16.92 (max 2.6), noise_x_nv = 9.09 (max 5)
 
 buffer
 ------
@@ -88,41 +88,41 @@ buffer
      - swing_bp_mv (min 300)
      - status
    * - ss_cold_wcs
-     - 70.01
+     - 65.66
      - 99.75
      - -49.15
-     - 1.133
-     - 1.175
-     - 844.3
+     - 1.135
+     - 1.177
+     - 839.3
      - 799.1
-     - missed: delay_out_ns = 1.133 (max 0.8), delay_bp_ns = 1.175 (max 0.5)
+     - missed: delay_out_ns = 1.135 (max 0.8), delay_bp_ns = 1.177 (max 0.5)
    * - ff_hot_low
-     - 69.36
+     - 65.14
      - 93.57
-     - -48.29
+     - -48.3
      - 1.244
-     - 1.289
+     - 1.288
      - 918.4
      - 868.4
-     - missed: delay_out_ns = 1.244 (max 0.8), delay_bp_ns = 1.289 (max 0.5)
+     - missed: delay_out_ns = 1.244 (max 0.8), delay_bp_ns = 1.288 (max 0.5)
    * - ss_bcs_hot
-     - 62.09
-     - 86.87
+     - 58.66
+     - 86.86
      - -48.69
-     - 1.188
-     - 1.237
+     - 1.19
+     - 1.239
      - 853.7
-     - 798.7
-     - missed: delay_out_ns = 1.188 (max 0.8), delay_bp_ns = 1.237 (max 0.5)
+     - 793.8
+     - missed: pm_out_deg = 58.66 (min 60), delay_out_ns = 1.19 (max 0.8), delay_bp_ns = 1.239 (max 0.5)
    * - ff_wcs_cold
-     - 69.11
-     - 99.17
-     - -49.82
-     - 1.039
-     - 1.069
+     - 65.98
+     - 99.08
+     - -49.83
+     - 1.038
+     - 1.067
      - 969.1
      - 924.1
-     - missed: delay_out_ns = 1.039 (max 0.8), delay_bp_ns = 1.069 (max 0.5)
+     - missed: delay_out_ns = 1.038 (max 0.8), delay_bp_ns = 1.067 (max 0.5)
 
 capbank
 -------
@@ -219,32 +219,47 @@ bias
    * - corner
      - vcm_rej_db (min 30)
      - vg_rej_db (min 30)
-     - hold_threshold (min 0.4)
-     - hold_threshold (max 0.5)
+     - hold_ratio_ramp (min 0.4)
+     - hold_ratio_ramp (max 0.5)
+     - hold_ratio_dip (min 0.4)
+     - hold_ratio_dip (max 0.5)
+     - hold_vdd_v (max 3)
      - status
    * - ss_cold_wcs
-     - 43.83
+     - 43.84
      - 42.03
-     - 0.4502
-     - 0.4502
+     - 0.4911
+     - 0.4911
+     - 0.4911
+     - 0.4911
+     - 2.583
      - met
    * - ff_hot_low
      - 38.46
      - 36.99
-     - 0.4502
-     - 0.4502
+     - 0.4917
+     - 0.4917
+     - 0.4916
+     - 0.4916
+     - 2.492
      - met
    * - ss_bcs_hot
      - 35.05
      - 33.96
-     - 0.4502
-     - 0.4502
+     - 0.4922
+     - 0.4922
+     - 0.4922
+     - 0.4922
+     - 2.218
      - met
    * - ff_wcs_cold
-     - 43.83
+     - 43.84
      - 42.03
-     - 0.4501
-     - 0.4501
+     - 0.491
+     - 0.491
+     - 0.4911
+     - 0.4911
+     - 2.603
      - met
 
 servo
