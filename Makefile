@@ -23,7 +23,8 @@ layout:
 	mkdir -p $(dir $(GDS))
 	PYTHONHASHSEED=0 KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout python3 layout/dcca.py circuits/dcca.sp $(GDS)
 
-# Magic's extraction of the drawn core, with the fingers of each transistor merged into one device,
+# Magic's extraction of the drawn core, with the fingers of each transistor merged into one device
+# that keeps their count (ng),
 # which the filter benches of signoff/spelf.toml simulate
 extracted: layout
 	signoff extract signoff/dcca.toml dcca

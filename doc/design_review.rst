@@ -326,3 +326,9 @@ worked by hand against the specification alone (F1 to F5). The fix column gives 
      - A latch set by power-up and brown-out (VDD under 2.12 to 2.72 V over the corners) and
        cleared once when VCM reaches 0.49 VDD. In-range steps cannot set it.
      - startup bench in-range steps and dip in the fast range; bias bench
+   * - F6
+     - The merged extraction dropped each device's finger count, so every filter figure sat 3.6
+       to 6.2% above the drawn core.
+     - high
+     - Each merged device keeps ng, the number of fingers merged.
+     - merged_view row

@@ -97,6 +97,19 @@ Extracted device count
    in the schematic, and every filter bench paid for each one. Fingers of up to 10 um give 494
    with DRC and LVS clean. Wider fingers broke the latch-up reach of the tie strips.
 
+Merged fingers without their count
+   The merged netlist gave every filter figure 3.6 (tt) to 6.2% (ss_cold) higher fc than
+   Magic's extraction with its fingers apart (whole filter, slow code 8), and the DCCA's current
+   gain 1.30 (ss_hot) to 5.81% (ff_cold) higher at codes 8 and 63 (merged bench, 2026-12-22).
+   layout/merge_fingers.py wrote each merged device as one finger of the summed width, so the
+   kit's model applied the narrow-width effects of one wide finger, and a terminal device and its
+   copy, twins of 4 and 2 fingers on the layout, no longer matched. The model took its DCCA
+   figures from the same netlist, so the model rows agreed with the filter and both carried the
+   error; LVS compares total widths, and gain_ratio judges only ratios between codes. Each
+   merged device now has ng set to the number of fingers merged, and fingers of another width
+   stay apart; the merged bench then gave the two gains within 1e-7 percent at every corner.
+   The row merged_view keeps the check in CI.
+
 Extracted core too slow for the filter benches
    With Magic's extraction of the core in the whole filter, one operating point at tt took
    40.8 s (2289 iterations) against 20 to 23 s on the schematic (about 1900 iterations), so one

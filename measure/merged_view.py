@@ -42,12 +42,12 @@ def subcircuit_names(path):
 
 
 def control_lines(vdd):
-    lines = [".control", "op"]
+    lines = [".control", "set numdgt=12", "op"]
     for code in CODES:
         lines += code_lines(code, vdd)
         lines += ["ac lin 1 1e4 1e4",
-                  "let gain = real((i(vzp) - i(vzn))/(i(vxp) - i(vxn)))",
-                  f'echo "gain_c{code} = $&gain"',
+                  f"let gain_c{code} = real((i(vzp) - i(vzn))/(i(vxp) - i(vxn)))",
+                  f"print gain_c{code}",
                   "destroy all"]
     return lines + [".endc"]
 

@@ -35,9 +35,30 @@ def test_parallel_fingers_merge_whatever_their_source_side():
     assert float(params["pd"]) == pytest.approx(4.5e-6)
 
 
+def test_a_merged_device_keeps_its_finger_count_and_finger_width():
+    out, _, _ = merge_fingers.merge(NETLIST.splitlines())
+    params = {words[0]: dict(word.split("=") for word in words[6:]) for words in devices(out)}
+    assert params["X0"]["ng"] == "2" and float(params["X0"]["w"]) / 2 == pytest.approx(2e-6)
+    assert params["X2"]["ng"] == "1" and params["X3"]["ng"] == "1"
+
+
+def test_fingers_of_other_widths_stay_apart_and_a_given_finger_count_adds():
+    lines = NETLIST.splitlines()
+    lines[3] = "X1 b g a vss sg13_hv_nmos ad=0.25p pd=1.5u as=0.5p ps=3u w=1u l=0.5u pre_layout=0"
+    out, fingers, count = merge_fingers.merge(lines)
+    assert (fingers, count) == (4, 4)
+    lines[3] = "X1 b g a vss sg13_hv_nmos ad=0.5p pd=3u as=1p ps=6u w=6u ng=3 l=0.5u pre_layout=0"
+    out, fingers, count = merge_fingers.merge(lines)
+    assert (fingers, count) == (6, 3)
+    merged = [words for words in devices(out) if words[0] == "X0"][0]
+    params = dict(word.split("=") for word in merged[6:])
+    assert params["ng"] == "4" and float(params["w"]) == pytest.approx(8e-6)
+
+
 def test_other_gate_or_length_stays_apart_and_other_lines_are_kept():
     out, _, _ = merge_fingers.merge(NETLIST.splitlines())
-    gates_and_lengths = sorted((words[2], words[-2]) for words in devices(out))
+    gates_and_lengths = sorted((words[2], next(word for word in words if word.startswith("l=")))
+                               for words in devices(out))
     assert gates_and_lengths == [("g", "l=0.5u"), ("g", "l=1u"), ("vdd", "l=0.5u")]
     assert "X4 a vss cap_cmim l=10u w=10u" in out
     assert "Cw0 a b 1.5e-16" in out
@@ -48,6 +69,8 @@ def test_other_gate_or_length_stays_apart_and_other_lines_are_kept():
     ("X0 a g b vss sg13_hv_nmos ad=0.5p pd=3u as=0.25p ps=1.5u w=2u l=0.5u junk", "unparsed"),
     ("X0 a g b vss sg13_hv_nmos ad=0.5p pd=3u as=0.25p ps=1.5u l=0.5u", "no w"),
     ("X0 a g b vss sg13_hv_nmos ad=0.5q pd=3u as=0.25p ps=1.5u w=2u l=0.5u", "scale"),
+    ("X0 a g b vss sg13_hv_nmos ad=0.5p pd=3u as=0.25p ps=1.5u w=2u l=0.5u ng=1.5", "whole number"),
+    ("X0 a g b vss sg13_hv_nmos ad=0.5p pd=3u as=0.25p ps=1.5u w=2u l=0.5u m=2", "multiplier"),
 ])
 def test_a_line_it_cannot_read_fails(bad, message):
     lines = NETLIST.splitlines()

@@ -59,7 +59,7 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 Every figure below was made by the sign-off run inside `.ci/run` of 2026-12-21 on a fresh clone
 of commit 395c371, unless a row names another run. Every filter bench simulates the drawn DCCA
 core, extracted: Magic's extraction with its capacitance, the fingers of each transistor merged
-into one device by layout/merge_fingers.py. The other blocks are schematics. Rows with mismatch
+into one device by layout/merge_fingers.py, each merged device keeping its finger count (ng). The other blocks are schematics. Rows with mismatch
 take 8 fixed seeds at each corner, and the figure is the worst over corners and samples.
 
 | row | limit | figure | worst at | status |
@@ -121,8 +121,10 @@ two halves mirrored about it. It is about twice the area of the core before the 
 revision (284.6 by 308.3 um), because of the long degeneration resistors. Its extraction holds
 2.96 pF of wiring, 1.95 pF of it to vdd and vss (`python3 layout/wiring.py
 build/extracted/dcca.spice`). `make extracted` merges the 480 transistor fingers, and the twins
-that the schematic draws side by side, into 231 devices, and signoff matches that netlist
-against the schematic by netgen in each sign-off run.
+that the schematic draws side by side, into 231 devices, each with its finger count, and signoff
+matches that netlist against the schematic by netgen in each sign-off run. The row merged_view
+of signoff/spelf.toml runs the DCCA alone at codes 8 and 63 on that netlist and on Magic's
+extraction with its fingers apart, and holds their current gains within 0.3% of each other.
 
 CPU time of each bench in the same run of 395c371, from `python3 doc/bench_time.py
 build/signoff/spelf/spec`. Each run is one single-threaded process, and the runs shared 8
