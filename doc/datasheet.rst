@@ -144,8 +144,9 @@ Each figure is the least, the typical and the greatest value over the four corne
 (3.6 V, -20 C, bcs passives). Typical is tt. Rows with mismatch take 8 fixed seeds at every
 corner, and their typical value is the median of the 8 tt samples.
 
-The figures are those of the sign-off run inside `.ci/run` of 2026-12-21 on commit 395c371,
-whose filter benches simulate the drawn DCCA core extracted with its capacitance. The other
+The figures are those of the sign-off run inside `.ci/run` of 2026-12-22 on commit 8d7d5bd,
+whose filter benches simulate the drawn DCCA core extracted with its capacitance, each merged
+device keeping its finger count. The other
 blocks are schematics.
 
 .. list-table::
@@ -158,63 +159,63 @@ blocks are schematics.
    * - corner frequency ratio error
      - 2
      - %
-     - 0.62 / 1.14 / 5.33, 8 of 32 samples refused
+     - 0.57 / 0.93 / 3.91, 8 of 32 samples refused, 1 not converged
    * - slow range at code 8
      - max 100
      - kHz
-     - 61.9 / 77.2 / 97.9
+     - 61.1 / 74.5 / 92.4
    * - fast range at code 63
      - min 3
      - MHz
-     - 3.32 / 4.07 / 5.13
+     - 3.25 / 3.95 / 4.87
    * - range overlap
      - min 10
      - %
-     - 15.0 / 16.6 / 18.6
+     - 15.8 / 17.3 / 18.9
    * - passband peaking
      - 0.5
      - dB
-     - 0.003 / 0.004 / 0.007
+     - 0.003 / 0.005 / 0.008
    * - corner frequency against code times step
      - 5
      - %
-     - tt only: 4.50
+     - tt only: 1.13
    * - passband gain at 100 kHz, logic loaded
      - -1 to 0
      - dB
-     - -0.60 / -0.54 / -0.53
+     - -0.60 / -0.55 / -0.53
    * - output common mode error after power-up
      - 50
      - mV
-     - 6.7 / 11.4 / 44.0
+     - 0.66 / 0.66 / 27.8
    * - supply current
      - 5
      - mA
-     - tt only: 4.41
+     - tt only: 4.39
    * - supply rejection at 1 MHz
      - min 40
      - dB
-     - 38.7 / 43.4 / 52.5
+     - 38.4 / 43.4 / 54.4
    * - THD, 1 Vppd, 100 kHz
      - -50
      - dBc
-     - -74.8 / -65.3 / -56.0
+     - -74.3 / -65.5 / -55.8
    * - output noise, 10 kHz to 4 MHz
      - 200
      - uVrms
-     - 330 / 347 / 356
+     - 351 / 359 / 374
    * - buffer phase margin
      - min 60
      - deg
-     - 69.2 / 75.8 / 79.6
+     - 69.9 / 75.8 / 79.3
    * - common-mode loop phase margin
      - min 45
      - deg
-     - 87.9 / 88.3 / 88.9
+     - 87.8 / 88.2 / 88.9
    * - DCCA transfer peaking
      - 1
      - dB
-     - 2.02 / 2.72 / 3.81
+     - 1.91 / 2.60 / 3.05
 
 The corner frequency ratio error is given over the runs that measured it. A run is refused where
 the output offset at code 8 of the slow range leaves no room for the signal in the buffers, and
@@ -239,30 +240,32 @@ model agreement row compares the two.
    * - model against transistors on corner frequency
      - 3
      - %
-     - 0.47 / 0.81 / 0.81
+     - 0.43 / 0.94 / 1.06
    * - peaking over every code of both ranges
      - 0.5
      - dB
-     - 0.00112 / 0.00116 / 0.00123
+     - 0.00114 / 0.00121 / 0.00131
    * - slow range at code 8
      - max 100
      - kHz
-     - 62.1 / 77.8 / 98.6
+     - 61.3 / 75.2 / 93.3
    * - fast range at code 63
      - min 3
      - MHz
-     - 3.33 / 4.08 / 5.13
+     - 3.26 / 3.96 / 4.88
    * - range overlap
      - min 10
      - %
-     - 15.3 / 16.5 / 18.5
+     - 15.8 / 17.1 / 18.7
    * - output noise, 10 kHz to 4 MHz, from block noise densities
      - 200
      - uVrms
-     - 330 / 347 / 356
+     - 351 / 359 / 374
 
 Every code from 8 to 63 of both ranges at the four corners, and the output noise at every
-code, are given by the model in doc/model_records.rst.
+code, are given by the model in doc/model_records.rst, which comes from a run before the merged
+devices kept their finger count, so its corner frequencies sit 3.6 to 6.2% high; it was not
+rerun (signoff/pending, model_records).
 
 The control logic is judged once, with no process corner, by its Icarus testbench and by the
 stock OpenROAD flow, in the same run.
@@ -299,7 +302,7 @@ Curves
 .. image:: response_tt.png
 
 Response at tt, codes 8, 9, 15, 16, 31, 32, 48 and 63 of both ranges, from the response bench of
-the sign-off run inside `.ci/run` of 2026-12-21 on commit 395c371, extracted view
+the sign-off run inside `.ci/run` of 2026-12-22 on commit 8d7d5bd, extracted view
 (doc/plot_response.py).
 
 .. image:: psrr_tt.png
@@ -311,7 +314,7 @@ and falls at both ends of the band.
 .. image:: noise_tt.png
 
 Differential output noise density at tt, fast range, code 63, from the noise bench of the same
-run (extracted view), which gave 347 uVrms from 10 kHz to 4 MHz (doc/plot_noise.py). Flicker noise of the DCCAs sets the
+run (extracted view), which gave 359 uVrms from 10 kHz to 4 MHz (doc/plot_noise.py). Flicker noise of the DCCAs sets the
 slope below 1 MHz.
 
 .. image:: thd_model.png
@@ -319,7 +322,7 @@ slope below 1 MHz.
 THD against output amplitude at 100 kHz, fast range, code 32, from the model (``make records``,
 doc/model_records.rst). The model takes the DCCA's and the buffers' DC transfer curves from block
 runs at each corner and solves the half filter by harmonic balance. It gives -97.5 dBc at 1 Vppd
-at ss_hot, where the transistor filter's transient gives -56.0 dBc, so the distortion of the
+at ss_hot, where the transistor filter's transient gives -55.8 dBc, so the distortion of the
 filter comes from effects that DC curves do not hold. The curve is therefore not a prediction of
 THD, and the transistor rows above are the figures to use. This is listed as open in
 signoff/pending.

@@ -108,7 +108,11 @@ Merged fingers without their count
    error; LVS compares total widths, and gain_ratio judges only ratios between codes. Each
    merged device now has ng set to the number of fingers merged, and fingers of another width
    stay apart; the merged bench then gave the two gains within 1e-7 percent at every corner.
-   The row merged_view keeps the check in CI.
+   The row merged_view keeps the check in CI. On the corrected netlist (`.ci/run` of 2026-12-22
+   on commit 8d7d5bd) slow code 8 is 74.5 kHz at tt and 92.4 kHz at ff_cold, fc against code
+   times step is 1.13% at tt, and the noise row reads 351.1 to 374.0 uV, where the netlist
+   without finger counts gave 329.8 to 356.3. Cf was left as it was, since the peaking stayed at
+   most 0.008 dB.
 
 Extracted core too slow for the filter benches
    With Magic's extraction of the core in the whole filter, one operating point at tt took

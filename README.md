@@ -56,52 +56,53 @@ With R2 = R, both capbanks at C and alpha = code/64, the response from an ideal 
 
 ## Results
 
-Every figure below was made by the sign-off run inside `.ci/run` of 2026-12-21 on a fresh clone
-of commit 395c371, unless a row names another run. Every filter bench simulates the drawn DCCA
+Every figure below was made by the sign-off run inside `.ci/run` of 2026-12-22 on a fresh clone
+of commit 8d7d5bd, unless a row names another run. Every filter bench simulates the drawn DCCA
 core, extracted: Magic's extraction with its capacitance, the fingers of each transistor merged
 into one device by layout/merge_fingers.py, each merged device keeping its finger count (ng). The other blocks are schematics. Rows with mismatch
 take 8 fixed seeds at each corner, and the figure is the worst over corners and samples.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| ratio | 2% | 5.33% where measured | ss_cold, sample 1 | missed; 8 of 32 mismatch runs refused for an output offset of 103.5 to 160.7 mV at slow code 8; 0.63 to 3.67% without mismatch |
-| span_low | 100 kHz | 97.9 kHz | ff_cold | met |
-| span_high | 3 MHz | 3.32 MHz | ss_hot | met |
-| overlap | 10% | 15.0% | ss_cold | met |
-| peaking | 0.5 dB | 0.007 dB | ss_cold | met |
-| function_typical | 5% | 4.50% | tt | met |
+| ratio | 2% | 3.91% where measured | ss_cold, sample 1 | missed; 8 of 32 mismatch runs refused for an output offset of 104.2 to 159.6 mV at slow code 8, and ff_cold sample 2 stopped at slow code 9 when its operating point did not converge; 0.65 to 2.71% without mismatch |
+| span_low | 100 kHz | 92.4 kHz | ff_cold | met |
+| span_high | 3 MHz | 3.25 MHz | ss_cold | met |
+| overlap | 10% | 15.8% | ss_cold | met |
+| peaking | 0.5 dB | 0.008 dB | ss_cold | met |
+| function_typical | 5% | 1.13% | tt | met |
 | function | -1 to 0 dB | -0.60 dB | ff_cold | met |
-| startup | 50 mV | 44.0 mV | ss_cold | met |
-| supply | 5 mA | 4.41 mA | tt | met |
-| psrr | 40 dB | 38.7 dB | ss_cold, sample 5 | missed in 2 of 32 runs |
-| psrr_stretch | 50 dB | 38.7 dB | ss_cold, sample 5 | stretch, missed |
-| thd | -50 dBc | -56.0 dBc | ss_hot | met |
-| thd_stretch | -60 dBc | -56.0 dBc | ss_hot | stretch, missed at ss_hot |
-| noise | 200 uV | 356.3 uV | ff_cold | missed at every corner, 329.8 uV at best (ss_cold) |
-| buffer_stability | 60 deg | 69.2 deg | ff_cold | met |
-| cmfb_stability | 45 deg | 87.9 deg | ff_cold | met |
-| dcca_stability | 1 dB | 3.81 dB | ff_cold | missed |
-| model_agreement | 3% | 0.81% | tt | met, model against the extracted view |
-| model_peaking | 0.5 dB | 0.0012 dB | ss_cold | met, model view |
+| startup | 50 mV | 27.8 mV | ss_cold | met |
+| supply | 5 mA | 4.39 mA | tt | met |
+| psrr | 40 dB | 38.4 dB | ss_cold, sample 5 | missed in 2 of 32 runs |
+| psrr_stretch | 50 dB | 38.4 dB | ss_cold, sample 5 | stretch, missed |
+| thd | -50 dBc | -55.8 dBc | ss_hot | met |
+| thd_stretch | -60 dBc | -55.8 dBc | ss_hot | stretch, missed at ss_hot |
+| noise | 200 uV | 374.0 uV | ff_cold | missed at every corner, 351.1 uV at best (ss_cold) |
+| buffer_stability | 60 deg | 69.9 deg | ff_cold | met |
+| cmfb_stability | 45 deg | 87.8 deg | ff_cold | met |
+| dcca_stability | 1 dB | 3.05 dB | ff_cold | missed, 1.91 dB at best (ss_hot) |
+| model_agreement | 3% | 1.06% | ff_cold | met, model against the extracted view |
+| model_peaking | 0.5 dB | 0.0013 dB | ss_cold | met, model view |
 | logic, logic_reset | 0, 0 | 0, 0 | | met, Icarus |
+| merged_view | 0.3% | 6.2e-6% | ff_cold | met, merged netlist against Magic's extraction with its fingers apart |
 | setup_slack, hold_slack, route | 0 ns, 0 ns, 0 | 13.36 ns, 0.148 ns, 0 | slow, fast | met, routed spelf_ctrl |
 
-The same run printed the X error loop's margin in the filter (49.2 to 56.1 deg) and the servo
-loop's margin (88.9 to 89.0 deg). The start-up bench's second run recovered from the change to
-slow in 0.66 to 1.51 us, and the hold released at 0.491 to 0.492 VDD. In the fast range, the
+The same run printed the X error loop's margin in the filter (53.6 to 58.2 deg) and the servo
+loop's margin (88.8 to 89.0 deg). The start-up bench's second run recovered from the change to
+slow in 0.55 to 1.37 us, and the hold released at 0.491 to 0.492 VDD. In the fast range, the
 VDD steps from 3.0 to 3.4 V and to 3.6 V in 1 us and the 16 us dip from 3.6 to 3.0 V raised the
 hold to at most 18 mV and left the range as it was. The model takes its parameters from block
 runs at each corner and was compared with the transistor filter at the 16 codes of the response
-bench in the same runs (0.47 to 0.81% of fc). The flow routes spelf_ctrl in
+bench in the same runs (0.43 to 1.06% of fc). The flow routes spelf_ctrl in
 OpenROAD-flow-scripts at 50 MHz and times it with its own script at the slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) libraries with a 5% derate. The datasheet is doc/datasheet.rst. Every open
 item, with its best figure and reason, stands in signoff/pending.
 
 The same run caught the four planted faults. With the CMFB's inputs swapped, the startup bench
-read 882 to 1187 mV of common-mode error against 50 at every corner. Rq drawn at R gave 1.109 to
-1.121 dB of model peaking against 0.5, and code 7 let through the clamp failed the logic bench
+read 881 to 1180 mV of common-mode error against 50 at every corner. Rq drawn at R gave 1.094 to
+1.107 dB of model peaking against 0.5, and code 7 let through the clamp failed the logic bench
 in 9 checks. One ladder gate drawn on its complement code line failed LVS of
-signoff/dcca.toml. The fault stage of signoff/spelf.toml took 13.6 minutes.
+signoff/dcca.toml. The fault stage of signoff/spelf.toml took 6.9 minutes (415 s).
 
 ![Response at tt](doc/response_tt.png)
 
@@ -126,32 +127,33 @@ matches that netlist against the schematic by netgen in each sign-off run. The r
 of signoff/spelf.toml runs the DCCA alone at codes 8 and 63 on that netlist and on Magic's
 extraction with its fingers apart, and holds their current gains within 0.3% of each other.
 
-CPU time of each bench in the same run of 395c371, from `python3 doc/bench_time.py
+CPU time of each bench in the same run of 8d7d5bd, from `python3 doc/bench_time.py
 build/signoff/spelf/spec`. Each run is one single-threaded process, and the runs shared 8
 cores, so each figure is the run's wall time under that load.
 
 | bench | runs | CPU minutes | longest run, minutes |
 |---|---|---|---|
-| flow | 1 | 1.4 | 1.4 |
+| flow | 1 | 0.8 | 0.8 |
 | logic | 1 | 0.0 | 0.0 |
-| main | 4 | 12.3 | 3.3 |
-| model | 4 | 11.9 | 3.1 |
-| noise | 4 | 2.4 | 0.7 |
-| psrr | 32 | 21.6 | 0.8 |
-| response | 36 | 104.4 | 8.0 |
-| stability | 4 | 9.7 | 2.5 |
-| startup | 4 | 24.9 | 6.8 |
-| thd | 4 | 17.0 | 4.6 |
-| all | 94 | 205.5 | |
+| main | 4 | 7.4 | 1.9 |
+| merged | 4 | 0.7 | 0.2 |
+| model | 4 | 7.5 | 1.9 |
+| noise | 4 | 1.5 | 0.4 |
+| psrr | 32 | 12.3 | 0.4 |
+| response | 36 | 63.6 | 7.4 |
+| stability | 4 | 6.1 | 1.6 |
+| startup | 4 | 12.8 | 3.4 |
+| thd | 4 | 9.6 | 2.5 |
+| all | 98 | 122.3 | |
 
-The whole `.ci/run` took 44.5 minutes on 8 cores and ended with exit 0. Its spec stage of
-signoff/spelf.toml took 27.0 minutes (205.5 CPU minutes), its fault stage 13.6 minutes, and
-signoff/dcca.toml's checks 3.8 minutes (226 s). In the run of 388a96d the spec stage took 43.1 minutes
-(319.2 CPU minutes), and the psrr runs alone 94.2. A mismatch sample's first operating point
-now starts from the same corner's solution without mismatch: the nominal solve takes 1461 to
-2851 gmin iterations, and every sample then converged in 13 to 15 Newton iterations, where it
-took up to 3900 iterations before and 5 psrr samples never converged. One response sample at
-ff_cold (sample 2) fell back to gmin stepping at 4 of its codes, and no other run fell back.
+The whole `.ci/run` took 25.2 minutes (1513 s) on 8 cores and ended with exit 0. Its spec stage
+of signoff/spelf.toml took 16.1 minutes (966 s, 122.3 CPU minutes) and its fault stage 6.9
+minutes. The run of 395c371 took 44.5 minutes with 205.5 CPU minutes in its spec stage; what
+part of the difference comes from the corrected netlist and what from the machine was not
+measured. A mismatch sample's first operating point
+starts from the same corner's solution without mismatch. One response sample, ff_cold sample 2,
+stopped at slow code 9 when its operating point did not converge, and the ratio row reads it as a
+run without a value.
 
 ## DCCA block figures
 
@@ -161,7 +163,9 @@ signoff/spelf.toml dcca --corner tt,ss_hot,ss_cold,ff_cold --schematic` on commi
 (2026-12-21), on the schematic, since the noise groups read the schematic's device names. The Z
 offset and the VDD-to-Z currents need mismatch. They come from `make seeds`, the same bench over
 8 fixed seeds at each corner (seeds/seeds.toml, commit 5054381), where the offset is 1 sigma over
-the seeds and the VDD-to-Z currents are the worst seed.
+the seeds and the VDD-to-Z currents are the worst seed. The schematic gives each device its finger count, as
+the merged extraction now does, so the change to layout/merge_fingers.py moves none of these
+figures, and they were not rerun for it.
 
 | figure | budget | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
