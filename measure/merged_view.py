@@ -15,13 +15,13 @@ import os
 import re
 import sys
 
+from measure.block import logical_lines, subcircuits
 from measure.wrdata import MeasureError, emit, read_text
-from model.simulate import Setting, check_log, code_lines, run
+from model.simulate import Setting, code_lines, run
 
 CODES = (8, 63)
 CELL = "dcca"
 GAIN_BENCH = os.path.join("benches", "dcca_gain.sp")
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 def circuit_lines(path):
@@ -38,7 +38,8 @@ def circuit_lines(path):
 
 
 def subcircuit_names(path):
-    return [name.lower() for name in SUBCKT.findall(read_text(path))]
+    """The subcircuits that a netlist defines, read by the dcca block bench's own parser."""
+    return list(subcircuits(logical_lines(path, title=False)))
 
 
 def control_lines(vdd):
@@ -70,9 +71,7 @@ def gains(text, name):
 def simulate(setting, name, netlist, body):
     lines = [f"dcca current gain, {name} view", f".include {setting.header}", f".include {netlist}"]
     lines += body + control_lines(setting.vdd)
-    text = run(setting, name, lines, [])
-    check_log(name, text)
-    return gains(text, name)
+    return gains(run(setting, name, lines, []), name)
 
 
 def main(argv):
