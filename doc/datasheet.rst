@@ -263,9 +263,8 @@ model agreement row compares the two.
      - 351 / 359 / 374
 
 Every code from 8 to 63 of both ranges at the four corners, and the output noise at every
-code, are given by the model in doc/model_records.rst, which comes from a run before the merged
-devices kept their finger count, so its corner frequencies sit 3.6 to 6.2% high; it was not
-rerun (signoff/pending, model_records).
+code, are given by the model in doc/model_records.rst (``make records`` of 2026-12-22 on commit
+63ff413, extracted core).
 
 The control logic is judged once, with no process corner, by its Icarus testbench and by the
 stock OpenROAD flow, in the same run.
@@ -319,8 +318,8 @@ slope below 1 MHz.
 
 .. image:: thd_model.png
 
-THD against output amplitude at 100 kHz, fast range, code 32, from the model (``make records``,
-doc/model_records.rst). The model takes the DCCA's and the buffers' DC transfer curves from block
+THD against output amplitude at 100 kHz, fast range, code 32, from the model (``make records`` of
+2026-12-22 on commit 63ff413, doc/model_records.rst). The model takes the DCCA's and the buffers' DC transfer curves from block
 runs at each corner and solves the half filter by harmonic balance. It gives -97.5 dBc at 1 Vppd
 at ss_hot, where the transistor filter's transient gives -55.8 dBc, so the distortion of the
 filter comes from effects that DC curves do not hold. The curve is therefore not a prediction of

@@ -112,7 +112,9 @@ Merged fingers without their count
    on commit 8d7d5bd) slow code 8 is 74.5 kHz at tt and 92.4 kHz at ff_cold, fc against code
    times step is 1.13% at tt, and the noise row reads 351.1 to 374.0 uV, where the netlist
    without finger counts gave 329.8 to 356.3. Cf was left as it was, since the peaking stayed at
-   most 0.008 dB.
+   most 0.008 dB. The model's records on the corrected netlist (make records of 2026-12-22 on
+   commit 63ff413) give slow code 8 at 75.2 kHz (tt) and 93.4 kHz (ff_cold), where the netlist
+   without finger counts gave 77.8 and 98.6.
 
 Extracted core too slow for the filter benches
    With Magic's extraction of the core in the whole filter, one operating point at tt took

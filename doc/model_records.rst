@@ -1,7 +1,7 @@
 Model records
 =============
 
-This page was generated on 2026-12-21 from commit f87ff87 by ``signoff sim model/records.toml records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records``
+This page was generated on 2026-12-22 from commit 63ff413 by ``signoff sim model/records.toml records --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/records``
 followed by ``python3 doc/records.py build/records/spec/records``, the two steps of ``make records``.
 
 Every figure is the model's view. The model is built from block runs at each corner, with the
@@ -26,54 +26,54 @@ worst over those codes, with the code where each occurred.
      - worst peaking, dB
    * - tt
      - slow
-     - 77.8
-     - 608.4
-     - +4.88 (code 12)
+     - 75.2
+     - 591.7
+     - +1.32 (code 28)
      - 0.0003 (code 59)
    * - tt
      - fast
-     - 522.1
-     - 4081.6
-     - +4.37 (code 12)
+     - 505.1
+     - 3960.4
+     - -1.24 (code 35)
      - 0.0012 (code 63)
    * - ss_hot
      - slow
-     - 62.1
-     - 487.2
-     - -16.85 (code 59)
+     - 61.3
+     - 483.3
+     - -17.67 (code 19)
      - 0.0003 (code 59)
    * - ss_hot
      - fast
-     - 421.1
-     - 3321.1
-     - -17.33 (code 35)
+     - 415.8
+     - 3288.5
+     - -18.23 (code 11)
      - 0.0011 (code 63)
    * - ss_cold
      - slow
-     - 66.1
-     - 514.5
-     - -12.24 (code 59)
-     - 0.0003 (code 59)
+     - 62.6
+     - 490.5
+     - -16.25 (code 59)
+     - 0.0003 (code 63)
    * - ss_cold
      - fast
-     - 446.3
-     - 3409.4
-     - -14.83 (code 59)
-     - 0.0012 (code 63)
+     - 423.7
+     - 3250.6
+     - -18.61 (code 59)
+     - 0.0013 (code 63)
    * - ff_cold
      - slow
-     - 98.6
-     - 770.4
-     - +33.05 (code 12)
+     - 93.4
+     - 734.8
+     - +25.85 (code 60)
      - 0.0003 (code 59)
    * - ff_cold
      - fast
-     - 650.2
-     - 5137.7
-     - +31.11 (code 28)
+     - 619.3
+     - 4889.1
+     - +24.43 (code 28)
      - 0.0012 (code 59)
 
-Over the corners, fc runs from 62.1 kHz to 5.138 MHz.
+Over the corners, fc runs from 61.3 kHz to 4.889 MHz.
 
 Output noise
 ------------
@@ -94,52 +94,52 @@ code only. The resistor noise is taken at each corner's temperature.
      - code 63, uVrms
    * - tt
      - slow
-     - 1106
-     - 647
-     - 378
-     - 231
+     - 1181
+     - 692
+     - 402
+     - 242
    * - tt
      - fast
-     - 1665
-     - 983
-     - 588
-     - 347
+     - 1770
+     - 1040
+     - 616
+     - 359
    * - ss_hot
      - slow
-     - 1085
-     - 640
-     - 373
-     - 228
+     - 1131
+     - 667
+     - 388
+     - 234
    * - ss_hot
      - fast
-     - 1631
-     - 954
-     - 569
-     - 347
+     - 1697
+     - 990
+     - 586
+     - 353
    * - ss_cold
      - slow
-     - 1090
-     - 639
-     - 371
-     - 222
+     - 1209
+     - 710
+     - 409
+     - 241
    * - ss_cold
      - fast
-     - 1620
-     - 941
-     - 556
-     - 330
+     - 1788
+     - 1031
+     - 600
+     - 351
    * - ff_cold
      - slow
-     - 1149
-     - 671
-     - 396
-     - 243
+     - 1242
+     - 726
+     - 423
+     - 256
    * - ff_cold
      - fast
-     - 1753
-     - 1048
-     - 627
-     - 356
+     - 1879
+     - 1117
+     - 662
+     - 374
 
 Distortion
 ----------
@@ -161,24 +161,24 @@ charge) is not modelled, so these figures hold the share of the DC curves only.
      - ss_cold, dBc
      - ff_cold, dBc
    * - 0.5
-     - -128.3
-     - -108.8
-     - -107.0
-     - -132.1
+     - -127.3
+     - -109.1
+     - -135.5
+     - -131.3
    * - 1
-     - -113.3
+     - -112.8
      - -97.5
-     - -100.2
-     - -119.5
+     - -109.2
+     - -118.7
    * - 1.5
-     - -104.1
-     - -88.0
-     - -95.4
-     - -111.5
+     - -103.8
+     - -87.8
+     - -94.3
+     - -110.7
    * - 2
-     - -97.0
-     - -75.6
-     - -77.3
-     - -105.1
+     - -96.8
+     - -75.7
+     - -78.2
+     - -104.3
 
 .. image:: thd_model.png
