@@ -457,7 +457,10 @@ Still open
 These rows miss in the sign-off run of `.ci/run` of 2026-12-21 on commit 395c371, whose filter
 benches simulate the extracted core, and stand in signoff/pending with their figures. Each lists
 the attempts made on it, those on the DCCA's third revision last. The figures of the run of
-commit fc5ef1e, before that revision, are given first.
+commit fc5ef1e, before that revision, are given first. Their present figures, from the run of
+commit 8d7d5bd on the netlist whose merged devices keep their finger count, are those of
+signoff/pending. Each row ends with the analysis that bounds it, where one could be made: a
+hand estimate from the figures that it names, not a run.
 
 Ratio
    4.02% at ff_cold sample 6 where measured, and 18 of 32 mismatch runs refused at slow code 8
@@ -484,6 +487,22 @@ Ratio
    5. Cf at 25.4 um: 0.70 to 3.00% (ss_cold).
    6. Cf at 25.2 um: 0.68 to 2.78% with the Z sources at 3 uA, and 0.63 to 3.67% once they were
       raised to 3.7 uA for the output common mode (Output common mode with degenerated Z sinks).
+
+   Bound. Without mismatch, Cf cancels the loop delay only at the mean tau/(RC), and what is
+   left grows as the spread times tau w0: the SPELF architecture (Budgets, Excess phase) prices
+   +-6% of spread at about 0.75% at fast code 63, so the -13.1% of ss_cold (delay_spread) is
+   worth about 1.6% alone, leaving 0.4% of the 2% for the gain ratio (0.229% at ss_hot), the
+   ladder mismatch (0.5% in the same budget) and a delay that changes with the code by 0.50 to
+   1.82 ns against 0.1. With mismatch, a run is refused where half its output offset and the
+   0.25 V signal peak pass the buffer's 0.3 V input range, that is over 100 mV at slow code 8.
+   The same budget puts 0.3 uA of Z1 offset (1 sigma) at about 40 mV at the worst of 32 draws,
+   about 133 mV per uA, so the 0.60 to 1.04 uA of make seeds gives 80 to 139 mV, as the 104.2
+   to 159.6 mV refusals show. The Z offset is the DC current into Z times the copies' matching:
+   0.80 uA over 39.2 uA at tt is 2.0%, near the 1.79% of a degenerated nmos 2/1 mirror (Kit
+   noise, matching and mirror delay). Meeting 0.3 uA costs either the DC current into Z under
+   about 17 uA, which needs terminals whose bias does not flow through the copies (tried four
+   ways, Third revision of the DCCA), or copies matched to about 0.8%, about 6 times their gate
+   area by Pelgrom's law, whose gate capacitance would add to the delay that spreads.
 
 PSRR
    36.2 dB at ss_cold sample 1, 10 of 32 runs under 40 dB. On the schematic: 34.7 dB at ff_cold
@@ -523,6 +542,20 @@ PSRR
    6. As 4 with degenerated terminal bias sources and the Z sources at 3.7 uA: 38.66 to 52.49
       dB over the four corners.
 
+   Bound. At fast code 32 and 1 MHz, 1 uA/V of differential VDD-to-Z current gives about -37 dB
+   at Z1 and -33 dB at Z2 against the signal gain (SPELF architecture, Budgets, Supply
+   rejection), 0.0141 and 0.0224 in ratio. With both DCCAs at the same current I and in phase,
+   40 dB needs I (0.0141 + 0.0224) under 0.01, so I under 0.27 uA/V at the worst seed, where
+   make seeds gives 0.25 to 0.48 uA/V; at 0.48 the sum is -35.1 dB, a worst case that the
+   38.45 dB of the filter's worst run stays inside. The currents that carry the ripple match
+   by their thresholds: an nmos 2/1 mirror is 4.24% (1 sigma) and 1.79% behind 20 kOhm of rppd
+   (Kit noise, matching and mirror delay), so degenerating the error amplifier's tail and the
+   followers' bias sources as the terminal bias sources are would cut the differential current
+   by about 2.4 times, to about 0.20 uA/V. It costs about 0.2 V of headroom in each of those
+   stacks at 3.0 V and ss_cold, and the follower's headroom also bounds the ladder units, whose
+   size divides the terminals' noise (SPELF architecture, Blocks); that headroom was not
+   checked.
+
 Noise
    407.7 to 471.2 uV against 200 (on the schematic 402.7 to 467.7 uV).
 
@@ -551,6 +584,22 @@ Noise
       DCCAs in the block bench. The copies (231 to 244 uV) and ladder terminals (164 to 287 uV)
       still carry the flipped followers' bias.
 
+   Bound. The output noise is the root sum of squares of the groups of the DCCA block figures.
+   At tt the groups other than copies and ladder terminals (terminal bias 36, ladders 67, error
+   amplifiers 72, followers 15, Z sources 23) with the resistors (72) and buffers (about 26,
+   SPELF architecture, Budgets) come to about 133 uV, so the copies and terminals together
+   may take sqrt(200^2 - 133^2), about 150 uV, against 326 now. The copies' white floor alone
+   is near that share: about twelve devices load each Z (SPELF architecture, The DCCA,
+   Copies), and a degenerated nmos 2/1 at 25 uA has 0.75 pA/sqrt(Hz) white (Kit noise,
+   matching and mirror delay), so sqrt(12) x 0.75 = 2.6 pA/sqrt(Hz) at each Z, about 100 uV at
+   38.7 uV per pA/sqrt(Hz), before flicker. At a fixed degeneration voltage a device's noise
+   power goes with its current, so the copies' share falls only as the DC current into Z
+   (37.2 to 39.8 uA) falls, which needs terminals whose bias does not flow through the copies.
+   The terminals' share, about v_n R / (three units) for each out terminal, needs out
+   references of about three times today's gm (about 25 um2 of gate at 4 to 5 uA) on a load
+   under 5 nV/sqrt(Hz) (SPELF architecture, The DCCA, The out reference). Both are a new
+   revision of the DCCA's terminals.
+
 DCCA transfer peaking
    4.27 to 6.04 dB against the loads' Norton current, with the X error loop's margin at 38.3 to
    55.2 deg (on the schematic 3.87 to 4.63 dB and 42.6 to 46.3 deg). The extracted core raised it
@@ -570,3 +619,12 @@ DCCA transfer peaking
       in the filter.
    6. Cf raised to 25.2 um for the ratio: 52.2 to 62.6 deg with the X1 load in the block bench,
       2.02 to 3.81 dB in the filter.
+
+   Bound. A loop of two poles with phase margin PM peaks by 1 / (2 zeta sqrt(1 - zeta^2)),
+   zeta about PM/100, which is 1 dB near 52 deg and 0.9 dB at the 53.6 deg of the filter's X
+   loop at its worst. The filter's 1.91 to 3.05 dB is more than the X loop's margin explains,
+   and attempt 5 gave 65.6 to 78.1 deg in the block bench with 2.1 to 3.9 dB in the filter, so
+   the rest of the peaking comes from a path that the block bench's X loop does not hold. That
+   path was not traced, so no bound is set for this row; more compensation at X costs X-node
+   delay (0.61 to 1.30 ns at code 63 now), which adds to the loop delay that the ratio row
+   spends.
